@@ -1,0 +1,142 @@
+* refbuf_loop  Loop gain of both reference buffers at codes 0, 7 and 15
+
+*------------------------------------------------------------------------------
+* supplies and references
+*------------------------------------------------------------------------------
+.include $ROOT/spice/refnet.spice
+
+VDD   vdda      0 {vdd}
+VHI   hi        0 {vdd}
+VLO   lo        0 0
+VRP   vrefp_src 0 1.2
+VRN   vrefn_src 0 0.4
+VINJ  inj       0 dc 0 ac 1
+
+*------------------------------------------------------------------------------
+* one network per loop and code
+*------------------------------------------------------------------------------
+* Each loop is opened at its shunt gate (sg). The 1 GH choke closes it at DC,
+* and the 1 F capacitor injects the test signal. A copy of the shunt device
+* keeps its gate capacitance on the follower drain (x). Its drain sits on its
+* own source at the rail voltage, so that source also reads the shunt current.
+* A 0.18 uA current source stands in for the average CDAC current.
+
+* vrefp buffer, code 0
+Xp0 vdda 0 hi lo lo lo lo rpin_p0 rnin_p0 vrefp_p0 vrefn_p0 vcm_p0
++ x_p0 sg_p0 xn_p0 xn_p0 refnet_open
+RPIN_p0 vrefp_src rpin_p0 1k
+RNIN_p0 vrefn_src rnin_p0 1k
+IDAC_p0 vrefp_p0 vrefn_p0 0.18u
+LBRK_p0 x_p0 sg_p0 1G
+CINJ_p0 sg_p0 inj 1
+VSH_p0 dsh_p0 0 1.2
+XSH_p0 dsh_p0 x_p0 0 0 sky130_fd_pr__nfet_01v8 W=14 L=0.5 nf=14
++ ad=2.03 as=2.32 pd=18.06 ps=20.64 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1
+
+* vrefp buffer, code 7
+Xp7 vdda 0 hi lo hi hi hi rpin_p7 rnin_p7 vrefp_p7 vrefn_p7 vcm_p7
++ x_p7 sg_p7 xn_p7 xn_p7 refnet_open
+RPIN_p7 vrefp_src rpin_p7 1k
+RNIN_p7 vrefn_src rnin_p7 1k
+IDAC_p7 vrefp_p7 vrefn_p7 0.18u
+LBRK_p7 x_p7 sg_p7 1G
+CINJ_p7 sg_p7 inj 1
+VSH_p7 dsh_p7 0 1.2
+XSH_p7 dsh_p7 x_p7 0 0 sky130_fd_pr__nfet_01v8 W=14 L=0.5 nf=14
++ ad=2.03 as=2.32 pd=18.06 ps=20.64 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1
+
+* vrefp buffer, code 15
+Xp15 vdda 0 hi hi hi hi hi rpin_p15 rnin_p15 vrefp_p15 vrefn_p15 vcm_p15
++ x_p15 sg_p15 xn_p15 xn_p15 refnet_open
+RPIN_p15 vrefp_src rpin_p15 1k
+RNIN_p15 vrefn_src rnin_p15 1k
+IDAC_p15 vrefp_p15 vrefn_p15 0.18u
+LBRK_p15 x_p15 sg_p15 1G
+CINJ_p15 sg_p15 inj 1
+VSH_p15 dsh_p15 0 1.2
+XSH_p15 dsh_p15 x_p15 0 0 sky130_fd_pr__nfet_01v8 W=14 L=0.5 nf=14
++ ad=2.03 as=2.32 pd=18.06 ps=20.64 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1
+
+* vrefn buffer, code 0
+Xn0 vdda 0 hi lo lo lo lo rpin_n0 rnin_n0 vrefp_n0 vrefn_n0 vcm_n0
++ xp_n0 xp_n0 x_n0 sg_n0 refnet_open
+RPIN_n0 vrefp_src rpin_n0 1k
+RNIN_n0 vrefn_src rnin_n0 1k
+IDAC_n0 vrefp_n0 vrefn_n0 0.18u
+LBRK_n0 x_n0 sg_n0 1G
+CINJ_n0 sg_n0 inj 1
+VSH_n0 dsh_n0 0 0.4
+XSH_n0 dsh_n0 x_n0 vdda vdda sky130_fd_pr__pfet_01v8_lvt W=5 L=1 nf=10
++ ad=0.725 as=0.87 pd=7.9 ps=9.48 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1
+
+* vrefn buffer, code 7
+Xn7 vdda 0 hi lo hi hi hi rpin_n7 rnin_n7 vrefp_n7 vrefn_n7 vcm_n7
++ xp_n7 xp_n7 x_n7 sg_n7 refnet_open
+RPIN_n7 vrefp_src rpin_n7 1k
+RNIN_n7 vrefn_src rnin_n7 1k
+IDAC_n7 vrefp_n7 vrefn_n7 0.18u
+LBRK_n7 x_n7 sg_n7 1G
+CINJ_n7 sg_n7 inj 1
+VSH_n7 dsh_n7 0 0.4
+XSH_n7 dsh_n7 x_n7 vdda vdda sky130_fd_pr__pfet_01v8_lvt W=5 L=1 nf=10
++ ad=0.725 as=0.87 pd=7.9 ps=9.48 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1
+
+* vrefn buffer, code 15
+Xn15 vdda 0 hi hi hi hi hi rpin_n15 rnin_n15 vrefp_n15 vrefn_n15 vcm_n15
++ xp_n15 xp_n15 x_n15 sg_n15 refnet_open
+RPIN_n15 vrefp_src rpin_n15 1k
+RNIN_n15 vrefn_src rnin_n15 1k
+IDAC_n15 vrefp_n15 vrefn_n15 0.18u
+LBRK_n15 x_n15 sg_n15 1G
+CINJ_n15 sg_n15 inj 1
+VSH_n15 dsh_n15 0 0.4
+XSH_n15 dsh_n15 x_n15 vdda vdda sky130_fd_pr__pfet_01v8_lvt W=5 L=1 nf=10
++ ad=0.725 as=0.87 pd=7.9 ps=9.48 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1
+
+.control
+set num_threads=1
+
+* shunt current at code 0 and rail errors
+op
+let shunt_ua_p = -i(VSH_p0) * 1e6
+let shunt_ua_n = i(VSH_n0) * 1e6
+echo "shunt_ua_p = $&shunt_ua_p"
+echo "shunt_ua_n = $&shunt_ua_n"
+foreach code 0 7 15
+  let err = (v(vrefp_p$code) - v(rpin_p$code)) * 1e3
+  echo "vrefp_err_mv = $&err"
+end
+foreach code 0 7 15
+  let err = (v(vrefn_n$code) - v(rnin_n$code)) * 1e3
+  echo "vrefn_err_mv = $&err"
+end
+
+* loop gain
+* Each result is preset to an impossible value because a failed meas keeps
+* the old one. meas output is discarded so that only figures are printed.
+ac dec 20 1 1g
+let failed = 0
+foreach net p0 p7 p15 n0 n7 n15
+  let loop = -v(x_$net) / v(sg_$net)
+  let loop_db = db(loop)
+  let loop_deg = 180 / pi * cph(loop)
+  let ugf = -1
+  let phase = 1
+  meas ac ugf when loop_db=0 fall=1 > /dev/null
+  meas ac phase find loop_deg at=$&ugf > /dev/null
+  if ugf > 0 & phase < 0 & loop_db[0] > 0
+    let pm = 180 + phase
+    let ugf_khz = ugf / 1e3
+    echo "pm_deg = $&pm"
+    echo "ugf_khz = $&ugf_khz"
+  else
+    echo "error: no loop crossover in network $net"
+    let failed = 1
+  end
+end
+
+if failed > 0
+  quit 1
+end
+.endc
+.end

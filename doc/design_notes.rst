@@ -1,0 +1,117 @@
+..
+   design_notes.rst   Design failures met and their fixes
+
+==============================
+TelemetrySarAdc design notes
+==============================
+
+1. Purpose
+==========
+
+Each failure met while designing the blocks is kept here with its cause and
+its fix, so that the same trap is not met twice.
+
+2. Reference network
+====================
+
+2.1 Mirror ratios set by width
+------------------------------
+
+A W 7 um PMOS source against a W 1 um diode gave 2.5 times the current
+instead of 7, because the PDK bins its models by width. Ia came out low, the
+shunt of refbuf_p was off at code 0 and Vrefp sat 90 mV low. Every current
+source and bias diode is now built from identical fingers (W 1 um, L 2 um),
+and ratios are set by the count of fingers.
+
+2.2 Shunt of refbuf_n too strong at ff_hot
+------------------------------------------
+
+A low-threshold PMOS shunt of W 8 um, L 0.5 um ran at a source-gate voltage
+of about 0.1 V at ff_hot. Node X rose to 1.78 V, the follower bias source
+entered triode and Vrefn sat 36 mV high. The shunt is now W 2 um, L 1 um.
+
+2.3 Follower and replica in strong inversion at code 15
+-------------------------------------------------------
+
+At code 15 the follower gate fell to 0.16 V, the replica's sinks entered
+triode and the rail error reached +30 to +56 mV. The drain-voltage difference
+between replica and follower added -14 mV at code 0 through DIBL. The
+follower and replica now have W/L of 16 at L 2 um, the follower bias base is
+two fingers, and the replica of refbuf_p has a half finger more at its base.
+
+2.4 Current of refbuf_n
+-----------------------
+
+refbuf_n drew 8.6 uA at code 3 until its replica was halved (half width at
+half bias), which keeps the gate-source voltage of the replica equal to that
+of the follower.
+
+2.5 Loop opened without the X load
+----------------------------------
+
+Breaking the buffer loop at the shunt gate removes the shunt's gate
+capacitance from node X, which hides the X pole. The stability bench loads X
+with a dummy copy of the shunt device, and refnet brings the follower drain
+and the shunt gate out as separate ports of its open variant so that the
+break can be made from a deck.
+
+3. Comparator and sampling switch
+=================================
+
+3.1 Sampling switch with regular-threshold devices
+--------------------------------------------------
+
+With regular-threshold devices the transmission gate had 94 kOhm at an input
+of 0.95 V at ss_cold (137 ns against 1.46 pF), because 1.71 V at -40 C leaves
+almost no overdrive at mid-rail. The gate now uses low-threshold devices
+(2.15 kOhm worst case, 3.1 ns).
+
+3.2 First comparator too noisy
+------------------------------
+
+The first cut (input pair 4/0.3 um, tail W 2 um, 20 fF on the integrating
+nodes) gave 0.40 mV rms at tt. The pair ran at a gm/Id of about 13 with an
+integration time of 0.67 ns, and its small area added flicker noise. A
+16/0.5 um pair with a 0.5/0.5 um tail brought it to 0.23 mV. Removing the
+integrating capacitors instead gave only 0.33 mV, so they stay. The larger
+pair also brought the offset sigma from 5.9 mV to 2.0 mV.
+
+3.3 Bench traps
+---------------
+
+The ``meas`` command prints ``name = value`` lines, which sign-off judges as
+figures, so the comparator decks compute their results as vectors and echo
+only the figures. Inside ``.control`` the characters ``<`` and ``>`` act as
+redirections and left stray files, so comparisons use ``lt`` and ``gt``. The
+SR latch can power up in either state, so a transient that times a decision
+starts from a known decision.
+
+4. Converter bench
+==================
+
+4.1 Simulator tolerance moved the calibration
+---------------------------------------------
+
+With ngspice's default relative tolerance (1e-3) the whole-converter run
+chose trim code 9 at tt where the same run at 1e-4 chose code 2, and the
+comparator deck read a systematic offset of 3.6 mV against 0.24 mV. The
+floating top plates and the comparator's integrating nodes carry errors of
+the order of a millivolt at the default tolerance, which is more than the
+1.5 to 2 LSB placement of the calibration input. Every bench now runs at a
+relative tolerance of 1e-4, set once in the sign-off configuration.
+
+4.2 Cosimulated logic with a 39-bit port
+----------------------------------------
+
+The first d_cosim wrapper had one 39-bit output vector, and ngspice hung at
+the start of the transient, because its Icarus interface carries one 32-bit
+word per port. The wrapper now has two output vectors (control and status).
+
+4.3 Simulation time of the whole converter
+------------------------------------------
+
+The first converter bench waited 36 us for the divider to start and took
+about ten minutes for the conversion run alone. The run now starts from the
+enabled operating point, releases reset after 1.5 us, uses the KLU solver
+and aligns the DC input windows to the conversion frame, so that each window
+of one conversion holds exactly one sampling instant.

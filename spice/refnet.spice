@@ -1,0 +1,77 @@
+*------------------------------------------------------------------------------
+* refnet.spice   Reference buffers, bias, divider and decoupling
+*------------------------------------------------------------------------------
+
+*------------------------------------------------------------------------------
+* network with both buffer loops open
+*------------------------------------------------------------------------------
+* Each buffer brings out its follower drain (x) and its shunt gate (sg) as
+* separate ports, so the stability testbench can open the loop at the shunt
+* gate while the rest of the network stays as built. refnet joins them.
+.subckt refnet_open vdda vssa en trim3 trim2 trim1 trim0 vrefp_in vrefn_in
++ vrefp vrefn vcm xp sgp xn sgn
+
+* decoupling unit, side in um (16 units a rail, 2 fF/um2 on (side + 0.15)^2)
+.param cdec_side = 24.85
+
+* bias and buffers
+Xbias vdda vssa en vbn vbp bias_gen
+Xbufp vdda vssa vbn vbp trim3 trim2 trim1 trim0 vrefp_in vrefp_b xp sgp refbuf_p
+Xbufn vdda vssa vbn vbp trim3 trim2 trim1 trim0 vrefn_in vrefn_b xn sgn refbuf_n
+
+* rail wiring
+* Estimate for about 150 um of 2 um wide met3 with vias from each buffer to
+* its decoupling bank: 10 Ohm in series, 40 fF to ground on the buffer side.
+Rwp vrefp_b vrefp 10
+Cwp vrefp_b vssa  40f
+Rwn vrefn_b vrefn 10
+Cwn vrefn_b vssa  40f
+
+* common-mode divider
+Xdiv vrefp vrefn vcm vssa vcm_div
+
+* vrefp decoupling
+XCP1  vrefp vssa sky130_fd_pr__cap_mim_m3_1 W={cdec_side} L={cdec_side} MF=1 m=1
+XCP2  vrefp vssa sky130_fd_pr__cap_mim_m3_1 W={cdec_side} L={cdec_side} MF=1 m=1
+XCP3  vrefp vssa sky130_fd_pr__cap_mim_m3_1 W={cdec_side} L={cdec_side} MF=1 m=1
+XCP4  vrefp vssa sky130_fd_pr__cap_mim_m3_1 W={cdec_side} L={cdec_side} MF=1 m=1
+XCP5  vrefp vssa sky130_fd_pr__cap_mim_m3_1 W={cdec_side} L={cdec_side} MF=1 m=1
+XCP6  vrefp vssa sky130_fd_pr__cap_mim_m3_1 W={cdec_side} L={cdec_side} MF=1 m=1
+XCP7  vrefp vssa sky130_fd_pr__cap_mim_m3_1 W={cdec_side} L={cdec_side} MF=1 m=1
+XCP8  vrefp vssa sky130_fd_pr__cap_mim_m3_1 W={cdec_side} L={cdec_side} MF=1 m=1
+XCP9  vrefp vssa sky130_fd_pr__cap_mim_m3_1 W={cdec_side} L={cdec_side} MF=1 m=1
+XCP10 vrefp vssa sky130_fd_pr__cap_mim_m3_1 W={cdec_side} L={cdec_side} MF=1 m=1
+XCP11 vrefp vssa sky130_fd_pr__cap_mim_m3_1 W={cdec_side} L={cdec_side} MF=1 m=1
+XCP12 vrefp vssa sky130_fd_pr__cap_mim_m3_1 W={cdec_side} L={cdec_side} MF=1 m=1
+XCP13 vrefp vssa sky130_fd_pr__cap_mim_m3_1 W={cdec_side} L={cdec_side} MF=1 m=1
+XCP14 vrefp vssa sky130_fd_pr__cap_mim_m3_1 W={cdec_side} L={cdec_side} MF=1 m=1
+XCP15 vrefp vssa sky130_fd_pr__cap_mim_m3_1 W={cdec_side} L={cdec_side} MF=1 m=1
+XCP16 vrefp vssa sky130_fd_pr__cap_mim_m3_1 W={cdec_side} L={cdec_side} MF=1 m=1
+
+* vrefn decoupling
+XCN1  vrefn vssa sky130_fd_pr__cap_mim_m3_1 W={cdec_side} L={cdec_side} MF=1 m=1
+XCN2  vrefn vssa sky130_fd_pr__cap_mim_m3_1 W={cdec_side} L={cdec_side} MF=1 m=1
+XCN3  vrefn vssa sky130_fd_pr__cap_mim_m3_1 W={cdec_side} L={cdec_side} MF=1 m=1
+XCN4  vrefn vssa sky130_fd_pr__cap_mim_m3_1 W={cdec_side} L={cdec_side} MF=1 m=1
+XCN5  vrefn vssa sky130_fd_pr__cap_mim_m3_1 W={cdec_side} L={cdec_side} MF=1 m=1
+XCN6  vrefn vssa sky130_fd_pr__cap_mim_m3_1 W={cdec_side} L={cdec_side} MF=1 m=1
+XCN7  vrefn vssa sky130_fd_pr__cap_mim_m3_1 W={cdec_side} L={cdec_side} MF=1 m=1
+XCN8  vrefn vssa sky130_fd_pr__cap_mim_m3_1 W={cdec_side} L={cdec_side} MF=1 m=1
+XCN9  vrefn vssa sky130_fd_pr__cap_mim_m3_1 W={cdec_side} L={cdec_side} MF=1 m=1
+XCN10 vrefn vssa sky130_fd_pr__cap_mim_m3_1 W={cdec_side} L={cdec_side} MF=1 m=1
+XCN11 vrefn vssa sky130_fd_pr__cap_mim_m3_1 W={cdec_side} L={cdec_side} MF=1 m=1
+XCN12 vrefn vssa sky130_fd_pr__cap_mim_m3_1 W={cdec_side} L={cdec_side} MF=1 m=1
+XCN13 vrefn vssa sky130_fd_pr__cap_mim_m3_1 W={cdec_side} L={cdec_side} MF=1 m=1
+XCN14 vrefn vssa sky130_fd_pr__cap_mim_m3_1 W={cdec_side} L={cdec_side} MF=1 m=1
+XCN15 vrefn vssa sky130_fd_pr__cap_mim_m3_1 W={cdec_side} L={cdec_side} MF=1 m=1
+XCN16 vrefn vssa sky130_fd_pr__cap_mim_m3_1 W={cdec_side} L={cdec_side} MF=1 m=1
+
+.ends refnet_open
+
+*------------------------------------------------------------------------------
+* reference network
+*------------------------------------------------------------------------------
+.subckt refnet vdda vssa en trim3 trim2 trim1 trim0 vrefp_in vrefn_in vrefp vrefn vcm
+Xnet vdda vssa en trim3 trim2 trim1 trim0 vrefp_in vrefn_in vrefp vrefn vcm
++ xp xp xn xn refnet_open
+.ends refnet

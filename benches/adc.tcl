@@ -85,6 +85,17 @@ proc run_deck {name text} {
     return $text
 }
 
+# runs a plain deck of benches/ with this corner's models and cells
+proc run_plain {name} {
+    global root header netlist vdd
+    set channel [open [file join $root benches $name.sp] r]
+    set deck [string map [list {$ROOT} $root] [read $channel]]
+    close $channel
+    set lines [split $deck \n]
+    set body [join [lrange $lines 1 end] \n]
+    return [run_deck $name "[lindex $lines 0]\n.include $header\n.include $netlist\n.param vdd=$vdd\n$body"]
+}
+
 # value of a 'name = number' line of a log
 proc figure {log name} {
     if {![regexp -line "^$name\\s*=\\s*(\\S+)" $log -> value]} {
@@ -169,14 +180,26 @@ set vcm_top [figure $log vcm_v]
 #------------------------------------------------------------------------------
 # 2. comparator offset at this corner, no mismatch
 #------------------------------------------------------------------------------
-set channel [open [file join $root benches comp_offset.sp] r]
-set offset_deck [read $channel]
-close $channel
-set offset_deck [string map [list {$ROOT} $root] $offset_deck]
-set title [lindex [split $offset_deck \n] 0]
-set body [join [lrange [split $offset_deck \n] 1 end] \n]
-set log [run_deck comp_offset "$title\n.include $header\n.include $netlist\n.param vdd=$vdd\n$body"]
+set log [run_plain comp_offset]
 set offset_mv [figure $log offset_mv]
+
+# bit weights, since a multiplier that ngspice drops would halve a weight
+# without an error
+set log [run_plain cdac_weights]
+set failures {}
+set weights {}
+for {set bit 8} {$bit >= 0} {incr bit -1} {
+    set weight [figure $log weight_b$bit]
+    lappend weights $weight
+    set ideal [expr {2**$bit}]
+    if {abs($weight - $ideal) > max(0.02*$ideal, 0.1)} {
+        lappend failures "weight of bit $bit is $weight units, not $ideal"
+    }
+}
+set weight_h [figure $log weight_h]
+if {abs($weight_h - 1.0) > 0.1} {
+    lappend failures "weight of the terminating unit is $weight_h units, not 1"
+}
 
 #------------------------------------------------------------------------------
 # 3. calibration and seven DC inputs with sar_ctrl in d_cosim
@@ -295,7 +318,6 @@ set offset_lsb [dict get $result offset]
 set expected_lsb [expr {1e-3*$offset_mv/$lsb}]
 # A constant code error, such as units still held after calibration, would
 # hide in the line's offset, so the offset must match the comparator's own.
-set failures {}
 if {[catch {::fit::offset_check $offset_lsb $expected_lsb 2.0} message]} {
     lappend failures $message
 }
@@ -363,10 +385,12 @@ let in = (v(xcore.vrefn_dac) - v(vrefn))/10
 meas tran top_strobe find top at=[format %.5e $before]
 meas tran top_final find top at=[format %.5e $later]
 meas tran rail_span find span at=[format %.5e $later]
+meas tran rail_p find v(vrefp) at=[format %.5e $later]
+meas tran rail_n find v(vrefn) at=[format %.5e $later]
 meas tran qp1 integ ip from=[format %.5e [expr {$switch1 - 1e-9}]] to=[format %.5e [expr {$switch2 - 1e-9}]]
 meas tran qp2 integ ip from=[format %.5e [expr {$switch2 - 1e-9}]] to=[format %.5e $before]
 meas tran qn2 integ in from=[format %.5e [expr {$switch2 - 1e-9}]] to=[format %.5e $before]
-echo \"sweep $code \$&top_strobe \$&top_final \$&rail_span \$&qp1 \$&qp2 \$&qn2\"
+echo \"sweep $code \$&top_strobe \$&top_final \$&rail_span \$&qp1 \$&qp2 \$&qn2 \$&rail_p \$&rail_n\"
 destroy all
 "
     }
@@ -378,11 +402,11 @@ set log [run_deck transition [transition_deck]]
 set errors {}
 set charges {}
 for {set code 0} {$code < 16} {incr code} {
-    if {![regexp -line "^sweep $code (\\S+) (\\S+) (\\S+) (\\S+) (\\S+) (\\S+)\\s*$" $log -> \
-            strobe final span qp1 qp2 qn2]} {
+    if {![regexp -line "^sweep $code (\\S+) (\\S+) (\\S+) (\\S+) (\\S+) (\\S+) (\\S+) (\\S+)\\s*$" $log -> \
+            strobe final span qp1 qp2 qn2 railp railn]} {
         fail "no sweep result for code $code"
     }
-    foreach value [list $strobe $final $span $qp1 $qp2 $qn2] {
+    foreach value [list $strobe $final $span $qp1 $qp2 $qn2 $railp $railn] {
         if {![string is double -strict $value]} {
             fail "sweep result for code $code is not a number: '$value'"
         }
@@ -390,6 +414,7 @@ for {set code 0} {$code < 16} {incr code} {
     set error [expr {abs($strobe - $final)/(2*$span/1024.0)}]
     lappend errors $error
     lappend charges [list [expr {1e12*$qp1}] [expr {1e12*$qp2}] [expr {1e12*$qn2}]]
+    set rails($code) [list $railp $railn]
     puts [format "transition code %2d: error %.3f LSB, charge %.4f then %.4f pC from vrefp, %.4f pC into vrefn" \
         $code $error [expr {1e12*$qp1}] [expr {1e12*$qp2}] [expr {1e12*$qn2}]]
 }
@@ -405,6 +430,7 @@ for {set code 15} {$code >= 0} {incr code -1} {
 #------------------------------------------------------------------------------
 # figures
 #------------------------------------------------------------------------------
+puts "bit weights, b8 to b0 then the terminating unit: $weights $weight_h"
 puts "codes: $measured"
 puts "ideal: [lmap value $ideal {format %.2f $value}]"
 puts [format "error_lsb = %.3f" [dict get $result error_lsb]]
@@ -420,6 +446,10 @@ puts [format "lowest_code = %d" $lowest]
 puts [format "vrefp_v = %.4f" $vrefp_v]
 puts [format "vrefn_v = %.4f" $vrefn_v]
 puts [format "vcm_v = %.4f" $vcm_v]
+foreach code {0 15} {
+    puts [format "vrefp_code${code}_v = %.4f" [lindex $rails($code) 0]]
+    puts [format "vrefn_code${code}_v = %.4f" [lindex $rails($code) 1]]
+}
 puts [format "charge_vdda_nc = %.4f" [expr {-1e9*[figure $convert_log qdd]}]]
 puts [format "charge_vrefp_in_nc = %.4f" [expr {-1e9*[figure $convert_log qrefp]}]]
 puts [format "charge_vrefn_in_nc = %.4f" [expr {-1e9*[figure $convert_log qrefn]}]]

@@ -115,3 +115,54 @@ about ten minutes for the conversion run alone. The run now starts from the
 enabled operating point, releases reset after 1.5 us, uses the KLU solver
 and aligns the DC input windows to the conversion frame, so that each window
 of one conversion holds exactly one sampling instant.
+
+5. Calibration
+==============
+
+5.1 False pass of code 0 at ss_cold
+-----------------------------------
+
+In the first corner run the calibration at ss_cold chose code 1, so it had
+passed code 0, although the critical-transition error at code 0 was
+4.56 LSB and the error at the chosen code 1.17 LSB. At tt the same logic
+failed code 0 (3.67 LSB) as intended. At ss_cold code 0 leaves so little net
+class-A current that the double-bit-time conversion is unsettled as well,
+and the two conversions agree on the same wrong code. The search relies on
+the double-bit-time conversion being settled at every code, which holds only
+while the lowest code carries enough base current.
+
+5.2 Detection passes codes with several LSB of error
+----------------------------------------------------
+
+With the input placed 1.5 to 2 LSB below the fourth decision's threshold,
+the calibration passed codes whose critical-transition error at the third
+decision was 1.6 to 3.6 LSB. The fourth decision is strobed one window
+later and sees half the rail error, so an error of a few LSB at the third
+decision rarely carries its residue across the placement margin. The added
+step must therefore take the error from about 3.6 LSB down to 0.5 LSB,
+which is what the second review found for the trim step.
+
+5.3 Power against settling at ss_cold
+-------------------------------------
+
+The first corner run drew 45.0 uW at tt (calibrated code 2) and left
+1.17 LSB at ss_cold. Three retunes of the buffer currents were recorded,
+each with the replica cut to a quarter of the follower and a step of 14
+fingers of Ia, 3 of follower bias and 1 of replica a code (net step about
+2.4 uA at ss_cold). The base currents (Ia, follower bias, replica, in
+fingers) and the results of the converter bench were as follows.
+
+========== ============ ================= ===================
+Attempt    Base         tt                ss_cold
+========== ============ ================= ===================
+1          17 / 11 / 3  34.98 uW, 0.549   27.91 uW, 0.705
+2          21 / 11 / 3  38.69 uW, 0.379   30.91 uW, 0.621
+3          24 / 13 / 3  41.41 uW, 0.268   33.09 uW, 0.528
+========== ============ ================= ===================
+
+The second figure of each cell is the settling error in LSB at the code
+that the calibration chose (code 1 in every case). Settling follows the
+follower bias, which sets the slew rate at node X, more than the net
+class-A current. Attempt 2 was kept, because it meets the power limit at tt
+and the settling limit at tt. The settling row at ss_cold stays unmet with
+its best figure of 0.528 LSB (attempt 3, which misses the power limit).

@@ -1,0 +1,93 @@
+..
+   datasheet.rst   TelemetrySarAdc datasheet
+
+=========================
+TelemetrySarAdc datasheet
+=========================
+
+1. Description
+==============
+
+TelemetrySarAdc is a 10-bit, 500 kS/s differential SAR ADC hard macro on the
+SKY130 PDK, for the I or Q baseband of a narrowband telemetry receiver. The
+input is sampled on the top plates of a binary capacitor array of 512 MIM
+units a side and resolved with Vcm-based switching. Two flipped-voltage-
+follower buffers drive Vrefp (1.2 V) and Vrefn (0.4 V) from inputs of the same
+value, and a resistor divider between them gives Vcm. A 4-bit code scales the
+bias of both buffers. After reset the SAR logic finds the lowest code at
+which the reference still settles at the critical transition and adds one
+step of margin.
+
+2. Pins
+=======
+
+The analog macro ``tsar_core`` has the following pins.
+
+==================== ========= ================================================
+Pin                  Direction Description
+==================== ========= ================================================
+vdda, vssa           supply    1.8 V analog supply and ground
+vinp, vinn           input     differential input, 1.6 Vpp full scale at Vcm
+vrefp_in, vrefn_in   input     1.2 V and 0.4 V, each loaded by a replica branch
+vrefp, vrefn, vcm    output    reference and common-mode rails
+en                   input     enables bias_gen and both buffers
+trim[3:0]            input     buffer bias code
+smp                  input     tracks the input while high
+smp_cal              input     tracks vcm instead of the input while high
+swp[8:0], swn[8:0]   input     bit b to vrefp on the P side (swp) or the N side
+                               (swn), vcm when both are low
+swh                  input     P-side terminating unit to vrefp (half LSB)
+clkc                 input     comparator strobe, evaluates while high
+cmp                  output    comparator decision, held between strobes
+==================== ========= ================================================
+
+The logic ``sar_ctrl`` drives every control input and returns the result.
+
+==================== ========= ================================================
+Pin                  Direction Description
+==================== ========= ================================================
+clk                  input     8 MHz clock
+rst_n                input     asynchronous reset, active low
+cmp                  input     comparator decision
+data[9:0], valid     output    offset-binary result, valid for one clock
+cal_done, cal_flag   output    calibration finished, and no code passed
+trim[3:0]            output    bias code, 15 during reset
+==================== ========= ================================================
+
+3. Operation
+============
+
+A conversion takes 16 clocks of 125 ns. The input is tracked for three
+clocks and sampled half a clock before the first strobe. Each of the ten bit
+cycles strobes the comparator on the rising clock edge and switches the next
+bit on the falling edge, which leaves about 60 ns for the array and the
+references to settle. The result is updated with ``valid`` in the last
+clocks of the frame. An input beyond full scale gives code 0 or 1023.
+
+4. Calibration
+==============
+
+The calibration runs once after reset release and ends within 256 clocks.
+With the top plates tracking Vcm, the logic holds small units at the
+references and releases them to make an internal input near +63 LSB, whose
+first two decisions are 1 then 0 (the critical transition). At the top code
+it first finds the threshold of the fourth decision in half-LSB steps and
+places the input 1.5 to 2 LSB below it. A binary search then converts the
+internal input at normal and at double bit time for each candidate code and
+passes a code when the two results agree within 1 LSB. The chosen code is
+the lowest passing code plus one, held at 15, and ``cal_flag`` is raised when
+no code passes.
+
+5. Characteristics
+==================
+
+RESULTS
+
+6. Verification status
+======================
+
+Every row that is not met or not built yet is listed in ``signoff/pending``,
+which the continuous integration prints. The reference network is not drawn
+yet, so the settling figures come from the schematic with estimated wire
+loads. The real-number model, the logic flow and the layout are not built
+yet, so the DNL, SNDR, calibration-cycle and slack rows are not measured.

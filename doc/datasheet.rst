@@ -81,7 +81,35 @@ no code passes.
 5. Characteristics
 ==================
 
-RESULTS
+The figures below were made by ``signoff run signoff/tsar.toml`` at commit
+3786c3e, on the schematic with estimated wire loads, at the corners tt
+(1.80 V, 27 C), ss_cold (1.71 V, -40 C) and ff_hot (1.89 V, 85 C).
+
+=============================================== =========== ======== ======== ========
+Characteristic                                  Limit       tt       ss_cold  ff_hot
+=============================================== =========== ======== ======== ========
+DC code error against the ideal code (LSB)      at most 2   0.649    0.341    0.410
+Critical-transition settling error (LSB)        at most 0.5 0.379    0.621    0.176
+Calibrated trim code                                        1        1        1
+Lowest passing code of the transistor sweep     at most 12  0        1        0
+Calibration cycles after reset release                      242      242      242
+Analog power after calibration (uW)             at most 40  38.69    30.91    51.57
+Buffer loop phase margin, worst code (deg)      at least 45 52.0     49.5     52.6
+Shunt current at code 0, refbuf_p (uA)                      1.91     1.28     2.60
+Comparator noise, estimate from .noise (mV rms) at most 0.5 0.230    0.166    0.302
+Gain error, untrimmed (%)                                   6.36     4.63     8.81
+Vrefp after calibration (V)                                 1.1942   1.1993   1.1891
+Vrefn after calibration (V)                                 0.4042   0.4010   0.4076
+Vcm after calibration (V)                                   0.8033   0.8040   0.8024
+Charge from Vrefp at the second switching (pC)              0.189    0.237    0.150
+=============================================== =========== ======== ======== ========
+
+The comparator offset sigma is 1.99 mV at tt over ten mismatch samples. The
+gain error comes from the top-plate parasitic, which attenuates the DAC step
+but not the sampled input. The settling error at ss_cold misses its limit
+because the calibration there passes code 0, whose error at the third
+decision is 1.95 LSB, and one added step leaves 0.62 LSB. It is listed as
+open in ``signoff/pending``.
 
 6. Verification status
 ======================

@@ -61,7 +61,8 @@ The first review found nine faults, each fixed in the plan before design.
      - serious
      - The step is sized at ``ss_cold`` from the watched decision's threshold
        down to 0.5 LSB at the third decision (``model/size_refnet.tcl``).
-     - Row ``settle`` at every corner. ``model_settle`` is not built yet.
+     - Row ``settle`` at every corner, still missed at ``ss_cold`` and listed
+       in ``signoff/pending``. ``model_settle`` is not built yet.
    * - R5
      - The critical-transition charge was understated (0.15 pC against 0.17 pC
        at ``tt`` and 0.22 pC at ``ss_cold``).
@@ -117,17 +118,21 @@ rerun on the design as far as its parts exist.
        transient transistors are noiseless and no row sees it.
      - serious
      - The residue is placed 1.5 to 2 LSB below the threshold (placement
-       backs off by three half-LSB steps).
+       backs off by four half-LSB steps from the first half step that reads
+       1).
      - Placement cases of ``tests/sar_ctrl_tb.sv`` with seeded comparator
        noise. The many-seed ``model_cal`` check is not built yet.
    * - S2
      - A trim step of 0.9 uA net at ``ss_cold`` leaves 1.4 LSB at the third
        decision. Meeting 0.5 LSB needs a step of about 2.2 uA net.
      - serious
-     - The step is taken from ``model/size_refnet.tcl`` (about 2.5 uA net at
-       ``ss_cold`` with 20 pF) and the base current set so that code 0 passes
-       at ``tt``.
-     - Row ``settle`` and ``power`` from ``adc``.
+     - The net step is 11 current-source fingers a code, about 2.4 uA at
+       ``ss_cold``, after ``model/size_refnet.tcl`` asked for about 2.5 uA
+       with 20 pF. The base current is set so that code 0 passes at ``tt``.
+     - Rows ``settle`` and ``power`` from ``adc``. Power is met at ``tt``;
+       settling is met at ``tt`` and ``ff_hot`` but not at ``ss_cold``, where
+       the calibration passes codes with up to 3.6 LSB of error, and stays
+       listed.
    * - S3
      - No configuration checks the drawn refnet, and ``settle_lsb`` is not
        tied to an extraction.

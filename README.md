@@ -23,7 +23,25 @@ so reference power is spent only where the corner needs it.
 
 ## 2. Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic with estimated wire loads, in
+`signoff run signoff/tsar.toml` at commit 3786c3e (tt, ss_cold and ff_hot).
+Rows of the real-number model, the logic flow and the layout are not built
+yet and are listed in `signoff/pending`.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| DC code error, whole converter (LSB) | at most 2 | 0.649 | 0.341 | 0.410 | met |
+| Critical-transition settling at the calibrated code (LSB) | at most 0.5 | 0.379 | 0.621 | 0.176 | missed at ss_cold, pending |
+| Lowest passing bias code, transistor sweep | at most 12 at ss_cold | 0 | 1 | 0 | met |
+| Calibrated code (cal_flag clear) | | 1 | 1 | 1 | |
+| Calibration cycles after reset release (transistors) | at most 256 | 242 | 242 | 242 | model row pending |
+| Analog power after calibration (uW) | at most 40 at tt | 38.69 | 30.91 | 51.57 | met |
+| Buffer loop phase margin, codes 0/7/15 (deg) | at least 45 | 52.0 | 49.5 | 52.6 | met |
+| Comparator noise, estimate from .noise (mV rms) | at most 0.5 | 0.230 | 0.166 | 0.302 | met |
+| Comparator offset sigma, 10 samples (mV) | reported | 1.99 | | | |
+| Gain error (%) | reported | 6.36 | 4.63 | 8.81 | |
+| Vrefp, Vrefn after calibration (V) | | 1.194, 0.404 | 1.199, 0.401 | 1.189, 0.408 | |
+| Reset test, unknown outputs | 0 | 0 | | | met |
 
 ## 3. Use
 

@@ -166,3 +166,14 @@ follower bias, which sets the slew rate at node X, more than the net
 class-A current. Attempt 2 was kept, because it meets the power limit at tt
 and the settling limit at tt. The settling row at ss_cold stays unmet with
 its best figure of 0.528 LSB (attempt 3, which misses the power limit).
+
+5.4 Decoupling capacitance
+--------------------------
+
+Two more sizes of Cdec were tried with the kept buffer currents. At 30 pF a
+rail the settling error at the calibrated code rose to 0.597 LSB at tt and
+0.712 LSB at ss_cold, because the loop recovers with Rout times Cdec and the
+larger capacitor slows the tail more than it lowers the first droop. At
+15 pF the error at ss_cold fell to 0.546 LSB, still above the limit, while
+the loop phase margin fell to 41.3 degrees at ss_cold, below the 45 degree
+limit, so Cdec stays at 20 pF.

@@ -315,7 +315,9 @@ if {[catch {::fit::transfer $ideal $measured} result]} {
     fail $result
 }
 set offset_lsb [dict get $result offset]
-set expected_lsb [expr {1e-3*$offset_mv/$lsb}]
+# The comparator deck gives the input at which the decision flips, which
+# lowers every code by that input.
+set expected_lsb [expr {-1e-3*$offset_mv/$lsb}]
 # A constant code error, such as units still held after calibration, would
 # hide in the line's offset, so the offset must match the comparator's own.
 if {[catch {::fit::offset_check $offset_lsb $expected_lsb 2.0} message]} {

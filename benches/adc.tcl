@@ -381,18 +381,16 @@ proc transition_deck {} {
         }
         append text "tran 5n [format %.4e [expr {$later + 10e-9}]]
 let top = v(xcore.topp) - v(xcore.topn)
-let span = v(vrefp) - v(vrefn)
 let ip = (v(vrefp) - v(xcore.vrefp_dac))/10
 let in = (v(xcore.vrefn_dac) - v(vrefn))/10
 meas tran top_strobe find top at=[format %.5e $before]
 meas tran top_final find top at=[format %.5e $later]
-meas tran rail_span find span at=[format %.5e $later]
 meas tran rail_p find v(vrefp) at=[format %.5e $later]
 meas tran rail_n find v(vrefn) at=[format %.5e $later]
 meas tran qp1 integ ip from=[format %.5e [expr {$switch1 - 1e-9}]] to=[format %.5e [expr {$switch2 - 1e-9}]]
 meas tran qp2 integ ip from=[format %.5e [expr {$switch2 - 1e-9}]] to=[format %.5e $before]
 meas tran qn2 integ in from=[format %.5e [expr {$switch2 - 1e-9}]] to=[format %.5e $before]
-echo \"sweep $code \$&top_strobe \$&top_final \$&rail_span \$&qp1 \$&qp2 \$&qn2 \$&rail_p \$&rail_n\"
+echo \"sweep $code \$&top_strobe \$&top_final \$&qp1 \$&qp2 \$&qn2 \$&rail_p \$&rail_n\"
 destroy all
 "
     }
@@ -404,16 +402,16 @@ set log [run_deck transition [transition_deck]]
 set errors {}
 set charges {}
 for {set code 0} {$code < 16} {incr code} {
-    if {![regexp -line "^sweep $code (\\S+) (\\S+) (\\S+) (\\S+) (\\S+) (\\S+) (\\S+) (\\S+)\\s*$" $log -> \
-            strobe final span qp1 qp2 qn2 railp railn]} {
+    if {![regexp -line "^sweep $code (\\S+) (\\S+) (\\S+) (\\S+) (\\S+) (\\S+) (\\S+)\\s*$" $log -> \
+            strobe final qp1 qp2 qn2 railp railn]} {
         fail "no sweep result for code $code"
     }
-    foreach value [list $strobe $final $span $qp1 $qp2 $qn2 $railp $railn] {
+    foreach value [list $strobe $final $qp1 $qp2 $qn2 $railp $railn] {
         if {![string is double -strict $value]} {
             fail "sweep result for code $code is not a number: '$value'"
         }
     }
-    set error [expr {abs($strobe - $final)/(2*$span/1024.0)}]
+    set error [expr {abs($strobe - $final)/(2*($railp - $railn)/1024.0)}]
     lappend errors $error
     lappend charges [list [expr {1e12*$qp1}] [expr {1e12*$qp2}] [expr {1e12*$qn2}]]
     set rails($code) [list $railp $railn]

@@ -11,6 +11,13 @@ TelemetrySarAdc design notes
 Each failure met while designing the blocks is kept here with its cause and
 its fix, so that the same trap is not met twice.
 
+The figures of sections 2 and 3 come from the block benches and from
+scratch decks run on each cell while it was sized; the scratch decks are
+not kept. The figures of sections 4 and 5 come from the converter bench,
+``signoff sim signoff/tsar.toml adc --corner CORNER``, or from
+``signoff run signoff/tsar.toml``, at the commit or on the variant that each
+section names.
+
 2. Reference network
 ====================
 
@@ -93,7 +100,8 @@ starts from a known decision.
 ---------------------------------------------
 
 With ngspice's default relative tolerance (1e-3) the whole-converter run
-chose trim code 9 at tt where the same run at 1e-4 chose code 2, and the
+(``signoff sim`` of ``adc`` at tt on the circuit of commit cc01103) chose
+trim code 9 at tt where the same run at 1e-4 chose code 2, and the
 comparator deck read a systematic offset of 3.6 mV against 0.24 mV. The
 floating top plates and the comparator's integrating nodes carry errors of
 the order of a millivolt at the default tolerance, which is more than the
@@ -122,7 +130,8 @@ of one conversion holds exactly one sampling instant.
 5.1 False pass of code 0 at ss_cold
 -----------------------------------
 
-In the first corner run the calibration at ss_cold chose code 1, so it had
+In the first corner run (``signoff run`` at commit cc01103) the calibration
+at ss_cold chose code 1, so it had
 passed code 0, although the critical-transition error at code 0 was
 4.56 LSB and the error at the chosen code 1.17 LSB. At tt the same logic
 failed code 0 (3.67 LSB) as intended. At ss_cold code 0 leaves so little net
@@ -146,8 +155,10 @@ which is what the second review found for the trim step.
 -------------------------------------
 
 The first corner run drew 45.0 uW at tt (calibrated code 2) and left
-1.17 LSB at ss_cold. Three retunes of the buffer currents were recorded,
-each with the replica cut to a quarter of the follower and a step of 14
+1.17 LSB at ss_cold. Three retunes of the buffer currents were recorded, each
+run through the converter bench at tt and ss_cold on a variant of commit
+cc01103 (attempt 2 was then committed as 3786c3e).
+All three had the replica cut to a quarter of the follower and a step of 14
 fingers of Ia, 3 of follower bias and 1 of replica a code (net step about
 2.4 uA at ss_cold). The base currents (Ia, follower bias, replica, in
 fingers) and the results of the converter bench were as follows.
@@ -170,7 +181,9 @@ its best figure of 0.528 LSB (attempt 3, which misses the power limit).
 5.4 Decoupling capacitance
 --------------------------
 
-Two more sizes of Cdec were tried with the kept buffer currents. At 30 pF a
+Two more sizes of Cdec were tried with the kept buffer currents, each a
+variant of commit 3786c3e run through the converter bench at tt and
+ss_cold and, for 15 pF, through ``refbuf_loop`` at every corner. At 30 pF a
 rail the settling error at the calibrated code rose to 0.597 LSB at tt and
 0.712 LSB at ss_cold, because the loop recovers with Rout times Cdec and the
 larger capacitor slows the tail more than it lowers the first droop. At

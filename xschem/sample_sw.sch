@@ -62,6 +62,7 @@ C {devices/lab_pin.sym} 580 300 0 1 {name=l42 lab=cal_d}
 C {devices/lab_pin.sym} 620 330 0 0 {name=l43 lab=top}
 C {devices/lab_pin.sym} 620 300 0 0 {name=l44 lab=vssa}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 140 0 0 {name=M12 L=0.35 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {LVT half of the input gate: 2.3 kOhm to vcm at ss_cold, tracking only vcm} 660 220 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 170 0 0 {name=l45 lab=vcm}
 C {devices/lab_pin.sym} 580 140 0 1 {name=l46 lab=cal_b}
 C {devices/lab_pin.sym} 620 110 0 0 {name=l47 lab=top}

@@ -47,8 +47,12 @@ VSWN0  swn0  0 0
 * device under test
 *------------------------------------------------------------------------------
 .include $ROOT/spice/cdac.spice
-Xdut vdda vssa vrefp vcm vrefn topp topn swp8 swp7 swp6 swp5 swp4 swp3 swp2 swp1 swp0
-+ swn8 swn7 swn6 swn5 swn4 swn3 swn2 swn1 swn0 swh cdac
+Xdut vdda vssa vrefp vcm vrefn topp topn botp8 botn8
++ swp7 swp6 swp5 swp4 swp3 swp2 swp1 swp0
++ swn7 swn6 swn5 swn4 swn3 swn2 swn1 swn0 swh cdac
+* MSB switches, which sit in refnet
+Xswp vdda vssa vrefp vcm vrefn swp8 swn8 botp8 cdac_sw_b8
+Xswn vdda vssa vrefp vcm vrefn swn8 swp8 botn8 cdac_sw_b8
 
 .control
 set num_threads=1

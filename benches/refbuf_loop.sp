@@ -19,11 +19,15 @@ VINJ  inj       0 dc 0 ac 1
 * and the 1 F capacitor injects the test signal. A copy of the shunt device
 * keeps its gate capacitance on the follower drain (x). Its drain sits on its
 * own source at the rail voltage, so that source also reads the shunt current.
-* A 0.18 uA current source stands in for the average CDAC current.
+* A 0.18 uA current source stands in for the average CDAC current. Each
+* network has its own bias generator and divider.
 
 * vrefp buffer, code 0
-Xp0 vdda 0 hi lo lo lo lo rpin_p0 rnin_p0 vrefp_p0 vrefn_p0 vcm_p0
-+ x_p0 sg_p0 xn_p0 xn_p0 refnet_open
+XBp0 vdda 0 hi vbn_p0 vbp_p0 bias_gen
+XDp0 vrefp_p0 vrefn_p0 vcm_p0 0 vcm_div
+Xp0 vdda 0 vbn_p0 vbp_p0 lo lo lo lo rpin_p0 rnin_p0
++ vcm_p0 lo lo vrefp_p0 vrefn_p0 botp_p0 botn_p0
++ x_p0 sg_p0 xn_p0 xn_p0 refnet
 RPIN_p0 vrefp_src rpin_p0 1k
 RNIN_p0 vrefn_src rnin_p0 1k
 IDAC_p0 vrefp_p0 vrefn_p0 0.18u
@@ -34,8 +38,11 @@ XSH_p0 dsh_p0 x_p0 0 0 sky130_fd_pr__nfet_01v8 W=14 L=0.5 nf=14
 + ad=2.03 as=2.32 pd=18.06 ps=20.64 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1
 
 * vrefp buffer, code 7
-Xp7 vdda 0 hi lo hi hi hi rpin_p7 rnin_p7 vrefp_p7 vrefn_p7 vcm_p7
-+ x_p7 sg_p7 xn_p7 xn_p7 refnet_open
+XBp7 vdda 0 hi vbn_p7 vbp_p7 bias_gen
+XDp7 vrefp_p7 vrefn_p7 vcm_p7 0 vcm_div
+Xp7 vdda 0 vbn_p7 vbp_p7 lo hi hi hi rpin_p7 rnin_p7
++ vcm_p7 lo lo vrefp_p7 vrefn_p7 botp_p7 botn_p7
++ x_p7 sg_p7 xn_p7 xn_p7 refnet
 RPIN_p7 vrefp_src rpin_p7 1k
 RNIN_p7 vrefn_src rnin_p7 1k
 IDAC_p7 vrefp_p7 vrefn_p7 0.18u
@@ -46,8 +53,11 @@ XSH_p7 dsh_p7 x_p7 0 0 sky130_fd_pr__nfet_01v8 W=14 L=0.5 nf=14
 + ad=2.03 as=2.32 pd=18.06 ps=20.64 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1
 
 * vrefp buffer, code 15
-Xp15 vdda 0 hi hi hi hi hi rpin_p15 rnin_p15 vrefp_p15 vrefn_p15 vcm_p15
-+ x_p15 sg_p15 xn_p15 xn_p15 refnet_open
+XBp15 vdda 0 hi vbn_p15 vbp_p15 bias_gen
+XDp15 vrefp_p15 vrefn_p15 vcm_p15 0 vcm_div
+Xp15 vdda 0 vbn_p15 vbp_p15 hi hi hi hi rpin_p15 rnin_p15
++ vcm_p15 lo lo vrefp_p15 vrefn_p15 botp_p15 botn_p15
++ x_p15 sg_p15 xn_p15 xn_p15 refnet
 RPIN_p15 vrefp_src rpin_p15 1k
 RNIN_p15 vrefn_src rnin_p15 1k
 IDAC_p15 vrefp_p15 vrefn_p15 0.18u
@@ -58,8 +68,11 @@ XSH_p15 dsh_p15 x_p15 0 0 sky130_fd_pr__nfet_01v8 W=14 L=0.5 nf=14
 + ad=2.03 as=2.32 pd=18.06 ps=20.64 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1
 
 * vrefn buffer, code 0
-Xn0 vdda 0 hi lo lo lo lo rpin_n0 rnin_n0 vrefp_n0 vrefn_n0 vcm_n0
-+ xp_n0 xp_n0 x_n0 sg_n0 refnet_open
+XBn0 vdda 0 hi vbn_n0 vbp_n0 bias_gen
+XDn0 vrefp_n0 vrefn_n0 vcm_n0 0 vcm_div
+Xn0 vdda 0 vbn_n0 vbp_n0 lo lo lo lo rpin_n0 rnin_n0
++ vcm_n0 lo lo vrefp_n0 vrefn_n0 botp_n0 botn_n0
++ xp_n0 xp_n0 x_n0 sg_n0 refnet
 RPIN_n0 vrefp_src rpin_n0 1k
 RNIN_n0 vrefn_src rnin_n0 1k
 IDAC_n0 vrefp_n0 vrefn_n0 0.18u
@@ -70,8 +83,11 @@ XSH_n0 dsh_n0 x_n0 vdda vdda sky130_fd_pr__pfet_01v8_lvt W=5 L=1 nf=10
 + ad=0.725 as=0.87 pd=7.9 ps=9.48 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1
 
 * vrefn buffer, code 7
-Xn7 vdda 0 hi lo hi hi hi rpin_n7 rnin_n7 vrefp_n7 vrefn_n7 vcm_n7
-+ xp_n7 xp_n7 x_n7 sg_n7 refnet_open
+XBn7 vdda 0 hi vbn_n7 vbp_n7 bias_gen
+XDn7 vrefp_n7 vrefn_n7 vcm_n7 0 vcm_div
+Xn7 vdda 0 vbn_n7 vbp_n7 lo hi hi hi rpin_n7 rnin_n7
++ vcm_n7 lo lo vrefp_n7 vrefn_n7 botp_n7 botn_n7
++ xp_n7 xp_n7 x_n7 sg_n7 refnet
 RPIN_n7 vrefp_src rpin_n7 1k
 RNIN_n7 vrefn_src rnin_n7 1k
 IDAC_n7 vrefp_n7 vrefn_n7 0.18u
@@ -82,8 +98,11 @@ XSH_n7 dsh_n7 x_n7 vdda vdda sky130_fd_pr__pfet_01v8_lvt W=5 L=1 nf=10
 + ad=0.725 as=0.87 pd=7.9 ps=9.48 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1
 
 * vrefn buffer, code 15
-Xn15 vdda 0 hi hi hi hi hi rpin_n15 rnin_n15 vrefp_n15 vrefn_n15 vcm_n15
-+ xp_n15 xp_n15 x_n15 sg_n15 refnet_open
+XBn15 vdda 0 hi vbn_n15 vbp_n15 bias_gen
+XDn15 vrefp_n15 vrefn_n15 vcm_n15 0 vcm_div
+Xn15 vdda 0 vbn_n15 vbp_n15 hi hi hi hi rpin_n15 rnin_n15
++ vcm_n15 lo lo vrefp_n15 vrefn_n15 botp_n15 botn_n15
++ xp_n15 xp_n15 x_n15 sg_n15 refnet
 RPIN_n15 vrefp_src rpin_n15 1k
 RNIN_n15 vrefn_src rnin_n15 1k
 IDAC_n15 vrefp_n15 vrefn_n15 0.18u

@@ -1,21 +1,16 @@
 *------------------------------------------------------------------------------
-* refnet.spice   Reference buffers, bias, divider and decoupling
-*------------------------------------------------------------------------------
-
-*------------------------------------------------------------------------------
-* network with both buffer loops open
+* refnet.spice   Reference buffers, decoupling and MSB switches
 *------------------------------------------------------------------------------
 * Each buffer brings out its follower drain (x) and its shunt gate (sg) as
-* separate ports, so the stability testbench can open the loop at the shunt
-* gate while the rest of the network stays as built. refnet joins them.
-.subckt refnet_open vdda vssa en trim3 trim2 trim1 trim0 vrefp_in vrefn_in
-+ vrefp vrefn vcm xp sgp xn sgn
+* separate ports. The level above joins them, and the stability testbench
+* opens the loop there.
+.subckt refnet vdda vssa vbn vbp trim3 trim2 trim1 trim0 vrefp_in vrefn_in
++ vcm swp8 swn8 vrefp vrefn botp8 botn8 xp sgp xn sgn
 
 * decoupling unit, side in um (16 units a rail, 2 fF/um2 on (side + 0.15)^2)
 .param cdec_side = 24.85
 
-* bias and buffers
-Xbias vdda vssa en vbn vbp bias_gen
+* buffers
 Xbufp vdda vssa vbn vbp trim3 trim2 trim1 trim0 vrefp_in vrefp_b xp sgp refbuf_p
 Xbufn vdda vssa vbn vbp trim3 trim2 trim1 trim0 vrefn_in vrefn_b xn sgn refbuf_n
 
@@ -27,8 +22,9 @@ Cwp vrefp_b vssa  40f
 Rwn vrefn_b vrefn 10
 Cwn vrefn_b vssa  40f
 
-* common-mode divider
-Xdiv vrefp vrefn vcm vssa vcm_div
+* MSB bottom-plate switches, P side then N side
+Xswp vdda vssa vrefp vcm vrefn swp8 swn8 botp8 cdac_sw_b8
+Xswn vdda vssa vrefp vcm vrefn swn8 swp8 botn8 cdac_sw_b8
 
 * vrefp decoupling
 XCP1  vrefp vssa sky130_fd_pr__cap_mim_m3_1 W={cdec_side} L={cdec_side} MF=1 m=1
@@ -66,12 +62,4 @@ XCN14 vrefn vssa sky130_fd_pr__cap_mim_m3_1 W={cdec_side} L={cdec_side} MF=1 m=1
 XCN15 vrefn vssa sky130_fd_pr__cap_mim_m3_1 W={cdec_side} L={cdec_side} MF=1 m=1
 XCN16 vrefn vssa sky130_fd_pr__cap_mim_m3_1 W={cdec_side} L={cdec_side} MF=1 m=1
 
-.ends refnet_open
-
-*------------------------------------------------------------------------------
-* reference network
-*------------------------------------------------------------------------------
-.subckt refnet vdda vssa en trim3 trim2 trim1 trim0 vrefp_in vrefn_in vrefp vrefn vcm
-Xnet vdda vssa en trim3 trim2 trim1 trim0 vrefp_in vrefn_in vrefp vrefn vcm
-+ xp xp xn xn refnet_open
 .ends refnet

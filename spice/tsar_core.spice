@@ -7,9 +7,13 @@
 + swn8 swn7 swn6 swn5 swn4 swn3 swn2 swn1 swn0
 + swh clkc cmp
 
-* references, trim and decoupling
-Xref vdda vssa en trim3 trim2 trim1 trim0 vrefp_in vrefn_in vrefp vrefn vcm
-+ refnet
+* bias and common-mode divider
+Xbias vdda vssa en vbn vbp bias_gen
+Xdiv vrefp vrefn vcm vssa vcm_div
+
+* buffers, decoupling and MSB switches, each buffer loop closed here
+Xref vdda vssa vbn vbp trim3 trim2 trim1 trim0 vrefp_in vrefn_in
++ vcm swp8 swn8 vrefp vrefn botp8 botn8 xp xp xn xn refnet
 
 * rail wiring from refnet to the array
 * Estimated for about 150 um of 2 um met3 (0.125 ohm/sq) and 0.04 fF/um.
@@ -20,10 +24,10 @@ Cwirep vrefp_dac vssa 6f
 Cwiren vrefn_dac vssa 6f
 Cwirec vcm_dac   vssa 6f
 
-* capacitor array with its bottom-plate switches
-Xdac vdda vssa vrefp_dac vcm_dac vrefn_dac topp topn
-+ swp8 swp7 swp6 swp5 swp4 swp3 swp2 swp1 swp0
-+ swn8 swn7 swn6 swn5 swn4 swn3 swn2 swn1 swn0 swh cdac
+* capacitor array with its bottom-plate switches below the MSB
+Xdac vdda vssa vrefp_dac vcm_dac vrefn_dac topp topn botp8 botn8
++ swp7 swp6 swp5 swp4 swp3 swp2 swp1 swp0
++ swn7 swn6 swn5 swn4 swn3 swn2 swn1 swn0 swh cdac
 
 * top-plate sampling
 Xsamplep vdda vssa vinp topp vcm_dac smp smp_cal sample_sw

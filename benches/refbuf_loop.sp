@@ -15,7 +15,7 @@ VINJ  inj       0 dc 0 ac 1
 *------------------------------------------------------------------------------
 * one network per loop and code
 *------------------------------------------------------------------------------
-* Each loop is opened at its shunt gate (sg). The 1 GH choke closes it at DC,
+* Each loop is opened at its shunt gate (sg). The 1 TH choke closes it at DC,
 * and the 1 F capacitor injects the test signal. A copy of the shunt device
 * keeps its gate capacitance on the follower drain (x). Its drain sits on its
 * own source at the rail voltage, so that source also reads the shunt current.
@@ -31,11 +31,11 @@ Xp0 vdda 0 vbn_p0 vbp_p0 lo lo lo lo rpin_p0 rnin_p0
 RPIN_p0 vrefp_src rpin_p0 1k
 RNIN_p0 vrefn_src rnin_p0 1k
 IDAC_p0 vrefp_p0 vrefn_p0 0.18u
-LBRK_p0 x_p0 sg_p0 1G
+LBRK_p0 x_p0 sg_p0 1T
 CINJ_p0 sg_p0 inj 1
 VSH_p0 dsh_p0 0 1.2
-XSH_p0 dsh_p0 x_p0 0 0 sky130_fd_pr__nfet_01v8 W=14 L=0.5 nf=14
-+ ad=2.03 as=2.32 pd=18.06 ps=20.64 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1
+XSH_p0 dsh_p0 x_p0 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=2
++ ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1
 
 * vrefp buffer, code 7
 XBp7 vdda 0 hi vbn_p7 vbp_p7 bias_gen
@@ -46,11 +46,11 @@ Xp7 vdda 0 vbn_p7 vbp_p7 lo hi hi hi rpin_p7 rnin_p7
 RPIN_p7 vrefp_src rpin_p7 1k
 RNIN_p7 vrefn_src rnin_p7 1k
 IDAC_p7 vrefp_p7 vrefn_p7 0.18u
-LBRK_p7 x_p7 sg_p7 1G
+LBRK_p7 x_p7 sg_p7 1T
 CINJ_p7 sg_p7 inj 1
 VSH_p7 dsh_p7 0 1.2
-XSH_p7 dsh_p7 x_p7 0 0 sky130_fd_pr__nfet_01v8 W=14 L=0.5 nf=14
-+ ad=2.03 as=2.32 pd=18.06 ps=20.64 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1
+XSH_p7 dsh_p7 x_p7 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=2
++ ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1
 
 * vrefp buffer, code 15
 XBp15 vdda 0 hi vbn_p15 vbp_p15 bias_gen
@@ -61,11 +61,11 @@ Xp15 vdda 0 vbn_p15 vbp_p15 hi hi hi hi rpin_p15 rnin_p15
 RPIN_p15 vrefp_src rpin_p15 1k
 RNIN_p15 vrefn_src rnin_p15 1k
 IDAC_p15 vrefp_p15 vrefn_p15 0.18u
-LBRK_p15 x_p15 sg_p15 1G
+LBRK_p15 x_p15 sg_p15 1T
 CINJ_p15 sg_p15 inj 1
 VSH_p15 dsh_p15 0 1.2
-XSH_p15 dsh_p15 x_p15 0 0 sky130_fd_pr__nfet_01v8 W=14 L=0.5 nf=14
-+ ad=2.03 as=2.32 pd=18.06 ps=20.64 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1
+XSH_p15 dsh_p15 x_p15 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=2
++ ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1
 
 * vrefn buffer, code 0
 XBn0 vdda 0 hi vbn_n0 vbp_n0 bias_gen
@@ -76,11 +76,11 @@ Xn0 vdda 0 vbn_n0 vbp_n0 lo lo lo lo rpin_n0 rnin_n0
 RPIN_n0 vrefp_src rpin_n0 1k
 RNIN_n0 vrefn_src rnin_n0 1k
 IDAC_n0 vrefp_n0 vrefn_n0 0.18u
-LBRK_n0 x_n0 sg_n0 1G
+LBRK_n0 x_n0 sg_n0 1T
 CINJ_n0 sg_n0 inj 1
 VSH_n0 dsh_n0 0 0.4
-XSH_n0 dsh_n0 x_n0 vdda vdda sky130_fd_pr__pfet_01v8_lvt W=5 L=1 nf=10
-+ ad=0.725 as=0.87 pd=7.9 ps=9.48 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1
+XSH_n0 dsh_n0 x_n0 vdda vdda sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=10
++ ad=1.45 as=1.74 pd=12.9 ps=15.48 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1
 
 * vrefn buffer, code 7
 XBn7 vdda 0 hi vbn_n7 vbp_n7 bias_gen
@@ -91,11 +91,11 @@ Xn7 vdda 0 vbn_n7 vbp_n7 lo hi hi hi rpin_n7 rnin_n7
 RPIN_n7 vrefp_src rpin_n7 1k
 RNIN_n7 vrefn_src rnin_n7 1k
 IDAC_n7 vrefp_n7 vrefn_n7 0.18u
-LBRK_n7 x_n7 sg_n7 1G
+LBRK_n7 x_n7 sg_n7 1T
 CINJ_n7 sg_n7 inj 1
 VSH_n7 dsh_n7 0 0.4
-XSH_n7 dsh_n7 x_n7 vdda vdda sky130_fd_pr__pfet_01v8_lvt W=5 L=1 nf=10
-+ ad=0.725 as=0.87 pd=7.9 ps=9.48 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1
+XSH_n7 dsh_n7 x_n7 vdda vdda sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=10
++ ad=1.45 as=1.74 pd=12.9 ps=15.48 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1
 
 * vrefn buffer, code 15
 XBn15 vdda 0 hi vbn_n15 vbp_n15 bias_gen
@@ -106,11 +106,11 @@ Xn15 vdda 0 vbn_n15 vbp_n15 hi hi hi hi rpin_n15 rnin_n15
 RPIN_n15 vrefp_src rpin_n15 1k
 RNIN_n15 vrefn_src rnin_n15 1k
 IDAC_n15 vrefp_n15 vrefn_n15 0.18u
-LBRK_n15 x_n15 sg_n15 1G
+LBRK_n15 x_n15 sg_n15 1T
 CINJ_n15 sg_n15 inj 1
 VSH_n15 dsh_n15 0 0.4
-XSH_n15 dsh_n15 x_n15 vdda vdda sky130_fd_pr__pfet_01v8_lvt W=5 L=1 nf=10
-+ ad=0.725 as=0.87 pd=7.9 ps=9.48 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1
+XSH_n15 dsh_n15 x_n15 vdda vdda sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=10
++ ad=1.45 as=1.74 pd=12.9 ps=15.48 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1
 
 .control
 set num_threads=1
@@ -141,10 +141,16 @@ foreach net p0 p7 p15 n0 n7 n15
   let loop_deg = 180 / pi * cph(loop)
   let ugf = -1
   let phase = 1
-  meas ac ugf when loop_db=0 fall=1 > /dev/null
+  meas ac ugf when loop_db=0 fall=last > /dev/null
   meas ac phase find loop_deg at=$&ugf > /dev/null
-  if ugf > 0 & phase < 0 & loop_db[0] > 0
-    let pm = 180 + phase
+  * The continuous phase can start a whole turn away, so it is folded
+  * into (-360, 0] before the margin is taken.
+  let folded = phase - 360 * floor(phase / 360)
+  if folded > 0
+    let folded = folded - 360
+  end
+  if ugf > 0 & loop_db[0] > 0
+    let pm = 180 + folded
     let ugf_khz = ugf / 1e3
     echo "pm_deg = $&pm"
     echo "ugf_khz = $&ugf_khz"

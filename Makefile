@@ -53,3 +53,29 @@ pending:
 check: test
 	$(MAKE) pending
 	signoff run signoff/tsar.toml
+
+#------------------------------------------------------------------------------
+# layout
+#------------------------------------------------------------------------------
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+REFNET_SUBCELLS := $(addprefix build/xschem/,refbuf_p.spice refbuf_n.spice cdac_sw_b8.spice)
+
+.PHONY: layout
+layout: build/layout/refnet.gds build/layout/refnet.spice
+
+build/layout/refnet.gds: layout/refnet.tcl layout/place.tcl $(REFNET_SUBCELLS)
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/refnet.tcl > build/layout/refnet.log 2>&1 \
+	    || { tail -20 build/layout/refnet.log; exit 1; }
+
+# The drawn cell holds no estimated rail wiring, so its schematic drops it.
+build/layout/refnet.spice: spice/refnet.spice $(REFNET_SUBCELLS)
+	@mkdir -p build/layout
+	sed -e '/^[RC]w[pn] /d' -e 's/\bvrefp_b\b/vrefp/' -e 's/\bvrefn_b\b/vrefn/' spice/refnet.spice > $@
+	cat $(REFNET_SUBCELLS) >> $@
+
+# layout picture for the documents
+.PHONY: plots-layout
+plots-layout: build/layout/refnet.gds
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/refnet.gds \
+	    $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp doc/refnet_layout.png

@@ -35,148 +35,173 @@ C {devices/lab_pin.sym} 540 30 0 1 {name=l10 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l11 sig_type=std_logic lab=sg}
 C {devices/lab_pin.sym} 540 0 0 1 {name=l12 sig_type=std_logic lab=vssa}
 T {small shunt: little gate load on x} 500 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 780 0 0 0 {name=RX W=0.35 L=360 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 780 -30 0 1 {name=l13 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 780 30 0 1 {name=l14 sig_type=std_logic lab=xr}
-C {devices/lab_pin.sym} 760 0 0 0 {name=l15 sig_type=std_logic lab=vssa}
-T {about 400 kOhm: bounds x above 10 kHz} 760 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 0 0 0 {name=CX model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1040 -30 0 1 {name=l16 sig_type=std_logic lab=xr}
-C {devices/lab_pin.sym} 1040 30 0 1 {name=l17 sig_type=std_logic lab=vssa}
-T {2 pF: no DC path, so x carries no code-dependent current} 1020 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 0 0 0 {name=CVG model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 780 -30 0 1 {name=l13 sig_type=std_logic lab=vg}
+C {devices/lab_pin.sym} 780 30 0 1 {name=l14 sig_type=std_logic lab=vssa}
+T {0.8 pF holds the follower gate, so the follower acts with its full gm near crossover} 760 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1040 0 0 0 {name=RX W=0.35 L=400 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1040 -30 0 1 {name=l15 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 1040 30 0 1 {name=l16 sig_type=std_logic lab=xr}
+C {devices/lab_pin.sym} 1020 0 0 0 {name=l17 sig_type=std_logic lab=vssa}
+T {about 370 kOhm: bounds x near crossover for phase margin} 1020 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 0 0 0 {name=CX model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 -30 0 1 {name=l18 sig_type=std_logic lab=xr}
+C {devices/lab_pin.sym} 1300 30 0 1 {name=l19 sig_type=std_logic lab=vssa}
+T {0.3 pF blocks DC, so x draws no code-dependent current. At 2 pF x recovered too slowly after a code change.} 1280 45 0 0 0.2 0.2 {}
 T {fixed bias} -20 240 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MIB L=2 W=5 nf=5 mult=1 ad=0.87 as=0.87 pd=7.74 ps=7.74 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 270 0 1 {name=l18 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 20 330 0 1 {name=l19 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} -20 300 0 0 {name=l20 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 20 300 0 1 {name=l21 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 20 270 0 1 {name=l20 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 20 330 0 1 {name=l21 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} -20 300 0 0 {name=l22 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 20 300 0 1 {name=l23 sig_type=std_logic lab=vssa}
 T {five units: follower bias, sets the slew at x} -20 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 300 0 0 {name=MIR L=2 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 270 0 1 {name=l22 sig_type=std_logic lab=vg}
-C {devices/lab_pin.sym} 280 330 0 1 {name=l23 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 240 300 0 0 {name=l24 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 280 300 0 1 {name=l25 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 280 270 0 1 {name=l24 sig_type=std_logic lab=vg}
+C {devices/lab_pin.sym} 280 330 0 1 {name=l25 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 240 300 0 0 {name=l26 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 280 300 0 1 {name=l27 sig_type=std_logic lab=vssa}
 T {one unit: replica bias} 240 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 300 0 0 {name=MND L=2 W=2 nf=2 mult=1 ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 540 270 0 1 {name=l26 sig_type=std_logic lab=vbpa}
-C {devices/lab_pin.sym} 540 330 0 1 {name=l27 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 500 300 0 0 {name=l28 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 540 300 0 1 {name=l29 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 540 270 0 1 {name=l28 sig_type=std_logic lab=vbpa}
+C {devices/lab_pin.sym} 540 330 0 1 {name=l29 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 500 300 0 0 {name=l30 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 540 300 0 1 {name=l31 sig_type=std_logic lab=vssa}
 T {two units feed the local Ia line} 500 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 780 300 0 0 {name=MPD L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 800 270 0 1 {name=l30 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 800 330 0 1 {name=l31 sig_type=std_logic lab=vbpa}
-C {devices/lab_pin.sym} 760 300 0 0 {name=l32 sig_type=std_logic lab=vbpa}
-C {devices/lab_pin.sym} 800 300 0 1 {name=l33 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 800 270 0 1 {name=l32 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 800 330 0 1 {name=l33 sig_type=std_logic lab=vbpa}
+C {devices/lab_pin.sym} 760 300 0 0 {name=l34 sig_type=std_logic lab=vbpa}
+C {devices/lab_pin.sym} 800 300 0 1 {name=l35 sig_type=std_logic lab=vdda}
 T {local diode, one Ia unit: a short line settles within a clock} 760 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 300 0 0 {name=MIA L=1 W=4 nf=4 mult=1 ad=0.58 as=0.87 pd=5.16 ps=7.74 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 270 0 1 {name=l34 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 1060 330 0 1 {name=l35 sig_type=std_logic lab=vrefp}
-C {devices/lab_pin.sym} 1020 300 0 0 {name=l36 sig_type=std_logic lab=vbpa}
-C {devices/lab_pin.sym} 1060 300 0 1 {name=l37 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 1060 270 0 1 {name=l36 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 1060 330 0 1 {name=l37 sig_type=std_logic lab=vrefp}
+C {devices/lab_pin.sym} 1020 300 0 0 {name=l38 sig_type=std_logic lab=vbpa}
+C {devices/lab_pin.sym} 1060 300 0 1 {name=l39 sig_type=std_logic lab=vdda}
 T {base: code 0 regulates and fails the calibration} 1020 345 0 0 0.2 0.2 {}
 T {trim: each bit switches the gates of its Ia units between vbpa and vdda} -20 540 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MTI3n L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 570 0 1 {name=l38 sig_type=std_logic lab=t3b}
-C {devices/lab_pin.sym} 20 630 0 1 {name=l39 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} -20 600 0 0 {name=l40 sig_type=std_logic lab=trim3}
-C {devices/lab_pin.sym} 20 600 0 1 {name=l41 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 20 570 0 1 {name=l40 sig_type=std_logic lab=t3b}
+C {devices/lab_pin.sym} 20 630 0 1 {name=l41 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l42 sig_type=std_logic lab=trim3}
+C {devices/lab_pin.sym} 20 600 0 1 {name=l43 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/pfet_01v8.sym} 260 600 0 0 {name=MTI3p L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 570 0 1 {name=l42 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 280 630 0 1 {name=l43 sig_type=std_logic lab=t3b}
-C {devices/lab_pin.sym} 240 600 0 0 {name=l44 sig_type=std_logic lab=trim3}
-C {devices/lab_pin.sym} 280 600 0 1 {name=l45 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 280 570 0 1 {name=l44 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 280 630 0 1 {name=l45 sig_type=std_logic lab=t3b}
+C {devices/lab_pin.sym} 240 600 0 0 {name=l46 sig_type=std_logic lab=trim3}
+C {devices/lab_pin.sym} 280 600 0 1 {name=l47 sig_type=std_logic lab=vdda}
 C {sky130_fd_pr/pfet_01v8.sym} 520 600 0 0 {name=MPS3 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 540 570 0 1 {name=l46 sig_type=std_logic lab=vbpa}
-C {devices/lab_pin.sym} 540 630 0 1 {name=l47 sig_type=std_logic lab=g3}
-C {devices/lab_pin.sym} 500 600 0 0 {name=l48 sig_type=std_logic lab=t3b}
-C {devices/lab_pin.sym} 540 600 0 1 {name=l49 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 780 600 0 0 {name=MPU3 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 800 570 0 1 {name=l50 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 800 630 0 1 {name=l51 sig_type=std_logic lab=g3}
-C {devices/lab_pin.sym} 760 600 0 0 {name=l52 sig_type=std_logic lab=trim3}
-C {devices/lab_pin.sym} 800 600 0 1 {name=l53 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 600 0 0 {name=MIA3 L=1 W=48 nf=48 mult=1 ad=6.96 as=7.25 pd=61.92 ps=64.5 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 570 0 1 {name=l54 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 1060 630 0 1 {name=l55 sig_type=std_logic lab=vrefp}
-C {devices/lab_pin.sym} 1020 600 0 0 {name=l56 sig_type=std_logic lab=g3}
-C {devices/lab_pin.sym} 1060 600 0 1 {name=l57 sig_type=std_logic lab=vdda}
-T {48 Ia units} 1020 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 600 0 0 {name=MTI2n L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 570 0 1 {name=l58 sig_type=std_logic lab=t2b}
-C {devices/lab_pin.sym} 1320 630 0 1 {name=l59 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 1280 600 0 0 {name=l60 sig_type=std_logic lab=trim2}
-C {devices/lab_pin.sym} 1320 600 0 1 {name=l61 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 600 0 0 {name=MTI2p L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1580 570 0 1 {name=l62 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 1580 630 0 1 {name=l63 sig_type=std_logic lab=t2b}
-C {devices/lab_pin.sym} 1540 600 0 0 {name=l64 sig_type=std_logic lab=trim2}
-C {devices/lab_pin.sym} 1580 600 0 1 {name=l65 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 1820 600 0 0 {name=MPS2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1840 570 0 1 {name=l66 sig_type=std_logic lab=vbpa}
-C {devices/lab_pin.sym} 1840 630 0 1 {name=l67 sig_type=std_logic lab=g2}
-C {devices/lab_pin.sym} 1800 600 0 0 {name=l68 sig_type=std_logic lab=t2b}
-C {devices/lab_pin.sym} 1840 600 0 1 {name=l69 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=MPU2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 870 0 1 {name=l70 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 20 930 0 1 {name=l71 sig_type=std_logic lab=g2}
-C {devices/lab_pin.sym} -20 900 0 0 {name=l72 sig_type=std_logic lab=trim2}
-C {devices/lab_pin.sym} 20 900 0 1 {name=l73 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 260 900 0 0 {name=MIA2 L=1 W=24 nf=24 mult=1 ad=3.48 as=3.77 pd=30.96 ps=33.54 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 870 0 1 {name=l74 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 280 930 0 1 {name=l75 sig_type=std_logic lab=vrefp}
-C {devices/lab_pin.sym} 240 900 0 0 {name=l76 sig_type=std_logic lab=g2}
-C {devices/lab_pin.sym} 280 900 0 1 {name=l77 sig_type=std_logic lab=vdda}
-T {24 Ia units} 240 945 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 900 0 0 {name=MTI1n L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 540 870 0 1 {name=l78 sig_type=std_logic lab=t1b}
-C {devices/lab_pin.sym} 540 930 0 1 {name=l79 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 500 900 0 0 {name=l80 sig_type=std_logic lab=trim1}
-C {devices/lab_pin.sym} 540 900 0 1 {name=l81 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 780 900 0 0 {name=MTI1p L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 800 870 0 1 {name=l82 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 800 930 0 1 {name=l83 sig_type=std_logic lab=t1b}
-C {devices/lab_pin.sym} 760 900 0 0 {name=l84 sig_type=std_logic lab=trim1}
-C {devices/lab_pin.sym} 800 900 0 1 {name=l85 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 900 0 0 {name=MPS1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 870 0 1 {name=l86 sig_type=std_logic lab=vbpa}
-C {devices/lab_pin.sym} 1060 930 0 1 {name=l87 sig_type=std_logic lab=g1}
-C {devices/lab_pin.sym} 1020 900 0 0 {name=l88 sig_type=std_logic lab=t1b}
-C {devices/lab_pin.sym} 1060 900 0 1 {name=l89 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 900 0 0 {name=MPU1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 870 0 1 {name=l90 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 1320 930 0 1 {name=l91 sig_type=std_logic lab=g1}
-C {devices/lab_pin.sym} 1280 900 0 0 {name=l92 sig_type=std_logic lab=trim1}
-C {devices/lab_pin.sym} 1320 900 0 1 {name=l93 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 900 0 0 {name=MIA1 L=1 W=12 nf=12 mult=1 ad=1.74 as=2.03 pd=15.48 ps=18.06 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1580 870 0 1 {name=l94 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 1580 930 0 1 {name=l95 sig_type=std_logic lab=vrefp}
-C {devices/lab_pin.sym} 1540 900 0 0 {name=l96 sig_type=std_logic lab=g1}
-C {devices/lab_pin.sym} 1580 900 0 1 {name=l97 sig_type=std_logic lab=vdda}
-T {12 Ia units} 1540 945 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 900 0 0 {name=MTI0n L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1840 870 0 1 {name=l98 sig_type=std_logic lab=t0b}
-C {devices/lab_pin.sym} 1840 930 0 1 {name=l99 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 1800 900 0 0 {name=l100 sig_type=std_logic lab=trim0}
-C {devices/lab_pin.sym} 1840 900 0 1 {name=l101 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MTI0p L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1170 0 1 {name=l102 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 20 1230 0 1 {name=l103 sig_type=std_logic lab=t0b}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=l104 sig_type=std_logic lab=trim0}
-C {devices/lab_pin.sym} 20 1200 0 1 {name=l105 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 260 1200 0 0 {name=MPS0 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 1170 0 1 {name=l106 sig_type=std_logic lab=vbpa}
-C {devices/lab_pin.sym} 280 1230 0 1 {name=l107 sig_type=std_logic lab=g0}
-C {devices/lab_pin.sym} 240 1200 0 0 {name=l108 sig_type=std_logic lab=t0b}
-C {devices/lab_pin.sym} 280 1200 0 1 {name=l109 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 520 1200 0 0 {name=MPU0 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 540 1170 0 1 {name=l110 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 540 1230 0 1 {name=l111 sig_type=std_logic lab=g0}
-C {devices/lab_pin.sym} 500 1200 0 0 {name=l112 sig_type=std_logic lab=trim0}
-C {devices/lab_pin.sym} 540 1200 0 1 {name=l113 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 780 1200 0 0 {name=MIA0 L=1 W=6 nf=6 mult=1 ad=0.87 as=1.16 pd=7.74 ps=10.32 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 800 1170 0 1 {name=l114 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 800 1230 0 1 {name=l115 sig_type=std_logic lab=vrefp}
-C {devices/lab_pin.sym} 760 1200 0 0 {name=l116 sig_type=std_logic lab=g0}
-C {devices/lab_pin.sym} 800 1200 0 1 {name=l117 sig_type=std_logic lab=vdda}
-T {6 Ia units: six a code, about 3.4 uA net at tt} 760 1245 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 540 570 0 1 {name=l48 sig_type=std_logic lab=vbpa}
+C {devices/lab_pin.sym} 540 630 0 1 {name=l49 sig_type=std_logic lab=g3}
+C {devices/lab_pin.sym} 500 600 0 0 {name=l50 sig_type=std_logic lab=t3b}
+C {devices/lab_pin.sym} 540 600 0 1 {name=l51 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 780 600 0 0 {name=MNS3 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 570 0 1 {name=l52 sig_type=std_logic lab=g3}
+C {devices/lab_pin.sym} 800 630 0 1 {name=l53 sig_type=std_logic lab=vbpa}
+C {devices/lab_pin.sym} 760 600 0 0 {name=l54 sig_type=std_logic lab=trim3}
+C {devices/lab_pin.sym} 800 600 0 1 {name=l55 sig_type=std_logic lab=vssa}
+T {NMOS half of the pass gate: the PMOS alone stops near its threshold at ss_cold} 760 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 600 0 0 {name=MPU3 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 570 0 1 {name=l56 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 1060 630 0 1 {name=l57 sig_type=std_logic lab=g3}
+C {devices/lab_pin.sym} 1020 600 0 0 {name=l58 sig_type=std_logic lab=trim3}
+C {devices/lab_pin.sym} 1060 600 0 1 {name=l59 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 600 0 0 {name=MIA3 L=1 W=48 nf=48 mult=1 ad=6.96 as=7.25 pd=61.92 ps=64.5 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 570 0 1 {name=l60 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 1320 630 0 1 {name=l61 sig_type=std_logic lab=vrefp}
+C {devices/lab_pin.sym} 1280 600 0 0 {name=l62 sig_type=std_logic lab=g3}
+C {devices/lab_pin.sym} 1320 600 0 1 {name=l63 sig_type=std_logic lab=vdda}
+T {48 Ia units} 1280 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 600 0 0 {name=MTI2n L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 570 0 1 {name=l64 sig_type=std_logic lab=t2b}
+C {devices/lab_pin.sym} 1580 630 0 1 {name=l65 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 1540 600 0 0 {name=l66 sig_type=std_logic lab=trim2}
+C {devices/lab_pin.sym} 1580 600 0 1 {name=l67 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 1820 600 0 0 {name=MTI2p L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1840 570 0 1 {name=l68 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 1840 630 0 1 {name=l69 sig_type=std_logic lab=t2b}
+C {devices/lab_pin.sym} 1800 600 0 0 {name=l70 sig_type=std_logic lab=trim2}
+C {devices/lab_pin.sym} 1840 600 0 1 {name=l71 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=MPS2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 870 0 1 {name=l72 sig_type=std_logic lab=vbpa}
+C {devices/lab_pin.sym} 20 930 0 1 {name=l73 sig_type=std_logic lab=g2}
+C {devices/lab_pin.sym} -20 900 0 0 {name=l74 sig_type=std_logic lab=t2b}
+C {devices/lab_pin.sym} 20 900 0 1 {name=l75 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 260 900 0 0 {name=MNS2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 870 0 1 {name=l76 sig_type=std_logic lab=g2}
+C {devices/lab_pin.sym} 280 930 0 1 {name=l77 sig_type=std_logic lab=vbpa}
+C {devices/lab_pin.sym} 240 900 0 0 {name=l78 sig_type=std_logic lab=trim2}
+C {devices/lab_pin.sym} 280 900 0 1 {name=l79 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 520 900 0 0 {name=MPU2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 870 0 1 {name=l80 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 540 930 0 1 {name=l81 sig_type=std_logic lab=g2}
+C {devices/lab_pin.sym} 500 900 0 0 {name=l82 sig_type=std_logic lab=trim2}
+C {devices/lab_pin.sym} 540 900 0 1 {name=l83 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 780 900 0 0 {name=MIA2 L=1 W=24 nf=24 mult=1 ad=3.48 as=3.77 pd=30.96 ps=33.54 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 870 0 1 {name=l84 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 800 930 0 1 {name=l85 sig_type=std_logic lab=vrefp}
+C {devices/lab_pin.sym} 760 900 0 0 {name=l86 sig_type=std_logic lab=g2}
+C {devices/lab_pin.sym} 800 900 0 1 {name=l87 sig_type=std_logic lab=vdda}
+T {24 Ia units} 760 945 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 900 0 0 {name=MTI1n L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 870 0 1 {name=l88 sig_type=std_logic lab=t1b}
+C {devices/lab_pin.sym} 1060 930 0 1 {name=l89 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 1020 900 0 0 {name=l90 sig_type=std_logic lab=trim1}
+C {devices/lab_pin.sym} 1060 900 0 1 {name=l91 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 900 0 0 {name=MTI1p L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 870 0 1 {name=l92 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 1320 930 0 1 {name=l93 sig_type=std_logic lab=t1b}
+C {devices/lab_pin.sym} 1280 900 0 0 {name=l94 sig_type=std_logic lab=trim1}
+C {devices/lab_pin.sym} 1320 900 0 1 {name=l95 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 900 0 0 {name=MPS1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 870 0 1 {name=l96 sig_type=std_logic lab=vbpa}
+C {devices/lab_pin.sym} 1580 930 0 1 {name=l97 sig_type=std_logic lab=g1}
+C {devices/lab_pin.sym} 1540 900 0 0 {name=l98 sig_type=std_logic lab=t1b}
+C {devices/lab_pin.sym} 1580 900 0 1 {name=l99 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 900 0 0 {name=MNS1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1840 870 0 1 {name=l100 sig_type=std_logic lab=g1}
+C {devices/lab_pin.sym} 1840 930 0 1 {name=l101 sig_type=std_logic lab=vbpa}
+C {devices/lab_pin.sym} 1800 900 0 0 {name=l102 sig_type=std_logic lab=trim1}
+C {devices/lab_pin.sym} 1840 900 0 1 {name=l103 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MPU1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1170 0 1 {name=l104 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 20 1230 0 1 {name=l105 sig_type=std_logic lab=g1}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l106 sig_type=std_logic lab=trim1}
+C {devices/lab_pin.sym} 20 1200 0 1 {name=l107 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 260 1200 0 0 {name=MIA1 L=1 W=12 nf=12 mult=1 ad=1.74 as=2.03 pd=15.48 ps=18.06 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 1170 0 1 {name=l108 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 280 1230 0 1 {name=l109 sig_type=std_logic lab=vrefp}
+C {devices/lab_pin.sym} 240 1200 0 0 {name=l110 sig_type=std_logic lab=g1}
+C {devices/lab_pin.sym} 280 1200 0 1 {name=l111 sig_type=std_logic lab=vdda}
+T {12 Ia units} 240 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1200 0 0 {name=MTI0n L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 1170 0 1 {name=l112 sig_type=std_logic lab=t0b}
+C {devices/lab_pin.sym} 540 1230 0 1 {name=l113 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 500 1200 0 0 {name=l114 sig_type=std_logic lab=trim0}
+C {devices/lab_pin.sym} 540 1200 0 1 {name=l115 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 780 1200 0 0 {name=MTI0p L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 1170 0 1 {name=l116 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 800 1230 0 1 {name=l117 sig_type=std_logic lab=t0b}
+C {devices/lab_pin.sym} 760 1200 0 0 {name=l118 sig_type=std_logic lab=trim0}
+C {devices/lab_pin.sym} 800 1200 0 1 {name=l119 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1200 0 0 {name=MPS0 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 1170 0 1 {name=l120 sig_type=std_logic lab=vbpa}
+C {devices/lab_pin.sym} 1060 1230 0 1 {name=l121 sig_type=std_logic lab=g0}
+C {devices/lab_pin.sym} 1020 1200 0 0 {name=l122 sig_type=std_logic lab=t0b}
+C {devices/lab_pin.sym} 1060 1200 0 1 {name=l123 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1200 0 0 {name=MNS0 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 1170 0 1 {name=l124 sig_type=std_logic lab=g0}
+C {devices/lab_pin.sym} 1320 1230 0 1 {name=l125 sig_type=std_logic lab=vbpa}
+C {devices/lab_pin.sym} 1280 1200 0 0 {name=l126 sig_type=std_logic lab=trim0}
+C {devices/lab_pin.sym} 1320 1200 0 1 {name=l127 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 1200 0 0 {name=MPU0 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 1170 0 1 {name=l128 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 1580 1230 0 1 {name=l129 sig_type=std_logic lab=g0}
+C {devices/lab_pin.sym} 1540 1200 0 0 {name=l130 sig_type=std_logic lab=trim0}
+C {devices/lab_pin.sym} 1580 1200 0 1 {name=l131 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 1820 1200 0 0 {name=MIA0 L=1 W=6 nf=6 mult=1 ad=0.87 as=1.16 pd=7.74 ps=10.32 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1840 1170 0 1 {name=l132 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 1840 1230 0 1 {name=l133 sig_type=std_logic lab=vrefp}
+C {devices/lab_pin.sym} 1800 1200 0 0 {name=l134 sig_type=std_logic lab=g0}
+C {devices/lab_pin.sym} 1840 1200 0 1 {name=l135 sig_type=std_logic lab=vdda}
+T {6 Ia units: six a code, about 3.4 uA net at tt} 1800 1245 0 0 0.2 0.2 {}

@@ -84,108 +84,49 @@ C {devices/lab_pin.sym} 1060 330 0 1 {name=l40 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 1020 300 0 0 {name=l41 sig_type=std_logic lab=vbna}
 C {devices/lab_pin.sym} 1060 300 0 1 {name=l42 sig_type=std_logic lab=vssa}
 T {base: code 0 regulates and fails the calibration} 1020 345 0 0 0.2 0.2 {}
-T {trim: each bit switches the gates of its Ia units between vbna and vssa} -20 540 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MTI3n L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 570 0 1 {name=l43 sig_type=std_logic lab=t3b}
+T {trim: each bit switches the drains of its Ia units onto vrefn} -20 540 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MIA3 L=2 W=48 nf=48 mult=1 ad=6.96 as=7.25 pd=61.92 ps=64.5 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 570 0 1 {name=l43 sig_type=std_logic lab=d3}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l44 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} -20 600 0 0 {name=l45 sig_type=std_logic lab=trim3}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l45 sig_type=std_logic lab=vbna}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l46 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 260 600 0 0 {name=MTI3p L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 570 0 1 {name=l47 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 280 630 0 1 {name=l48 sig_type=std_logic lab=t3b}
+T {48 Ia units} -20 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 600 0 0 {name=MSW3 L=0.15 W=2.0 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 570 0 1 {name=l47 sig_type=std_logic lab=vrefn}
+C {devices/lab_pin.sym} 280 630 0 1 {name=l48 sig_type=std_logic lab=d3}
 C {devices/lab_pin.sym} 240 600 0 0 {name=l49 sig_type=std_logic lab=trim3}
-C {devices/lab_pin.sym} 280 600 0 1 {name=l50 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 520 600 0 0 {name=MNS3 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 540 570 0 1 {name=l51 sig_type=std_logic lab=g3}
-C {devices/lab_pin.sym} 540 630 0 1 {name=l52 sig_type=std_logic lab=vbna}
-C {devices/lab_pin.sym} 500 600 0 0 {name=l53 sig_type=std_logic lab=trim3}
+C {devices/lab_pin.sym} 280 600 0 1 {name=l50 sig_type=std_logic lab=vssa}
+T {drain switch: the gates of the Ia units stay on vbna, so a code change moves no gate charge} 240 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 600 0 0 {name=MIA2 L=2 W=24 nf=24 mult=1 ad=3.48 as=3.77 pd=30.96 ps=33.54 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 570 0 1 {name=l51 sig_type=std_logic lab=d2}
+C {devices/lab_pin.sym} 540 630 0 1 {name=l52 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 500 600 0 0 {name=l53 sig_type=std_logic lab=vbna}
 C {devices/lab_pin.sym} 540 600 0 1 {name=l54 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 780 600 0 0 {name=MNP3 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 800 570 0 1 {name=l55 sig_type=std_logic lab=g3}
-C {devices/lab_pin.sym} 800 630 0 1 {name=l56 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 760 600 0 0 {name=l57 sig_type=std_logic lab=t3b}
+T {24 Ia units} 500 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 600 0 0 {name=MSW2 L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 570 0 1 {name=l55 sig_type=std_logic lab=vrefn}
+C {devices/lab_pin.sym} 800 630 0 1 {name=l56 sig_type=std_logic lab=d2}
+C {devices/lab_pin.sym} 760 600 0 0 {name=l57 sig_type=std_logic lab=trim2}
 C {devices/lab_pin.sym} 800 600 0 1 {name=l58 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 600 0 0 {name=MIA3 L=2 W=48 nf=48 mult=1 ad=6.96 as=7.25 pd=61.92 ps=64.5 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 570 0 1 {name=l59 sig_type=std_logic lab=vrefn}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 600 0 0 {name=MIA1 L=2 W=12 nf=12 mult=1 ad=1.74 as=2.03 pd=15.48 ps=18.06 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 570 0 1 {name=l59 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 1060 630 0 1 {name=l60 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 1020 600 0 0 {name=l61 sig_type=std_logic lab=g3}
+C {devices/lab_pin.sym} 1020 600 0 0 {name=l61 sig_type=std_logic lab=vbna}
 C {devices/lab_pin.sym} 1060 600 0 1 {name=l62 sig_type=std_logic lab=vssa}
-T {48 Ia units} 1020 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 600 0 0 {name=MTI2n L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 570 0 1 {name=l63 sig_type=std_logic lab=t2b}
-C {devices/lab_pin.sym} 1320 630 0 1 {name=l64 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 1280 600 0 0 {name=l65 sig_type=std_logic lab=trim2}
+T {12 Ia units} 1020 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 600 0 0 {name=MSW1 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 570 0 1 {name=l63 sig_type=std_logic lab=vrefn}
+C {devices/lab_pin.sym} 1320 630 0 1 {name=l64 sig_type=std_logic lab=d1}
+C {devices/lab_pin.sym} 1280 600 0 0 {name=l65 sig_type=std_logic lab=trim1}
 C {devices/lab_pin.sym} 1320 600 0 1 {name=l66 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 600 0 0 {name=MTI2p L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1580 570 0 1 {name=l67 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 1580 630 0 1 {name=l68 sig_type=std_logic lab=t2b}
-C {devices/lab_pin.sym} 1540 600 0 0 {name=l69 sig_type=std_logic lab=trim2}
-C {devices/lab_pin.sym} 1580 600 0 1 {name=l70 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 600 0 0 {name=MNS2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1840 570 0 1 {name=l71 sig_type=std_logic lab=g2}
-C {devices/lab_pin.sym} 1840 630 0 1 {name=l72 sig_type=std_logic lab=vbna}
-C {devices/lab_pin.sym} 1800 600 0 0 {name=l73 sig_type=std_logic lab=trim2}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 600 0 0 {name=MIA0 L=2 W=6 nf=6 mult=1 ad=0.87 as=1.16 pd=7.74 ps=10.32 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 570 0 1 {name=l67 sig_type=std_logic lab=d0}
+C {devices/lab_pin.sym} 1580 630 0 1 {name=l68 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 1540 600 0 0 {name=l69 sig_type=std_logic lab=vbna}
+C {devices/lab_pin.sym} 1580 600 0 1 {name=l70 sig_type=std_logic lab=vssa}
+T {6 Ia units: six a code, about 3.4 uA net at tt} 1540 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 600 0 0 {name=MSW0 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1840 570 0 1 {name=l71 sig_type=std_logic lab=vrefn}
+C {devices/lab_pin.sym} 1840 630 0 1 {name=l72 sig_type=std_logic lab=d0}
+C {devices/lab_pin.sym} 1800 600 0 0 {name=l73 sig_type=std_logic lab=trim0}
 C {devices/lab_pin.sym} 1840 600 0 1 {name=l74 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MNP2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 870 0 1 {name=l75 sig_type=std_logic lab=g2}
-C {devices/lab_pin.sym} 20 930 0 1 {name=l76 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} -20 900 0 0 {name=l77 sig_type=std_logic lab=t2b}
-C {devices/lab_pin.sym} 20 900 0 1 {name=l78 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 260 900 0 0 {name=MIA2 L=2 W=24 nf=24 mult=1 ad=3.48 as=3.77 pd=30.96 ps=33.54 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 870 0 1 {name=l79 sig_type=std_logic lab=vrefn}
-C {devices/lab_pin.sym} 280 930 0 1 {name=l80 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 240 900 0 0 {name=l81 sig_type=std_logic lab=g2}
-C {devices/lab_pin.sym} 280 900 0 1 {name=l82 sig_type=std_logic lab=vssa}
-T {24 Ia units} 240 945 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 900 0 0 {name=MTI1n L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 540 870 0 1 {name=l83 sig_type=std_logic lab=t1b}
-C {devices/lab_pin.sym} 540 930 0 1 {name=l84 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 500 900 0 0 {name=l85 sig_type=std_logic lab=trim1}
-C {devices/lab_pin.sym} 540 900 0 1 {name=l86 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 780 900 0 0 {name=MTI1p L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 800 870 0 1 {name=l87 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 800 930 0 1 {name=l88 sig_type=std_logic lab=t1b}
-C {devices/lab_pin.sym} 760 900 0 0 {name=l89 sig_type=std_logic lab=trim1}
-C {devices/lab_pin.sym} 800 900 0 1 {name=l90 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 900 0 0 {name=MNS1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 870 0 1 {name=l91 sig_type=std_logic lab=g1}
-C {devices/lab_pin.sym} 1060 930 0 1 {name=l92 sig_type=std_logic lab=vbna}
-C {devices/lab_pin.sym} 1020 900 0 0 {name=l93 sig_type=std_logic lab=trim1}
-C {devices/lab_pin.sym} 1060 900 0 1 {name=l94 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 900 0 0 {name=MNP1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 870 0 1 {name=l95 sig_type=std_logic lab=g1}
-C {devices/lab_pin.sym} 1320 930 0 1 {name=l96 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 1280 900 0 0 {name=l97 sig_type=std_logic lab=t1b}
-C {devices/lab_pin.sym} 1320 900 0 1 {name=l98 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 900 0 0 {name=MIA1 L=2 W=12 nf=12 mult=1 ad=1.74 as=2.03 pd=15.48 ps=18.06 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1580 870 0 1 {name=l99 sig_type=std_logic lab=vrefn}
-C {devices/lab_pin.sym} 1580 930 0 1 {name=l100 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 1540 900 0 0 {name=l101 sig_type=std_logic lab=g1}
-C {devices/lab_pin.sym} 1580 900 0 1 {name=l102 sig_type=std_logic lab=vssa}
-T {12 Ia units} 1540 945 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 900 0 0 {name=MTI0n L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1840 870 0 1 {name=l103 sig_type=std_logic lab=t0b}
-C {devices/lab_pin.sym} 1840 930 0 1 {name=l104 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 1800 900 0 0 {name=l105 sig_type=std_logic lab=trim0}
-C {devices/lab_pin.sym} 1840 900 0 1 {name=l106 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MTI0p L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1170 0 1 {name=l107 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 20 1230 0 1 {name=l108 sig_type=std_logic lab=t0b}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=l109 sig_type=std_logic lab=trim0}
-C {devices/lab_pin.sym} 20 1200 0 1 {name=l110 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 260 1200 0 0 {name=MNS0 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 1170 0 1 {name=l111 sig_type=std_logic lab=g0}
-C {devices/lab_pin.sym} 280 1230 0 1 {name=l112 sig_type=std_logic lab=vbna}
-C {devices/lab_pin.sym} 240 1200 0 0 {name=l113 sig_type=std_logic lab=trim0}
-C {devices/lab_pin.sym} 280 1200 0 1 {name=l114 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 520 1200 0 0 {name=MNP0 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 540 1170 0 1 {name=l115 sig_type=std_logic lab=g0}
-C {devices/lab_pin.sym} 540 1230 0 1 {name=l116 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 500 1200 0 0 {name=l117 sig_type=std_logic lab=t0b}
-C {devices/lab_pin.sym} 540 1200 0 1 {name=l118 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 780 1200 0 0 {name=MIA0 L=2 W=6 nf=6 mult=1 ad=0.87 as=1.16 pd=7.74 ps=10.32 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 800 1170 0 1 {name=l119 sig_type=std_logic lab=vrefn}
-C {devices/lab_pin.sym} 800 1230 0 1 {name=l120 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 760 1200 0 0 {name=l121 sig_type=std_logic lab=g0}
-C {devices/lab_pin.sym} 800 1200 0 1 {name=l122 sig_type=std_logic lab=vssa}
-T {6 Ia units: six a code, about 3.4 uA net at tt} 760 1245 0 0 0.2 0.2 {}

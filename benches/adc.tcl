@@ -23,6 +23,8 @@ set vdd     $::env(SIGNOFF_VDD)
 set period     125e-9
 set vrefp_in   1.2
 set vrefn_in   0.4
+set full_scale [expr {2*($vrefp_in - $vrefn_in)}]
+set nominal    [expr {$full_scale/1024}]
 # The run starts from the enabled operating point, because the divider takes
 # tens of microseconds to start and its start-up is not what this bench
 # measures. Reset is released once the buffers have moved to the top code.
@@ -35,10 +37,24 @@ set calibrated [expr {$release + 256*$period}]
 set window     2e-6
 set fractions  {-0.75 -0.5 -0.25 0.03 0.25 0.5 0.75}
 set guard      0.25e-6
+# The last conversion of a window is read out within 1.3 us, so the codes of
+# a group of windows are complete eight clocks after its end.
+set readout    1e-6
 set logic_high [expr {0.5*$vdd}]
 set cosim      [file join $root build cosim sar_ctrl_cosim]
 
-set blocks [list cdac refnet tsar_core]
+# points beside the code 256 and 768 edges, in LSB from each edge
+set edge_codes   {256 768}
+set edge_spacing 1.5
+
+# transition runs
+set tracked    0.2e-6
+set delay      2e-9
+set hold       2e-6
+set cal_input  63
+set margin     1.5
+set charge_tolerance 0.01
+set trim_step_limit  0.1
 
 #------------------------------------------------------------------------------
 # helpers
@@ -48,25 +64,55 @@ proc fail {message} {
     exit 1
 }
 
+proc read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 proc write_file {path text} {
     set channel [open $path w]
     puts $channel $text
     close $channel
 }
 
-proc deck_top {title} {
-    global header netlist root blocks
-    set text "* $title\n.include $header\n.include $netlist\n"
-    foreach block $blocks {
-        append text ".include [file join $root spice $block.spice]\n"
+proc stamp {name} {
+    puts stderr "adc: [clock format [clock seconds] -format %T] $name"
+}
+
+# a deck of benches/ with this corner's models and cells and its fields filled
+proc deck_text {name {fields {}}} {
+    global root header netlist vdd
+    set text [read_file [file join $root benches $name.sp]]
+    set map [list {$ROOT} $root]
+    dict for {key value} $fields {
+        lappend map "@$key@" $value
     }
-    return $text
+    set text [string map $map $text]
+    set lines [split $text \n]
+    return "[lindex $lines 0]\n.include $header\n.include $netlist\n.param vdd=$vdd\n[join [lrange $lines 1 end] \n]"
+}
+
+proc check_filled {name text} {
+    if {[regexp {@[A-Z][A-Z0-9_]*@} $text field]} {
+        fail "$name: field $field is not filled"
+    }
+}
+
+proc check_log {name log text} {
+    foreach pattern {{\merror\M} {timestep too small} {singular matrix} {meas.*failed}} {
+        if {[regexp -line -nocase "^.*$pattern.*$" $text line]} {
+            fail "$name: $line (see $log)"
+        }
+    }
 }
 
 # runs one deck in the bench folder and returns its log
 proc run_deck {name text} {
     global folder
-    puts stderr "adc: [clock format [clock seconds] -format %T] $name"
+    stamp $name
+    check_filled $name $text
     write_file [file join $folder $name.sp] $text
     set log [file join $folder $name.log]
     if {[catch {exec -ignorestderr ngspice -b $name.sp >& $log} message options]} {
@@ -74,26 +120,82 @@ proc run_deck {name text} {
             fail "ngspice failed on $name, see $log"
         }
     }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    foreach pattern {{\merror\M} {timestep too small} {singular matrix} {meas.*failed}} {
-        if {[regexp -line -nocase "^.*$pattern.*$" $text line]} {
-            fail "$name: $line (see $log)"
-        }
-    }
+    set text [read_file $log]
+    check_log $name $log $text
     return $text
 }
 
-# runs a plain deck of benches/ with this corner's models and cells
 proc run_plain {name} {
-    global root header netlist vdd
-    set channel [open [file join $root benches $name.sp] r]
-    set deck [string map [list {$ROOT} $root] [read $channel]]
-    close $channel
-    set lines [split $deck \n]
-    set body [join [lrange $lines 1 end] \n]
-    return [run_deck $name "[lindex $lines 0]\n.include $header\n.include $netlist\n.param vdd=$vdd\n$body"]
+    return [run_deck $name [deck_text $name]]
+}
+
+# Runs a deck in two parts split at its line '* @RESUME@'. ngspice runs the
+# first part in pipe mode. Once it echoes the line given in paused, the
+# procedure named in resume returns the fields of the second part, whose
+# lines are then sent to the waiting ngspice.
+proc run_paused {name text paused resume} {
+    global folder
+    stamp $name
+    set lines [split $text \n]
+    set cut [lsearch -regexp $lines {^\* @RESUME@}]
+    if {$cut < 0} {
+        fail "$name: the deck has no @RESUME@ line"
+    }
+    set first "[join [lrange $lines 0 [expr {$cut - 1}]] \n]\n.endc\n.end"
+    set rest [lrange $lines [expr {$cut + 1}] end]
+    check_filled $name $first
+    write_file [file join $folder $name.sp] $first
+    set log [file join $folder $name.log]
+    set output [open $log w]
+
+    set channel [open "|ngspice -p $name.sp 2>@1" r+]
+    fconfigure $channel -buffering line
+    set found 0
+    while {[gets $channel line] >= 0} {
+        puts $output $line
+        if {[string trim $line] eq $paused} {
+            set found 1
+            break
+        }
+    }
+    flush $output
+    if {!$found} {
+        catch {close $channel}
+        close $output
+        fail "$name: ngspice ended before '$paused', see $log"
+    }
+    check_log $name $log [read_file $log]
+
+    # rest of the control section
+    set map {}
+    dict for {key value} [$resume] {
+        lappend map "@$key@" $value
+    }
+    set sent {}
+    foreach line $rest {
+        set line [string trim [string map $map $line]]
+        if {$line eq "" || [string index $line 0] eq "*" || $line in {.endc .end}} {
+            continue
+        }
+        lappend sent $line
+    }
+    lappend sent quit
+    check_filled $name [join $sent \n]
+    write_file [file join $folder $name.resume] [join $sent \n]
+    foreach line $sent {
+        puts $channel $line
+    }
+    flush $channel
+    while {[gets $channel line] >= 0} {
+        puts $output $line
+    }
+    close $output
+    if {[catch {close $channel} message]} {
+        fail "ngspice failed on $name ($message), see $log"
+    }
+    set text [read_file $log]
+    check_log $name $log $text
+    return $text
 }
 
 # value of a 'name = number' line of a log
@@ -107,45 +209,55 @@ proc figure {log name} {
     return $value
 }
 
-# logic-level source driven from a list of {time level} steps
-proc pwl {name node steps} {
-    global vdd
-    set previous 0
-    if {[llength $steps] > 0 && [lindex $steps 0 0] == 0} {
-        set previous [expr {[lindex $steps 0 1] ? $vdd : 0}]
-        set steps [lrange $steps 1 end]
-    }
-    set points "0 $previous"
-    foreach step $steps {
-        lassign $step time level
-        set value [expr {$level ? $vdd : 0}]
-        if {$value != $previous} {
-            append points " [format %.4e $time] $previous [format %.4e [expr {$time + 0.2e-9}]] $value"
-            set previous $value
-        }
-    }
-    return "V$name $node 0 PWL($points)"
+proc time_text {value} {
+    return [format %.5e $value]
 }
 
-set control_names {smp smp_cal clkc swp8 swp7 swp6 swp5 swp4 swp3 swp2 swp1 swp0
-    swn8 swn7 swn6 swn5 swn4 swn3 swn2 swn1 swn0 swh trim3 trim2 trim1 trim0}
-set data_names {data9 data8 data7 data6 data5 data4 data3 data2 data1 data0}
-set status_names {valid cal_done cal_flag}
-
-proc core_line {} {
-    return "Xcore vdda 0 vinp vinn vrefp_in vrefn_in vrefp vrefn vcm en\n+ trim3 trim2 trim1 trim0 smp smp_cal\n+ swp8 swp7 swp6 swp5 swp4 swp3 swp2 swp1 swp0\n+ swn8 swn7 swn6 swn5 swn4 swn3 swn2 swn1 swn0\n+ swh clkc cmp tsar_core\n"
+# PWL points of a level that steps at each start, 1 ns edges
+proc steps {initial starts levels} {
+    set points "0 $initial"
+    set previous $initial
+    foreach start $starts level $levels {
+        append points " [time_text $start] $previous [time_text [expr {$start + 1e-9}]] $level"
+        set previous $level
+    }
+    return $points
 }
 
-proc supplies {} {
-    global vdd vrefp_in vrefn_in
-    return "VDD vdda 0 $vdd
-Vrefp_src vrefp_src 0 $vrefp_in
-Rrefp_src vrefp_src vrefp_in 100
-Vrefn_src vrefn_src 0 $vrefn_in
-Rrefn_src vrefn_src vrefn_in 100
-* load of the logic input that cmp drives
-Ccmp_load cmp 0 2f
-"
+set data_columns [lmap bit {9 8 7 6 5 4 3 2 1 0} {set name v(data$bit)}]
+set trim_columns {v(trim3) v(trim2) v(trim1) v(trim0)}
+
+# calibration and the code of each input window of a conversion table
+proc conversion_codes {table windows} {
+    global release period logic_high data_columns trim_columns guard
+    set done [::adcmeas::edges $table v(cal_done) $logic_high rise]
+    if {[llength $done] != 1} {
+        fail "cal_done rose [llength $done] times"
+    }
+    set done [lindex $done 0]
+    set end [lindex [::adcmeas::column $table time] end]
+    set result [dict create done $done \
+        cycles [expr {round(($done - $release)/$period)}] \
+        flag [expr {[::adcmeas::value_at $table v(cal_flag) $end] >= $logic_high}] \
+        code [::adcmeas::word_at $table $trim_columns $end $logic_high]]
+
+    # codes at each valid pulse, taken 20 ns after it rises
+    set valid [::adcmeas::edges $table v(valid) $logic_high rise]
+    set sampled [::adcmeas::edges $table v(smp) $logic_high fall]
+    set samples {}
+    set codes {}
+    foreach time $valid {
+        if {$time < $done || $time + 20e-9 > $end} { continue }
+        set before [lmap edge $sampled {expr {$edge < $time ? $edge : [continue]}}]
+        if {$before eq {}} { continue }
+        lappend samples [lindex $before end]
+        lappend codes [::adcmeas::word_at $table $data_columns [expr {$time + 20e-9}] $logic_high]
+    }
+    if {[catch {::adcmeas::codes_in_windows $samples $codes $windows $guard} chosen]} {
+        fail $chosen
+    }
+    dict set result windows [lmap pair $chosen {expr {[lindex $pair 1] - 512}}]
+    return $result
 }
 
 if {![file executable $cosim] && ![file readable $cosim]} {
@@ -158,24 +270,7 @@ cd $folder
 #------------------------------------------------------------------------------
 # 1. rails at the top code, for the input common mode
 #------------------------------------------------------------------------------
-set text [deck_top "adc_rails  References at the top code"]
-append text [supplies]
-append text "Ven en 0 $vdd\n"
-foreach bit {3 2 1 0} { append text "Vtrim$bit trim$bit 0 $vdd\n" }
-foreach name [lrange $control_names 0 21] { append text "V$name $name 0 0\n" }
-append text "Vinp vinp 0 0.8\nVinn vinn 0 0.8\n"
-append text [core_line]
-# The divider settles over tens of microseconds, so its level is taken from
-# the operating point rather than a short transient.
-append text ".control
-set num_threads=1
-op
-let vcm_v = v(vcm)
-echo \"vcm_v = \$&vcm_v\"
-.endc
-.end"
-set log [run_deck rails $text]
-set vcm_top [figure $log vcm_v]
+set vcm_top [figure [run_plain adc_rails] vcm_v]
 
 #------------------------------------------------------------------------------
 # 2. comparator offset at this corner, no mismatch
@@ -202,119 +297,92 @@ if {abs($weight_h - 1.0) > 0.1} {
 }
 
 #------------------------------------------------------------------------------
-# 3. calibration and seven DC inputs with sar_ctrl in d_cosim
+# 3. calibration, seven DC inputs and the points beside two code edges
 #------------------------------------------------------------------------------
-set full_scale [expr {2*($vrefp_in - $vrefn_in)}]
 set starts {}
-set pointsp "0 $vcm_top"
-set pointsn "0 $vcm_top"
+set levels_p {}
+set levels_n {}
 set index 0
 foreach fraction $fractions {
-    set start [expr {$calibrated + $index*$window}]
-    lappend starts [list $start [expr {$start + $window}]]
+    lappend starts [expr {$calibrated + $index*$window}]
     set half [expr {0.25*$fraction*$full_scale}]
-    set high [expr {$vcm_top + $half}]
-    set low  [expr {$vcm_top - $half}]
-    append pointsp " [format %.5e $start] [lindex $pointsp end] [format %.5e [expr {$start + 1e-9}]] $high"
-    append pointsn " [format %.5e $start] [lindex $pointsn end] [format %.5e [expr {$start + 1e-9}]] $low"
+    lappend levels_p [expr {$vcm_top + $half}]
+    lappend levels_n [expr {$vcm_top - $half}]
     incr index
 }
-# The conversion sampled last in the last window is read out 1.3 us later.
-set stop [expr {$calibrated + [llength $fractions]*$window + 1e-6}]
-
-set outputs [concat $control_names $data_names $status_names]
-set text [deck_top "adc_convert  Calibration and DC conversions"]
-append text ".option klu\n"
-append text [supplies]
-append text "Ven en 0 $vdd
-Vclk clk 0 PULSE(0 $vdd 0 1n 1n [expr {$period/2 - 1e-9}] $period)
-Vrst rst_n 0 PWL(0 0 $release 0 [expr {$release + 1e-9}] $vdd)
-Vinp vinp_src 0 PWL($pointsp)
-Vinn vinn_src 0 PWL($pointsn)
-Rinp vinp_src vinp 200
-Rinn vinn_src vinn 200
-
-* logic
-abridge_in \[clk rst_n cmp\] \[clk_d rst_d cmp_d\] bridge_in
-.model bridge_in adc_bridge in_low=$logic_high in_high=$logic_high rise_delay=10p fall_delay=10p
-alogic \[clk_d rst_d cmp_d\] \[[join [lmap name $outputs {set name ${name}_d}]]\] logic
-.model logic d_cosim simulation=\"ivlng\" sim_args=\[\"sar_ctrl_cosim\"\] delay=10p
-abridge_out \[[join [lmap name $outputs {set name ${name}_d}]]\] \[[join [concat [lmap name $control_names {set name ${name}_b}] $data_names $status_names]]\] bridge_out
-.model bridge_out dac_bridge out_low=0 out_high=$vdd t_rise=0.5n t_fall=0.5n
-* output resistance of the logic's drivers
-"
-foreach name $control_names {
-    append text "Rdrive_$name ${name}_b $name 1k\n"
+set pause [expr {$calibrated + [llength $fractions]*$window + $readout}]
+set edge_starts {}
+for {set index 0} {$index < 2*[llength $edge_codes]} {incr index} {
+    lappend edge_starts [expr {$pause + $index*$window}]
 }
-append text [core_line]
-set saved [lmap name [concat {smp} $data_names $status_names {trim3 trim2 trim1 trim0}] {set name v($name)}]
-append text ".control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save [join $saved] v(vrefp) v(vrefn) v(vcm) i(VDD) i(Vrefp_src) i(Vrefn_src)
-tran 10n [format %.4e $stop]
-meas tran idd avg i(VDD) from=[format %.4e $calibrated] to=[format %.4e $stop]
-meas tran irefp avg i(Vrefp_src) from=[format %.4e $calibrated] to=[format %.4e $stop]
-meas tran irefn avg i(Vrefn_src) from=[format %.4e $calibrated] to=[format %.4e $stop]
-meas tran qdd integ i(VDD) from=[format %.4e $calibrated] to=[format %.4e $stop]
-meas tran qrefp integ i(Vrefp_src) from=[format %.4e $calibrated] to=[format %.4e $stop]
-meas tran qrefn integ i(Vrefn_src) from=[format %.4e $calibrated] to=[format %.4e $stop]
-meas tran vrefp_v avg v(vrefp) from=[format %.4e $calibrated] to=[format %.4e $stop]
-meas tran vrefn_v avg v(vrefn) from=[format %.4e $calibrated] to=[format %.4e $stop]
-meas tran vcm_v avg v(vcm) from=[format %.4e $calibrated] to=[format %.4e $stop]
-linearize [join $saved]
-wrdata convert.tab [join $saved]
-.endc
-.end"
-set convert_log [run_deck convert $text]
-set table [::adcmeas::read_table [file join $folder convert.tab]]
+set stop [expr {[lindex $edge_starts end] + $window + $readout}]
+set windows [lmap start [concat $starts $edge_starts] {list $start [expr {$start + $window}]}]
 
-# calibration
-set done [::adcmeas::edges $table v(cal_done) $logic_high rise]
-if {[llength $done] != 1} {
-    fail "cal_done rose [llength $done] times"
+# Once the seven codes are read, the edges are found from their line and a
+# point is placed on each side of each edge.
+proc place_edges {} {
+    global folder fractions full_scale windows edge_codes edge_spacing edge_starts
+    global edge_inputs pause
+    set log [read_file [file join $folder adc_convert.log]]
+    # linearize fills its grid up to the stop of the whole run, so the rows
+    # past the pause are dropped.
+    set table [::adcmeas::rows_until \
+        [::adcmeas::read_table [file join $folder convert_first.tab]] $pause]
+    set first [conversion_codes $table [lrange $windows 0 [expr {[llength $fractions] - 1}]]]
+    set lsb [expr {2*([figure $log vrefp_first] - [figure $log vrefn_first])/1024.0}]
+    set ideal [lmap fraction $fractions {expr {0.5*$fraction*$full_scale/$lsb - 0.5}}]
+    if {[catch {::fit::transfer $ideal [dict get $first windows]} fitted]} {
+        puts "codes: [dict get $first windows]"
+        fail $fitted
+    }
+    set edge_inputs {}
+    foreach code $edge_codes {
+        set edge [::adcmeas::edge_input [dict get $fitted gain] [dict get $fitted offset] $code]
+        foreach side {-1 1} {
+            lappend edge_inputs [expr {($edge + $side*$edge_spacing)*$lsb}]
+        }
+    }
+    set halves [lmap difference $edge_inputs {expr {0.5*$difference}}]
+    return [dict create \
+        EDGE_P [steps 0 $edge_starts $halves] \
+        EDGE_N [steps 0 $edge_starts [lmap half $halves {expr {-$half}}]]]
 }
-set done [lindex $done 0]
-set cycles [expr {round(($done - $release)/$period)}]
-if {$done > $calibrated} {
+
+set text [deck_text adc_convert [dict create \
+    PERIOD      $period \
+    CLOCK_HIGH  [expr {$period/2 - 1e-9}] \
+    RELEASE     $release \
+    RELEASE_END [expr {$release + 1e-9}] \
+    LOGIC_HIGH  $logic_high \
+    VDD         $vdd \
+    INPUT_P     [steps $vcm_top [concat $starts $pause] [concat $levels_p $vcm_top]] \
+    INPUT_N     [steps $vcm_top [concat $starts $pause] [concat $levels_n $vcm_top]] \
+    CALIBRATED  [time_text $calibrated] \
+    PAUSE       [time_text $pause] \
+    END         [time_text $stop]]]
+set convert_log [run_paused adc_convert $text "paused for the edge points" place_edges]
+set result [conversion_codes [::adcmeas::read_table [file join $folder convert.tab]] $windows]
+set cal_code [dict get $result code]
+set flag     [dict get $result flag]
+set cycles   [dict get $result cycles]
+if {[dict get $result done] > $calibrated} {
     fail "calibration ended after the conversions began ($cycles cycles)"
 }
-set flag [expr {[::adcmeas::value_at $table v(cal_flag) $stop] >= $logic_high}]
-set cal_code [::adcmeas::word_at $table {v(trim3) v(trim2) v(trim1) v(trim0)} $stop $logic_high]
-
-# codes at each valid pulse, taken 20 ns after it rises
-set valid [::adcmeas::edges $table v(valid) $logic_high rise]
-set sampled [::adcmeas::edges $table v(smp) $logic_high fall]
-set samples {}
-set codes {}
-foreach time $valid {
-    if {$time < $done} { continue }
-    set before [lmap edge $sampled {expr {$edge < $time ? $edge : [continue]}}]
-    if {$before eq {}} { continue }
-    lappend samples [lindex $before end]
-    lappend codes [::adcmeas::word_at $table [lmap name $data_names {set name v($name)}] \
-        [expr {$time + 20e-9}] $logic_high]
-}
-set chosen [::adcmeas::codes_in_windows $samples $codes $starts $guard]
+set all_codes [dict get $result windows]
+set measured  [lrange $all_codes 0 [expr {[llength $fractions] - 1}]]
+set edge_measured [lrange $all_codes [llength $fractions] end]
 
 # ideal codes from the measured references
 set vrefp_v [figure $convert_log vrefp_v]
 set vrefn_v [figure $convert_log vrefn_v]
 set vcm_v   [figure $convert_log vcm_v]
 set lsb [expr {2*($vrefp_v - $vrefn_v)/1024.0}]
-set ideal {}
-set measured {}
-foreach fraction $fractions pair $chosen {
-    set difference [expr {0.5*$fraction*$full_scale}]
-    lappend ideal [expr {$difference/$lsb - 0.5}]
-    lappend measured [expr {[lindex $pair 1] - 512}]
-}
-if {[catch {::fit::transfer $ideal $measured} result]} {
+set ideal [lmap fraction $fractions {expr {0.5*$fraction*$full_scale/$lsb - 0.5}}]
+if {[catch {::fit::transfer $ideal $measured} transfer]} {
     puts "codes: $measured"
-    fail $result
+    fail $transfer
 }
-set offset_lsb [dict get $result offset]
+set offset_lsb [dict get $transfer offset]
 # The comparator deck gives the input at which the decision flips, which
 # lowers every code by that input.
 set expected_lsb [expr {-1e-3*$offset_mv/$lsb}]
@@ -324,117 +392,241 @@ if {[catch {::fit::offset_check $offset_lsb $expected_lsb 2.0} message]} {
     lappend failures $message
 }
 
+# Each edge point must land on its side of the edge, and is held to the
+# seven-point line like the other inputs.
+set edge_ideal [lmap difference $edge_inputs {expr {$difference/$lsb - 0.5}}]
+set error_lsb [dict get $transfer error_lsb]
+set edge_report {}
+foreach code $edge_codes {
+    foreach side {below above} {
+        set index [llength $edge_report]
+        set got [expr {[lindex $edge_measured $index] + 512}]
+        set x [lindex $edge_ideal $index]
+        set residual [expr {$got - 512 - ([dict get $transfer gain]*$x + $offset_lsb)}]
+        set error_lsb [expr {max($error_lsb, abs($residual))}]
+        lappend edge_report [format "edge %d %s: input %.2f LSB, code %d, %.2f LSB from the line" \
+            $code $side [expr {$x + 0.5}] $got $residual]
+        if {![::adcmeas::beside_edge $code $got $side]} {
+            lappend failures "the point $side the code $code edge converts to $got"
+        }
+    }
+}
+
 # analog power delivered by the supply and both reference inputs
 set power [expr {-($vdd*[figure $convert_log idd] \
     + $vrefp_in*[figure $convert_log irefp] + $vrefn_in*[figure $convert_log irefn])}]
 
 #------------------------------------------------------------------------------
-# 4. critical transition at every trim code
+# 4. critical transition of both paths at every trim code
 #------------------------------------------------------------------------------
-# Decisions 1 then 0 switch the MSB (swn8) and then bit 7 (swp7). The error is
-# the top-plate difference at the strobe after the second switching less the
-# same difference 2 us later.
-# As in sar_ctrl, tracking ends half a clock before the first strobe and each
-# switching follows a falling clock edge after the logic's delay.
-set tracked 0.6e-6
-set delay   2e-9
-set first   [expr {$tracked + 0.5*$period}]
-set strobe3 [expr {$first + 2*$period}]
-set later   [expr {$strobe3 + 2e-6}]
-set switch1 [expr {$first + 0.5*$period + $delay}]
-set switch2 [expr {$first + 1.5*$period + $delay}]
+# Path 10 takes decisions 1, 0, 0, 0 and switches swn8, swp7 and swp6. Path
+# 01 takes 0, 1, 1, 1 and switches swp8, swn7 and swn6. As in sar_ctrl,
+# tracking ends half a clock before the first strobe and each switching
+# follows a falling clock edge after the logic's delay. A normal run reads
+# the top-plate difference before the second, third and fourth strobes. A
+# held run repeats it with 2 us added before each of those strobes, so it
+# reads the same difference 2 us later with the same switches held and the
+# same strobes before it. The operating point starts every run settled at
+# its first code, so tracking can be short.
+# ngspice substitutes times into the control section with six digits, which
+# resolve 10 ps below 10 us, so a switch that stays at vcm moves at 10 us,
+# after every stop.
+set strobe1 [expr {$tracked + 0.5*$period}]
+set never   10e-6
+set paths   {10 01}
+set switches {10 {swn8 swp7 swp6} 01 {swp8 swn7 swn6}}
 
-# All sixteen codes run in one ngspice session, which saves the netlist
-# expansion of each run.
-proc transition_deck {} {
-    global vdd vcm_top period tracked first switch1 switch2 strobe3 later
-    set text [deck_top "adc_transition  Critical transition at every code"]
-    append text ".option klu\n"
-    append text [supplies]
-    append text "Ven en 0 $vdd\n"
-    foreach bit {3 2 1 0} {
-        append text "Vtrim$bit trim$bit 0 0\n"
+proc transition_run {from code path held} {
+    global strobe1 period delay hold never switches vcm_top cal_input nominal
+    set sign [expr {$path eq "10" ? 1 : -1}]
+    set input [expr {0.5*$sign*$cal_input*$nominal}]
+    set run [dict create from $from code $code path $path held $held \
+        vinp [expr {$vcm_top + $input}] vinn [expr {$vcm_top - $input}]]
+    set stage [expr {$period + ($held ? $hold : 0)}]
+    foreach name {swp8 swn8 swp7 swn7 swp6 swn6} {
+        dict set run $name $never
     }
-    set input [expr {63*1.5625e-3/2}]
-    append text "Vinp vinp_src 0 [expr {$vcm_top + $input}]\nVinn vinn_src 0 [expr {$vcm_top - $input}]\n"
-    append text "Rinp vinp_src vinp 200\nRinn vinn_src vinn 200\n"
-    append text "[pwl smp smp [list [list 0 1] [list $tracked 0]]]\n"
-    set strobes {}
-    for {set k 0} {$k < 3} {incr k} {
-        lappend strobes [list [expr {$first + $k*$period}] 1] \
-            [list [expr {$first + ($k + 0.5)*$period}] 0]
+    foreach name [dict get $switches $path] index {1 2 3} {
+        set strobe [expr {$strobe1 + ($index - 1)*$stage}]
+        dict set run strobe$index $strobe
+        dict set run $name [expr {$strobe + 0.5*$period + $delay}]
+        dict set run read[expr {$index + 1}] [expr {$strobe + $stage - 0.1e-9}]
     }
-    append text "[pwl clkc clkc $strobes]\n"
-    append text "[pwl swn8 swn8 [list [list $switch1 1]]]\n"
-    append text "[pwl swp7 swp7 [list [list $switch2 1]]]\n"
-    foreach name {smp_cal swp8 swp6 swp5 swp4 swp3 swp2 swp1 swp0
-                  swn7 swn6 swn5 swn4 swn3 swn2 swn1 swn0 swh} {
-        append text "V$name $name 0 0\n"
+    dict set run stop [expr {[dict get $run read4] + 10e-9}]
+    if {[dict get $run stop] >= $never} {
+        fail "a transition run ends after 10 us"
     }
-    append text [core_line]
-    set before [expr {$strobe3 - 0.1e-9}]
-    append text ".control\nset num_threads=1\n"
-    append text "save v(xcore.topp) v(xcore.topn) v(vrefp) v(vrefn) v(xcore.vrefp_dac) v(xcore.vrefn_dac)\n"
+    # The normal run's reads move by 0.01 LSB from a 2 ns to a 5 ns step,
+    # while the held run's settled reads move by less than 0.005 LSB from
+    # 5 ns to 20 ns.
+    dict set run step [expr {$held ? 20e-9 : 2e-9}]
+    return $run
+}
+
+set runs {}
+foreach path $paths {
     for {set code 0} {$code < 16} {incr code} {
-        foreach bit {3 2 1 0} {
-            append text "alter vtrim$bit dc = [expr {($code >> $bit) & 1 ? $vdd : 0}]\n"
-        }
-        append text "tran 5n [format %.4e [expr {$later + 10e-9}]]
-let top = v(xcore.topp) - v(xcore.topn)
-let ip = (v(vrefp) - v(xcore.vrefp_dac))/10
-let in = (v(xcore.vrefn_dac) - v(vrefn))/10
-meas tran top_strobe find top at=[format %.5e $before]
-meas tran top_final find top at=[format %.5e $later]
-meas tran rail_p find v(vrefp) at=[format %.5e $later]
-meas tran rail_n find v(vrefn) at=[format %.5e $later]
-meas tran qp1 integ ip from=[format %.5e [expr {$switch1 - 1e-9}]] to=[format %.5e [expr {$switch2 - 1e-9}]]
-meas tran qp2 integ ip from=[format %.5e [expr {$switch2 - 1e-9}]] to=[format %.5e $before]
-meas tran qn2 integ in from=[format %.5e [expr {$switch2 - 1e-9}]] to=[format %.5e $before]
-echo \"sweep $code \$&top_strobe \$&top_final \$&qp1 \$&qp2 \$&qn2 \$&rail_p \$&rail_n\"
-destroy all
-"
+        lappend runs [transition_run $code $code $path 0] [transition_run $code $code $path 1]
     }
-    append text ".endc\n.end"
-    return $text
+}
+# The chosen code runs once more, for the repeatability of its charge, and
+# then is reached from code 15 and from code 0 by a step 1.5 clocks before
+# sampling, as sar_ctrl changes the code between its calibration steps.
+set repeat_run [llength $runs]
+lappend runs [transition_run $cal_code $cal_code 10 0]
+set step_runs [list [llength $runs] [expr {[llength $runs] + 1}]]
+lappend runs [transition_run 15 $cal_code 10 0] [transition_run 0 $cal_code 10 0]
+
+set count -1
+set fields [dict create \
+    VCM         $vcm_top \
+    VDD         $vdd \
+    TRACKED     [time_text $tracked] \
+    TRACKED_END [time_text [expr {$tracked + 0.5e-9}]] \
+    PERIOD      $period \
+    TRIM_STEP   [time_text [expr {$tracked - 1.5*$period}]] \
+    SWITCH1     [time_text [expr {$strobe1 + 0.5*$period + $delay - 1e-9}]] \
+    SWITCH2     [time_text [expr {$strobe1 + 1.5*$period + $delay - 1e-9}]] \
+    WINDOW_END  [time_text [expr {$strobe1 + 2*$period - 0.1e-9}]] \
+    RUNS        [join [lmap run $runs {incr count}]]]
+foreach column {from code vinp vinn swp8 swn8 swp7 swn7 swp6 swn6
+                strobe1 strobe2 strobe3 read2 read3 read4 stop step} {
+    dict set fields RUN_[string toupper $column] [join [lmap run $runs {
+        set value [dict get $run $column]
+        expr {[string is integer $value] ? $value : [format %.6e $value]}
+    }]]
+}
+set log [run_deck adc_transition [deck_text adc_transition $fields]]
+if {[catch {::adcmeas::parse_runs $log [llength $runs] 9} rows]} {
+    fail $rows
+}
+set index 0
+foreach row $rows {
+    lassign $row top2 top3 top4 rail_p rail_n q1_p q1_n q2_p q2_n
+    lset runs $index [dict merge [lindex $runs $index] [dict create \
+        tops [list $top2 $top3 $top4] rails [list $rail_p $rail_n] \
+        charges [lmap charge [list $q1_p $q1_n $q2_p $q2_n] {expr {1e12*$charge}}]]]
+    incr index
 }
 
-set log [run_deck transition [transition_deck]]
-set errors {}
-set charges {}
-for {set code 0} {$code < 16} {incr code} {
-    if {![regexp -line "^sweep $code (\\S+) (\\S+) (\\S+) (\\S+) (\\S+) (\\S+) (\\S+)\\s*$" $log -> \
-            strobe final qp1 qp2 qn2 railp railn]} {
-        fail "no sweep result for code $code"
-    }
-    foreach value [list $strobe $final $qp1 $qp2 $qn2 $railp $railn] {
-        if {![string is double -strict $value]} {
-            fail "sweep result for code $code is not a number: '$value'"
+# signed errors
+# Positive: the residue at the strobe still lies on the input's side of its
+# settled value, as rails that have not recovered their droop leave it.
+# Negative: the reference has overshot.
+set index 0
+foreach path $paths {
+    set sign [expr {$path eq "10" ? 1 : -1}]
+    for {set code 0} {$code < 16} {incr code} {
+        set normal [lindex $runs $index]
+        set held [lindex $runs [expr {$index + 1}]]
+        set sweep($path,$code) $normal
+        set rails($path,$code) [dict get $held rails]
+        foreach decision {2 3 4} read [dict get $normal tops] final [dict get $held tops] {
+            if {[catch {::adcmeas::signed_error $read $final {*}$rails($path,$code) $sign} error]} {
+                fail "transition of code $code, path $path, decision $decision: $error"
+            }
+            set errors($path,$decision,$code) $error
         }
-    }
-    set error [expr {abs($strobe - $final)/(2*($railp - $railn)/1024.0)}]
-    lappend errors $error
-    lappend charges [list [expr {1e12*$qp1}] [expr {1e12*$qp2}] [expr {1e12*$qn2}]]
-    set rails($code) [list $railp $railn]
-    puts [format "transition code %2d: error %.3f LSB, charge %.4f then %.4f pC from vrefp, %.4f pC into vrefn" \
-        $code $error [expr {1e12*$qp1}] [expr {1e12*$qp2}] [expr {1e12*$qn2}]]
-}
-set settle [lindex $errors $cal_code]
-lassign [lindex $charges $cal_code] charge_p1 charge_p charge_n
-set lowest 16
-for {set code 15} {$code >= 0} {incr code -1} {
-    if {[lindex $errors $code] < 1.0} {
-        set lowest $code
+        incr index 2
     }
 }
+
+proc error_list {path decision} {
+    global errors
+    set result {}
+    for {set code 0} {$code < 16} {incr code} {
+        lappend result $errors($path,$decision,$code)
+    }
+    return $result
+}
+
+set settle [::adcmeas::worst [list $errors(10,3,$cal_code) $errors(01,3,$cal_code)]]
+set first_settle [::adcmeas::worst [list $errors(10,2,$cal_code) $errors(01,2,$cal_code)]]
+
+# sar_ctrl places its internal input at +56 to +71.5 LSB for any comparator
+# offset it can absorb, so its calibration always takes path 10. A code
+# passes when the fourth decision's error stays below the placement margin
+# on the side that an unsettled reference pulls the residue across.
+set lowest [::adcmeas::lowest_passing [error_list 10 4] $margin]
+if {[catch {::adcmeas::lowest_distance $lowest $cal_code $flag} distance]} {
+    lappend failures $distance
+} elseif {$distance > 1} {
+    lappend failures "the sweep's lowest passing code $lowest lies $distance codes from the logic's (cal_code $cal_code, flag $flag)"
+}
+
+# charges at the chosen code, and once more from the repeated run
+set chosen_charges [dict get $sweep(10,$cal_code) charges]
+set repeat_charges [dict get [lindex $runs $repeat_run] charges]
+if {[catch {::adcmeas::repeat_spread $chosen_charges $repeat_charges} spread]} {
+    lappend failures "charge of the repeated code $cal_code: $spread"
+} elseif {$spread > $charge_tolerance} {
+    lappend failures [format "charge of the repeated code %d differs by %.2f percent" \
+        $cal_code [expr {100*$spread}]]
+}
+lassign $chosen_charges charge_p1 charge_n1 charge_p charge_n
+
+# trim step before sampling
+# The held run of the chosen code gives the settled difference, so each
+# step's error differs from the steady one by its own third-decision read.
+set lsb_chosen [expr {2*([lindex $rails(10,$cal_code) 0] - [lindex $rails(10,$cal_code) 1])/1024.0}]
+set steady_read [lindex [dict get $sweep(10,$cal_code) tops] 1]
+set stepped {}
+foreach index $step_runs {
+    set read [lindex [dict get [lindex $runs $index] tops] 1]
+    lappend stepped [expr {$errors(10,3,$cal_code) + ($read - $steady_read)/$lsb_chosen}]
+}
+set trim_step [::adcmeas::trim_step $errors(10,3,$cal_code) $stepped]
 
 #------------------------------------------------------------------------------
-# figures
+# log
 #------------------------------------------------------------------------------
 puts "bit weights, b8 to b0 then the terminating unit: $weights $weight_h"
 puts "codes: $measured"
 puts "ideal: [lmap value $ideal {format %.2f $value}]"
-puts [format "error_lsb = %.3f" [dict get $result error_lsb]]
-puts [format "gain_error_pct = %.3f" [dict get $result gain_error_pct]]
+foreach line $edge_report {
+    puts $line
+}
+puts ""
+puts "Signed settling error in LSB of each run's rails: the top-plate difference at"
+puts "the strobe less the same difference 2 us later, times the sign of the input"
+puts "(+1 on path 10, -1 on path 01). Positive means the rails have not yet"
+puts "recovered, negative that they have overshot."
+puts [format "%4s  %8s %8s %8s  %8s %8s %8s" code 10/d2 10/d3 10/d4 01/d2 01/d3 01/d4]
+for {set code 0} {$code < 16} {incr code} {
+    set row [format %4d $code]
+    foreach path $paths {
+        append row " "
+        foreach decision {2 3 4} {
+            append row [format " %8.3f" $errors($path,$decision,$code)]
+        }
+    }
+    puts $row
+}
+puts ""
+puts "Charge in pC at each code, path 10, drawn from vrefp and pushed into vrefn"
+puts "by the first (MSB) and second switching, through the 0 V sources of each"
+puts "rail and each MSB bottom plate."
+puts [format "%4s  %9s %9s  %9s %9s" code 1st_vrefp 1st_vrefn 2nd_vrefp 2nd_vrefn]
+for {set code 0} {$code < 16} {incr code} {
+    puts [format "%4d  %9.4f %9.4f  %9.4f %9.4f" $code {*}[dict get $sweep(10,$code) charges]]
+}
+puts [format "repeat %2d %9.4f %9.4f  %9.4f %9.4f" $cal_code {*}$repeat_charges]
+puts ""
+foreach index $step_runs error $stepped {
+    puts [format "trim step from %d to %d: third decision %.3f LSB, steady %.3f LSB" \
+        [dict get [lindex $runs $index] from] $cal_code $error $errors(10,3,$cal_code)]
+}
+if {$trim_step > $trim_step_limit} {
+    puts [format "note: a trim step moves the third decision by %.3f LSB, more than %.1f LSB" \
+        $trim_step $trim_step_limit]
+}
+puts ""
+
+#------------------------------------------------------------------------------
+# figures
+#------------------------------------------------------------------------------
+puts [format "error_lsb = %.3f" $error_lsb]
+puts [format "gain_error_pct = %.3f" [dict get $transfer gain_error_pct]]
 puts [format "offset_lsb = %.3f" $offset_lsb]
 puts [format "comparator_offset_lsb = %.3f" $expected_lsb]
 puts [format "power_uw = %.3f" [expr {1e6*$power}]]
@@ -442,17 +634,22 @@ puts [format "cal_code = %d" $cal_code]
 puts [format "cal_cycles = %d" $cycles]
 puts [format "cal_flag = %d" $flag]
 puts [format "settle_lsb = %.3f" $settle]
+puts [format "first_settle_lsb = %.3f" $first_settle]
 puts [format "lowest_code = %d" $lowest]
+puts [format "trim_step_lsb = %.3f" $trim_step]
 puts [format "vrefp_v = %.4f" $vrefp_v]
 puts [format "vrefn_v = %.4f" $vrefn_v]
 puts [format "vcm_v = %.4f" $vcm_v]
 foreach code {0 15} {
-    puts [format "vrefp_code${code}_v = %.4f" [lindex $rails($code) 0]]
-    puts [format "vrefn_code${code}_v = %.4f" [lindex $rails($code) 1]]
+    lassign $rails(10,$code) rail_p rail_n
+    puts [format "vrefp_code${code}_v = %.4f" $rail_p]
+    puts [format "vrefn_code${code}_v = %.4f" $rail_n]
 }
 puts [format "charge_vdda_nc = %.4f" [expr {-1e9*[figure $convert_log qdd]}]]
 puts [format "charge_vrefp_in_nc = %.4f" [expr {-1e9*[figure $convert_log qrefp]}]]
 puts [format "charge_vrefn_in_nc = %.4f" [expr {-1e9*[figure $convert_log qrefn]}]]
+puts [format "charge_first_vrefp_pc = %.4f" $charge_p1]
+puts [format "charge_first_vrefn_pc = %.4f" $charge_n1]
 puts [format "charge_vrefp_pc = %.4f" $charge_p]
 puts [format "charge_vrefn_pc = %.4f" $charge_n]
 

@@ -56,6 +56,24 @@ proc ::adcmeas::column {table name} {
     return [dict get $table column $name]
 }
 
+# the rows of a table up to a time
+proc ::adcmeas::rows_until {table end} {
+    set times [column $table time]
+    set count 0
+    foreach time $times {
+        if {$time > $end} { break }
+        incr count
+    }
+    if {$count < 2} {
+        error "adcmeas: the table holds fewer than two rows up to $end"
+    }
+    set result [dict create names [dict get $table names]]
+    foreach name [dict get $table names] {
+        dict set result column $name [lrange [column $table $name] 0 [expr {$count - 1}]]
+    }
+    return $result
+}
+
 # value of a column at a time, by linear interpolation
 proc ::adcmeas::value_at {table name time} {
     set times [column $table time]
@@ -137,4 +155,163 @@ proc ::adcmeas::codes_in_windows {samples codes windows guard} {
         lappend result $chosen
     }
     return $result
+}
+
+#------------------------------------------------------------------------------
+# transition runs
+#------------------------------------------------------------------------------
+# Tcl takes nan and inf for doubles, and ngspice can print both.
+proc ::adcmeas::Numbers {what values} {
+    foreach value $values {
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            error "adcmeas: $what holds a value that is not a number: '$value'"
+        }
+    }
+}
+
+# Result lines 'run INDEX VALUE...' of a transition log, one per run in order.
+proc ::adcmeas::parse_runs {log count width} {
+    set rows {}
+    for {set index 0} {$index < $count} {incr index} {
+        set lines [regexp -all -line -inline "^run $index\\s.*$" $log]
+        if {[llength $lines] != 1} {
+            error "adcmeas: [llength $lines] result lines for transition run $index"
+        }
+        set values [lrange [regexp -all -inline {\S+} [lindex $lines 0]] 2 end]
+        if {[llength $values] != $width} {
+            error "adcmeas: transition run $index gives [llength $values] values, not $width"
+        }
+        Numbers "transition run $index" $values
+        lappend rows $values
+    }
+    if {[regexp -line -all "^run \\S+" $log] != $count} {
+        error "adcmeas: the log holds more transition results than the $count runs"
+    }
+    return $rows
+}
+
+# Top-plate difference at the strobe less the settled one, in LSB of the
+# run's rails, times the sign of the input (+1 on path 10, -1 on path 01).
+proc ::adcmeas::signed_error {read final rail_p rail_n sign} {
+    Numbers "transition result" [list $read $final $rail_p $rail_n]
+    if {$sign ni {1 -1}} {
+        error "adcmeas: the sign of the input must be 1 or -1, got '$sign'"
+    }
+    set span [expr {$rail_p - $rail_n}]
+    if {$span <= 0} {
+        error "adcmeas: vrefp $rail_p does not lie above vrefn $rail_n"
+    }
+    return [expr {$sign*($read - $final)/(2*$span/1024.0)}]
+}
+
+# largest magnitude of a list of errors
+proc ::adcmeas::worst {values} {
+    if {[llength $values] == 0} {
+        error "adcmeas: no values to take the worst of"
+    }
+    Numbers errors $values
+    set worst 0.0
+    foreach value $values {
+        set worst [expr {max($worst, abs($value))}]
+    }
+    return $worst
+}
+
+# Lowest code whose signed error lies below the margin, or the count of codes
+# when none does. An error of either sign below the margin passes, because
+# only an unrecovered rail pulls the watched residue across its threshold.
+proc ::adcmeas::lowest_passing {errors margin} {
+    if {[llength $errors] == 0} {
+        error "adcmeas: no errors to search"
+    }
+    Numbers errors $errors
+    Numbers margin [list $margin]
+    set code 0
+    foreach error $errors {
+        if {$error < $margin} {
+            return $code
+        }
+        incr code
+    }
+    return $code
+}
+
+# Distance in codes between the sweep's lowest passing code and the logic's.
+# sar_ctrl chooses the lowest passing code plus one, held at 15, and raises
+# its flag with code 15 when no code passes (taken as code 16 here).
+proc ::adcmeas::lowest_distance {sweep cal_code flag} {
+    foreach {name value} [list "sweep code" $sweep "cal_code" $cal_code "flag" $flag] {
+        if {![string is integer -strict $value]} {
+            error "adcmeas: $name is not a whole number: '$value'"
+        }
+    }
+    if {$flag} {
+        if {$cal_code != 15} {
+            error "adcmeas: the flag is raised with code $cal_code, not 15"
+        }
+        set logic {16}
+    } elseif {$cal_code < 1 || $cal_code > 15} {
+        error "adcmeas: code $cal_code cannot come from the search with the flag clear"
+    } elseif {$cal_code == 15} {
+        set logic {14 15}
+    } else {
+        set logic [list [expr {$cal_code - 1}]]
+    }
+    set distance 16
+    foreach code $logic {
+        set distance [expr {min($distance, abs($sweep - $code))}]
+    }
+    return $distance
+}
+
+# Largest relative difference between two runs' lists of charges.
+proc ::adcmeas::repeat_spread {first second} {
+    if {[llength $first] == 0 || [llength $first] != [llength $second]} {
+        error "adcmeas: [llength $first] and [llength $second] charges to compare"
+    }
+    Numbers charges [concat $first $second]
+    set spread 0.0
+    foreach a $first b $second {
+        if {$a <= 0 || $b <= 0} {
+            error "adcmeas: a charge of $a or $b is not drawn in the switching's direction"
+        }
+        set spread [expr {max($spread, abs($a - $b)/max($a, $b))}]
+    }
+    return $spread
+}
+
+# largest departure of the errors after a trim step from the steady error
+proc ::adcmeas::trim_step {steady stepped} {
+    if {[llength $stepped] == 0} {
+        error "adcmeas: no trim-step runs"
+    }
+    Numbers errors [concat [list $steady] $stepped]
+    set worst 0.0
+    foreach error $stepped {
+        set worst [expr {max($worst, abs($error - $steady))}]
+    }
+    return $worst
+}
+
+#------------------------------------------------------------------------------
+# code edges
+#------------------------------------------------------------------------------
+# Input, in LSB, at which a line code = gain*(input - 0.5) + offset, with
+# codes counted from mid-scale, moves to the given output code.
+proc ::adcmeas::edge_input {gain offset code} {
+    Numbers "line or code" [list $gain $offset $code]
+    if {$gain <= 0} {
+        error "adcmeas: gain $gain does not rise"
+    }
+    return [expr {($code - 512 - 0.5 - $offset)/$gain + 0.5}]
+}
+
+# whether a point placed below or above the edge of a code converted to its side
+proc ::adcmeas::beside_edge {edge code side} {
+    Numbers "edge or code" [list $edge $code]
+    switch -- $side {
+        below   { return [expr {$code < $edge}] }
+        above   { return [expr {$code >= $edge}] }
+        default { error "adcmeas: side must be below or above, got '$side'" }
+    }
 }

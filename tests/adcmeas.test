@@ -42,6 +42,17 @@ test value-interpolated {linear interpolation between rows} {
     format %.3f [::adcmeas::value_at $table v(a) 0.5e-6]
 } 0.900
 
+test rows-until {rows past a time are dropped} {
+    set table [::adcmeas::parse_table "time v(a)\n0 0\n1e-6 1.8\n2e-6 0\n3e-6 1.8"]
+    set cut [::adcmeas::rows_until $table 2e-6]
+    list [::adcmeas::column $cut time] [llength [::adcmeas::edges $cut v(a) 0.9 rise]]
+} {{0 1e-6 2e-6} 1}
+
+test rows-until-early {a time before the second row fails} -body {
+    set table [::adcmeas::parse_table "time v(a)\n0 0\n1e-6 1.8"]
+    ::adcmeas::rows_until $table 0.5e-6
+} -returnCodes error -match glob -result {*fewer than two rows*}
+
 test windows-last-sample {the last sample past the guard is taken} {
     ::adcmeas::codes_in_windows {1.0 2.0 3.0 4.0} {10 11 12 13} \
         {{0.5 2.5} {2.5 4.5}} 0.25
@@ -76,5 +87,166 @@ test outside-time {a time beyond the table fails} -body {
     set table [::adcmeas::parse_table "time v(a)\n0 0\n1e-6 1.8"]
     ::adcmeas::value_at $table v(a) 2e-6
 } -returnCodes error -match glob -result {*outside the table*}
+
+#------------------------------------------------------------------------------
+# transition runs
+#------------------------------------------------------------------------------
+# A span of 0.8 V makes one LSB 1.5625 mV.
+test signed-error-known {a read 1.5625 mV above the settled value is 1 LSB} {
+    format %.4f [::adcmeas::signed_error 0.0015625 0.0 1.2 0.4 1]
+} 1.0000
+
+test signed-error-path {path 01 turns the sign} {
+    format %.4f [::adcmeas::signed_error -0.100 -0.1015625 1.2 0.4 -1]
+} -1.0000
+
+test signed-error-span {the LSB follows the run's rails} {
+    format %.4f [::adcmeas::signed_error 0.0015625 0.0 1.0 0.6 1]
+} 2.0000
+
+test signed-error-order {read and settled value are not interchangeable} {
+    list [format %.3f [::adcmeas::signed_error 0.003 0.0 1.2 0.4 1]] \
+         [format %.3f [::adcmeas::signed_error 0.0 0.003 1.2 0.4 1]]
+} {1.920 -1.920}
+
+test signed-error-rails {rails the wrong way round fail} -body {
+    ::adcmeas::signed_error 0.001 0.0 0.4 1.2 1
+} -returnCodes error -match glob -result {*does not lie above*}
+
+test signed-error-sign {a sign other than 1 or -1 fails} -body {
+    ::adcmeas::signed_error 0.001 0.0 1.2 0.4 2
+} -returnCodes error -match glob -result {*must be 1 or -1*}
+
+test signed-error-garbled {a garbled value fails} -body {
+    ::adcmeas::signed_error 0.001 nan 1.2 0.4 1
+} -returnCodes error -match glob -result {*not a number*}
+
+test worst-both-orders {the worst magnitude in either order} {
+    list [::adcmeas::worst {0.2 -0.7}] [::adcmeas::worst {-0.7 0.2}] \
+         [::adcmeas::worst {0.7 -0.2}] [::adcmeas::worst {-0.2 0.7}]
+} {0.7 0.7 0.7 0.7}
+
+test worst-empty {no values fail} -body {
+    ::adcmeas::worst {}
+} -returnCodes error -match glob -result {*no values*}
+
+test lowest-known {the first code under the margin} {
+    ::adcmeas::lowest_passing {3.1 2.2 1.6 1.4 0.3 0.1} 1.5
+} 3
+
+test lowest-signed {an overshoot does not fail a code} {
+    ::adcmeas::lowest_passing {2.0 -1.8 0.2} 1.5
+} 1
+
+test lowest-none {no passing code gives the count of codes} {
+    ::adcmeas::lowest_passing {3.0 2.0 1.6} 1.5
+} 3
+
+test lowest-garbled {a garbled error fails} -body {
+    ::adcmeas::lowest_passing {3.0 x 1.0} 1.5
+} -returnCodes error -match glob -result {*not a number*}
+
+test distance-known {the logic's lowest code is the chosen code less one} {
+    list [::adcmeas::lowest_distance 3 5 0] [::adcmeas::lowest_distance 5 3 0] \
+         [::adcmeas::lowest_distance 4 5 0]
+} {1 3 0}
+
+test distance-top {code 15 comes from code 14 or 15} {
+    list [::adcmeas::lowest_distance 15 15 0] [::adcmeas::lowest_distance 14 15 0] \
+         [::adcmeas::lowest_distance 12 15 0]
+} {0 0 2}
+
+test distance-flag {a raised flag means that no code passed} {
+    list [::adcmeas::lowest_distance 16 15 1] [::adcmeas::lowest_distance 13 15 1]
+} {0 3}
+
+test distance-impossible {code 0 with the flag clear fails} -body {
+    ::adcmeas::lowest_distance 0 0 0
+} -returnCodes error -match glob -result {*cannot come from the search*}
+
+test distance-garbled {a garbled code fails} -body {
+    ::adcmeas::lowest_distance 2 x 0
+} -returnCodes error -match glob -result {*not a whole number*}
+
+test spread-known {a 2 percent difference} {
+    format %.4f [::adcmeas::repeat_spread {0.18 0.19} {0.18 0.1862}]
+} 0.0200
+
+test spread-both-orders {the spread in either order} {
+    list [format %.4f [::adcmeas::repeat_spread {0.2 0.1} {0.2 0.11}]] \
+         [format %.4f [::adcmeas::repeat_spread {0.2 0.11} {0.2 0.1}]] \
+         [format %.4f [::adcmeas::repeat_spread {0.1 0.2} {0.11 0.2}]]
+} {0.0909 0.0909 0.0909}
+
+test spread-count {unequal lists fail} -body {
+    ::adcmeas::repeat_spread {0.18 0.19} {0.18}
+} -returnCodes error -match glob -result {*charges to compare*}
+
+test spread-sign {a charge of the wrong sign fails} -body {
+    ::adcmeas::repeat_spread {0.18 0.19} {-0.18 0.19}
+} -returnCodes error -match glob -result {*not drawn*}
+
+test trim-step-known {the larger departure from the steady error} {
+    list [format %.3f [::adcmeas::trim_step -0.2 {0.1 -0.25}]] \
+         [format %.3f [::adcmeas::trim_step -0.2 {-0.25 0.1}]]
+} {0.300 0.300}
+
+test trim-step-empty {no step runs fail} -body {
+    ::adcmeas::trim_step 0.1 {}
+} -returnCodes error -match glob -result {*no trim-step runs*}
+
+set runs_log "Doing analysis\nrun 0 1 2 3\nnoise\nrun 1 4 5 6\n"
+
+test runs-known {result lines in run order} {
+    ::adcmeas::parse_runs $runs_log 2 3
+} {{1 2 3} {4 5 6}}
+
+test runs-missing {a missing run fails} -body {
+    ::adcmeas::parse_runs $runs_log 3 3
+} -returnCodes error -match glob -result {*0 result lines for transition run 2*}
+
+test runs-short {a cut line fails} -body {
+    ::adcmeas::parse_runs "run 0 1 2\n" 1 3
+} -returnCodes error -match glob -result {*gives 2 values, not 3*}
+
+test runs-garbled {a value that meas left unset fails} -body {
+    ::adcmeas::parse_runs "run 0 1 \$&top3 3\n" 1 3
+} -returnCodes error -match glob -result {*not a number*}
+
+test runs-extra {more results than runs fail} -body {
+    ::adcmeas::parse_runs "run 0 1 2 3\nrun 1 1 2 3\n" 1 3
+} -returnCodes error -match glob -result {*more transition results*}
+
+#------------------------------------------------------------------------------
+# code edges
+#------------------------------------------------------------------------------
+test edge-ideal {an ideal line has the code 256 edge at -256 LSB} {
+    list [::adcmeas::edge_input 1.0 0.0 256] [::adcmeas::edge_input 1.0 0.0 768]
+} {-256.0 256.0}
+
+test edge-gain {a gain of 2 halves the edge input} {
+    format %.2f [::adcmeas::edge_input 2.0 0.0 768]
+} 128.25
+
+test edge-offset {a positive offset moves the edge down} {
+    format %.2f [::adcmeas::edge_input 1.0 3.0 768]
+} 253.00
+
+test edge-falling {a falling line fails} -body {
+    ::adcmeas::edge_input -1.0 0.0 768
+} -returnCodes error -match glob -result {*does not rise*}
+
+test beside-known {points on their sides of the code 256 edge} {
+    list [::adcmeas::beside_edge 256 254 below] [::adcmeas::beside_edge 256 256 above] \
+         [::adcmeas::beside_edge 256 255 below] [::adcmeas::beside_edge 256 257 above]
+} {1 1 1 1}
+
+test beside-swapped {a point on the wrong side is caught} {
+    list [::adcmeas::beside_edge 256 256 below] [::adcmeas::beside_edge 256 255 above]
+} {0 0}
+
+test beside-side {an unknown side fails} -body {
+    ::adcmeas::beside_edge 256 255 under
+} -returnCodes error -match glob -result {*below or above*}
 
 cleanupTests

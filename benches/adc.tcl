@@ -203,8 +203,8 @@ proc figure {log name} {
     if {![regexp -line "^$name\\s*=\\s*(\\S+)" $log -> value]} {
         fail "no value of $name in the log"
     }
-    if {![string is double -strict $value]} {
-        fail "$name is not a number: '$value'"
+    if {[catch {::adcmeas::Numbers $name [list $value]} message]} {
+        fail $message
     }
     return $value
 }

@@ -85,46 +85,46 @@ C {devices/lab_pin.sym} 1020 300 0 0 {name=l41 sig_type=std_logic lab=vbna}
 C {devices/lab_pin.sym} 1060 300 0 1 {name=l42 sig_type=std_logic lab=vssa}
 T {base: code 0 regulates and fails the calibration} 1020 345 0 0 0.2 0.2 {}
 T {trim: each bit switches the drains of its Ia units onto vrefn} -20 540 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MIA3 L=2 W=56 nf=56 mult=1 ad=8.12 as=8.41 pd=72.24 ps=74.82 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MIA3 L=2 W=80 nf=80 mult=1 ad=11.6 as=11.89 pd=103.2 ps=105.78 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l43 sig_type=std_logic lab=d3}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l44 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l45 sig_type=std_logic lab=vbna}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l46 sig_type=std_logic lab=vssa}
-T {56 Ia units} -20 645 0 0 0.2 0.2 {}
+T {80 Ia units} -20 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 600 0 0 {name=MSW3 L=0.15 W=2.0 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 570 0 1 {name=l47 sig_type=std_logic lab=vrefn}
 C {devices/lab_pin.sym} 280 630 0 1 {name=l48 sig_type=std_logic lab=d3}
 C {devices/lab_pin.sym} 240 600 0 0 {name=l49 sig_type=std_logic lab=trim3}
 C {devices/lab_pin.sym} 280 600 0 1 {name=l50 sig_type=std_logic lab=vssa}
 T {drain switch: the gates of the Ia units stay on vbna, so a code change moves no gate charge} 240 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 600 0 0 {name=MIA2 L=2 W=28 nf=28 mult=1 ad=4.06 as=4.35 pd=36.12 ps=38.7 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 520 600 0 0 {name=MIA2 L=2 W=40 nf=40 mult=1 ad=5.8 as=6.09 pd=51.6 ps=54.18 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 570 0 1 {name=l51 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 540 630 0 1 {name=l52 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 500 600 0 0 {name=l53 sig_type=std_logic lab=vbna}
 C {devices/lab_pin.sym} 540 600 0 1 {name=l54 sig_type=std_logic lab=vssa}
-T {28 Ia units} 500 645 0 0 0.2 0.2 {}
+T {40 Ia units} 500 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 600 0 0 {name=MSW2 L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 800 570 0 1 {name=l55 sig_type=std_logic lab=vrefn}
 C {devices/lab_pin.sym} 800 630 0 1 {name=l56 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 760 600 0 0 {name=l57 sig_type=std_logic lab=trim2}
 C {devices/lab_pin.sym} 800 600 0 1 {name=l58 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 600 0 0 {name=MIA1 L=2 W=14 nf=14 mult=1 ad=2.03 as=2.32 pd=18.06 ps=20.64 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 600 0 0 {name=MIA1 L=2 W=20 nf=20 mult=1 ad=2.9 as=3.19 pd=25.8 ps=28.38 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 570 0 1 {name=l59 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 1060 630 0 1 {name=l60 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 1020 600 0 0 {name=l61 sig_type=std_logic lab=vbna}
 C {devices/lab_pin.sym} 1060 600 0 1 {name=l62 sig_type=std_logic lab=vssa}
-T {14 Ia units} 1020 645 0 0 0.2 0.2 {}
+T {20 Ia units} 1020 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 600 0 0 {name=MSW1 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 570 0 1 {name=l63 sig_type=std_logic lab=vrefn}
 C {devices/lab_pin.sym} 1320 630 0 1 {name=l64 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 1280 600 0 0 {name=l65 sig_type=std_logic lab=trim1}
 C {devices/lab_pin.sym} 1320 600 0 1 {name=l66 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 600 0 0 {name=MIA0 L=2 W=7 nf=7 mult=1 ad=1.16 as=1.16 pd=10.32 ps=10.32 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 600 0 0 {name=MIA0 L=2 W=10 nf=10 mult=1 ad=1.45 as=1.74 pd=12.9 ps=15.48 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 570 0 1 {name=l67 sig_type=std_logic lab=d0}
 C {devices/lab_pin.sym} 1580 630 0 1 {name=l68 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 1540 600 0 0 {name=l69 sig_type=std_logic lab=vbna}
 C {devices/lab_pin.sym} 1580 600 0 1 {name=l70 sig_type=std_logic lab=vssa}
-T {7 Ia units: seven a code, about 4 uA net at tt} 1540 645 0 0 0.2 0.2 {}
+T {10 Ia units: ten a code, about 5.6 uA net at tt} 1540 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1820 600 0 0 {name=MSW0 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1840 570 0 1 {name=l71 sig_type=std_logic lab=vrefn}
 C {devices/lab_pin.sym} 1840 630 0 1 {name=l72 sig_type=std_logic lab=d0}

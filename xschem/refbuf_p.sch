@@ -90,12 +90,12 @@ C {devices/lab_pin.sym} 280 570 0 1 {name=l44 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 280 630 0 1 {name=l45 sig_type=std_logic lab=t3b}
 C {devices/lab_pin.sym} 240 600 0 0 {name=l46 sig_type=std_logic lab=trim3}
 C {devices/lab_pin.sym} 280 600 0 1 {name=l47 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 520 600 0 0 {name=MIA3 L=1 W=56 nf=56 mult=1 ad=8.12 as=8.41 pd=72.24 ps=74.82 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 520 600 0 0 {name=MIA3 L=1 W=80 nf=80 mult=1 ad=11.6 as=11.89 pd=103.2 ps=105.78 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 570 0 1 {name=l48 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 540 630 0 1 {name=l49 sig_type=std_logic lab=d3}
 C {devices/lab_pin.sym} 500 600 0 0 {name=l50 sig_type=std_logic lab=vbpa}
 C {devices/lab_pin.sym} 540 600 0 1 {name=l51 sig_type=std_logic lab=vdda}
-T {56 Ia units} 500 645 0 0 0.2 0.2 {}
+T {80 Ia units} 500 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 780 600 0 0 {name=MSW3 L=0.15 W=4.0 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 800 570 0 1 {name=l52 sig_type=std_logic lab=d3}
 C {devices/lab_pin.sym} 800 630 0 1 {name=l53 sig_type=std_logic lab=vrefp}
@@ -112,12 +112,12 @@ C {devices/lab_pin.sym} 1320 570 0 1 {name=l60 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 1320 630 0 1 {name=l61 sig_type=std_logic lab=t2b}
 C {devices/lab_pin.sym} 1280 600 0 0 {name=l62 sig_type=std_logic lab=trim2}
 C {devices/lab_pin.sym} 1320 600 0 1 {name=l63 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 600 0 0 {name=MIA2 L=1 W=28 nf=28 mult=1 ad=4.06 as=4.35 pd=36.12 ps=38.7 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 600 0 0 {name=MIA2 L=1 W=40 nf=40 mult=1 ad=5.8 as=6.09 pd=51.6 ps=54.18 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 570 0 1 {name=l64 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 1580 630 0 1 {name=l65 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 1540 600 0 0 {name=l66 sig_type=std_logic lab=vbpa}
 C {devices/lab_pin.sym} 1580 600 0 1 {name=l67 sig_type=std_logic lab=vdda}
-T {28 Ia units} 1540 645 0 0 0.2 0.2 {}
+T {40 Ia units} 1540 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1820 600 0 0 {name=MSW2 L=0.15 W=2.0 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1840 570 0 1 {name=l68 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 1840 630 0 1 {name=l69 sig_type=std_logic lab=vrefp}
@@ -133,12 +133,12 @@ C {devices/lab_pin.sym} 280 870 0 1 {name=l76 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 280 930 0 1 {name=l77 sig_type=std_logic lab=t1b}
 C {devices/lab_pin.sym} 240 900 0 0 {name=l78 sig_type=std_logic lab=trim1}
 C {devices/lab_pin.sym} 280 900 0 1 {name=l79 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 520 900 0 0 {name=MIA1 L=1 W=14 nf=14 mult=1 ad=2.03 as=2.32 pd=18.06 ps=20.64 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 520 900 0 0 {name=MIA1 L=1 W=20 nf=20 mult=1 ad=2.9 as=3.19 pd=25.8 ps=28.38 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 870 0 1 {name=l80 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 540 930 0 1 {name=l81 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 500 900 0 0 {name=l82 sig_type=std_logic lab=vbpa}
 C {devices/lab_pin.sym} 540 900 0 1 {name=l83 sig_type=std_logic lab=vdda}
-T {14 Ia units} 500 945 0 0 0.2 0.2 {}
+T {20 Ia units} 500 945 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 780 900 0 0 {name=MSW1 L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 800 870 0 1 {name=l84 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 800 930 0 1 {name=l85 sig_type=std_logic lab=vrefp}
@@ -154,12 +154,12 @@ C {devices/lab_pin.sym} 1320 870 0 1 {name=l92 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 1320 930 0 1 {name=l93 sig_type=std_logic lab=t0b}
 C {devices/lab_pin.sym} 1280 900 0 0 {name=l94 sig_type=std_logic lab=trim0}
 C {devices/lab_pin.sym} 1320 900 0 1 {name=l95 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 900 0 0 {name=MIA0 L=1 W=7 nf=7 mult=1 ad=1.16 as=1.16 pd=10.32 ps=10.32 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 900 0 0 {name=MIA0 L=1 W=10 nf=10 mult=1 ad=1.45 as=1.74 pd=12.9 ps=15.48 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 870 0 1 {name=l96 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 1580 930 0 1 {name=l97 sig_type=std_logic lab=d0}
 C {devices/lab_pin.sym} 1540 900 0 0 {name=l98 sig_type=std_logic lab=vbpa}
 C {devices/lab_pin.sym} 1580 900 0 1 {name=l99 sig_type=std_logic lab=vdda}
-T {7 Ia units: seven a code, about 4 uA net at tt} 1540 945 0 0 0.2 0.2 {}
+T {10 Ia units: ten a code, about 5.6 uA net at tt} 1540 945 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1820 900 0 0 {name=MSW0 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1840 870 0 1 {name=l100 sig_type=std_logic lab=d0}
 C {devices/lab_pin.sym} 1840 930 0 1 {name=l101 sig_type=std_logic lab=vrefp}

@@ -29,7 +29,7 @@ C {devices/lab_pin.sym} 280 30 0 1 {name=l6 sig_type=std_logic lab=vrefn}
 C {devices/lab_pin.sym} 240 0 0 0 {name=l7 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} 280 0 0 1 {name=l8 sig_type=std_logic lab=vssa}
 T {five replica fingers, so vrefn tracks vrefn_in} 240 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 0 0 0 {name=MSH L=0.5 W=10 nf=10 mult=1 ad=1.45 as=1.74 pd=12.9 ps=15.48 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 0 0 0 {name=MSH L=0.5 W=20 nf=20 mult=1 ad=2.9 as=3.19 pd=25.8 ps=28.38 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 540 -30 0 1 {name=l9 sig_type=std_logic lab=shs}
 C {devices/lab_pin.sym} 540 30 0 1 {name=l10 sig_type=std_logic lab=vrefn}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l11 sig_type=std_logic lab=sg}
@@ -39,11 +39,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 780 0 0 0 {name=CVG model=cap_mim_m3_1 W=20 L=
 C {devices/lab_pin.sym} 780 -30 0 1 {name=l13 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} 780 30 0 1 {name=l14 sig_type=std_logic lab=vssa}
 T {0.8 pF holds the follower gate, so the follower acts with its full gm near crossover} 760 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1040 0 0 0 {name=RS W=0.35 L=3.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1040 0 0 0 {name=RS W=0.35 L=1.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1040 -30 0 1 {name=l15 sig_type=std_logic lab=shs}
 C {devices/lab_pin.sym} 1040 30 0 1 {name=l16 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l17 sig_type=std_logic lab=vssa}
-T {3 kOhm: flattens the shunt gm at high codes} 1020 45 0 0 0.2 0.2 {}
+T {1 kOhm: flattens the shunt gm at high codes} 1020 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1300 0 0 0 {name=RX W=0.35 L=330 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1300 -30 0 1 {name=l18 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 1300 30 0 1 {name=l19 sig_type=std_logic lab=xr}

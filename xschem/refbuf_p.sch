@@ -29,12 +29,12 @@ C {devices/lab_pin.sym} 280 30 0 1 {name=l6 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 240 0 0 0 {name=l7 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} 280 0 0 1 {name=l8 sig_type=std_logic lab=vrefp}
 T {five replica fingers, so vrefp tracks vrefp_in} 240 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=MSH L=0.5 W=2 nf=2 mult=1 ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=MSH L=0.5 W=5 nf=5 mult=1 ad=0.87 as=0.87 pd=7.74 ps=7.74 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 -30 0 1 {name=l9 sig_type=std_logic lab=vrefp}
 C {devices/lab_pin.sym} 540 30 0 1 {name=l10 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l11 sig_type=std_logic lab=sg}
 C {devices/lab_pin.sym} 540 0 0 1 {name=l12 sig_type=std_logic lab=vssa}
-T {small shunt: little gate load on x} 500 45 0 0 0.2 0.2 {}
+T {W 5: x stays 0.3 V under vrefp at code 15, ss_cold} 500 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 780 0 0 0 {name=CVG model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 780 -30 0 1 {name=l13 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} 780 30 0 1 {name=l14 sig_type=std_logic lab=vssa}

@@ -68,11 +68,9 @@ build/layout/refnet.gds: layout/refnet.tcl layout/place.tcl $(REFNET_SUBCELLS)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/refnet.tcl > build/layout/refnet.log 2>&1 \
 	    || { tail -20 build/layout/refnet.log; exit 1; }
 
-# The drawn cell holds no estimated rail wiring, so its schematic drops it.
 build/layout/refnet.spice: spice/refnet.spice $(REFNET_SUBCELLS)
 	@mkdir -p build/layout
-	sed -e '/^[RC]w[pn] /d' -e 's/\bvrefp_b\b/vrefp/' -e 's/\bvrefn_b\b/vrefn/' spice/refnet.spice > $@
-	cat $(REFNET_SUBCELLS) >> $@
+	cat spice/refnet.spice $(REFNET_SUBCELLS) > $@
 
 # layout picture for the documents
 .PHONY: plots-layout

@@ -37,8 +37,8 @@ IDAC_p0 vrefp_p0 vrefn_p0 0.18u
 LBRK_p0 x_p0 sg_p0 1T
 CINJ_p0 sg_p0 inj 1
 VSH_p0 dsh_p0 0 1.2
-XSH_p0 dsh_p0 x_p0 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=2
-+ ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1
+XSH_p0 dsh_p0 x_p0 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=5
++ ad=0.87 as=0.87 pd=7.74 ps=7.74 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1
 
 * vrefp buffer, code 7
 XBp7 vdda 0 hi vbn_p7 vbp_p7 bias_gen
@@ -52,8 +52,8 @@ IDAC_p7 vrefp_p7 vrefn_p7 0.18u
 LBRK_p7 x_p7 sg_p7 1T
 CINJ_p7 sg_p7 inj 1
 VSH_p7 dsh_p7 0 1.2
-XSH_p7 dsh_p7 x_p7 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=2
-+ ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1
+XSH_p7 dsh_p7 x_p7 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=5
++ ad=0.87 as=0.87 pd=7.74 ps=7.74 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1
 
 * vrefp buffer, code 15
 XBp15 vdda 0 hi vbn_p15 vbp_p15 bias_gen
@@ -67,8 +67,8 @@ IDAC_p15 vrefp_p15 vrefn_p15 0.18u
 LBRK_p15 x_p15 sg_p15 1T
 CINJ_p15 sg_p15 inj 1
 VSH_p15 dsh_p15 0 1.2
-XSH_p15 dsh_p15 x_p15 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=2
-+ ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1
+XSH_p15 dsh_p15 x_p15 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=5
++ ad=0.87 as=0.87 pd=7.74 ps=7.74 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1
 
 * vrefn buffer, code 0
 XBn0 vdda 0 hi vbn_n0 vbp_n0 bias_gen
@@ -82,8 +82,8 @@ IDAC_n0 vrefp_n0 vrefn_n0 0.18u
 LBRK_n0 x_n0 sg_n0 1T
 CINJ_n0 sg_n0 inj 1
 VSH_n0 dsh_n0 0 0.4
-XSH_n0 dsh_n0 x_n0 vdda vdda sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=10
-+ ad=1.45 as=1.74 pd=12.9 ps=15.48 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1
+XSH_n0 dsh_n0 x_n0 vdda vdda sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=20
++ ad=2.9 as=3.19 pd=25.8 ps=28.38 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1
 
 * vrefn buffer, code 7
 XBn7 vdda 0 hi vbn_n7 vbp_n7 bias_gen
@@ -97,8 +97,8 @@ IDAC_n7 vrefp_n7 vrefn_n7 0.18u
 LBRK_n7 x_n7 sg_n7 1T
 CINJ_n7 sg_n7 inj 1
 VSH_n7 dsh_n7 0 0.4
-XSH_n7 dsh_n7 x_n7 vdda vdda sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=10
-+ ad=1.45 as=1.74 pd=12.9 ps=15.48 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1
+XSH_n7 dsh_n7 x_n7 vdda vdda sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=20
++ ad=2.9 as=3.19 pd=25.8 ps=28.38 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1
 
 * vrefn buffer, code 15
 XBn15 vdda 0 hi vbn_n15 vbp_n15 bias_gen
@@ -112,8 +112,8 @@ IDAC_n15 vrefp_n15 vrefn_n15 0.18u
 LBRK_n15 x_n15 sg_n15 1T
 CINJ_n15 sg_n15 inj 1
 VSH_n15 dsh_n15 0 0.4
-XSH_n15 dsh_n15 x_n15 vdda vdda sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=10
-+ ad=1.45 as=1.74 pd=12.9 ps=15.48 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1
+XSH_n15 dsh_n15 x_n15 vdda vdda sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=20
++ ad=2.9 as=3.19 pd=25.8 ps=28.38 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1
 
 .control
 set num_threads=1

@@ -1,5 +1,5 @@
 #------------------------------------------------------------------------------
-# place.tcl   Placement orders and netlist reading for the layout
+# place.tcl   Placement orders, bus slots and netlist reading for the layout
 #------------------------------------------------------------------------------
 package provide place 1.0
 
@@ -199,6 +199,41 @@ proc ::place::tracks {spans {gap 0.0}} {
         lappend result [list $name $track]
     }
     return [lsort -index 0 $result]
+}
+
+#------------------------------------------------------------------------------
+# bus slots
+#------------------------------------------------------------------------------
+# nets: the nets of a row in order of appearance; last: nets that take the
+# slots farthest from the first, one free slot beyond the rest. Returns
+# {net slot} each and the number of slots used.
+proc ::place::slots {nets last} {
+    set first {}
+    set late {}
+    foreach net $nets {
+        if {$net in $first || $net in $late} {
+            continue
+        }
+        if {$net in $last} {
+            lappend late $net
+        } else {
+            lappend first $net
+        }
+    }
+    set result {}
+    set slot 0
+    foreach net $first {
+        lappend result [list $net $slot]
+        incr slot
+    }
+    if {[llength $first] && [llength $late]} {
+        incr slot
+    }
+    foreach net $late {
+        lappend result [list $net $slot]
+        incr slot
+    }
+    return [list $result $slot]
 }
 
 #------------------------------------------------------------------------------

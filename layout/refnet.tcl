@@ -16,6 +16,9 @@ namespace eval ::refnet {
     variable well_space  2.2
     variable row_space   1.0
 
+    # nets whose wiring capacitance costs loop margin
+    variable follower_drains {xp xn}
+
     # decoupling unit, as in the schematic
     variable cdec_side 24.85
 }
@@ -245,7 +248,7 @@ proc ::refnet::fingers {units} {
 proc ::refnet::stack {name center half base} {
     variable stacks
     variable current $name
-    set stacks($name) [dict create center $center half $half y $base reach 0.0 buses {}]
+    set stacks($name) [dict create center $center half $half y $base reach 0.0 buses {} caps {}]
 }
 
 # The two halves of a row in order outward from the spine, left then
@@ -270,6 +273,7 @@ proc ::refnet::halves {units where} {
 # keep it on that side.
 proc ::refnet::row {units {where 0}} {
     variable current
+    variable follower_drains
     variable stacks
     variable bus_pitch
     variable unit_space
@@ -315,19 +319,18 @@ proc ::refnet::row {units {where 0}} {
             abs($cursor - $center) - $half)}]
     }
 
-    # buses, one a net
+    # Buses, one a net. A follower drain takes the bus nearest the devices,
+    # one free slot above the rest, as its capacitance costs loop margin.
     set nets {}
     foreach unit $placed {
         foreach key {d s g b} {
-            if {[dict get $unit $key] ni $nets} {
-                lappend nets [dict get $unit $key]
-            }
+            lappend nets [dict get $unit $key]
         }
     }
-    set index 0
-    foreach net $nets {
-        set bus($net) [expr {$base + 0.5 + $index*$bus_pitch}]
-        incr index
+    lassign [::place::slots $nets $follower_drains] slots index
+    foreach item $slots {
+        lassign $item net slot
+        set bus($net) [expr {$base + 0.5 + $slot*$bus_pitch}]
     }
     set top [expr {$base + 0.5 + ($index - 1)*$bus_pitch + 0.8 + $wmax}]
     set reached {}
@@ -418,9 +421,11 @@ proc ::refnet::row {units {where 0}} {
     dict set stacks($current) y [expr {$tap_y + 0.6 + $row_space}]
 }
 
-# Poly resistors, split about the spine like a row. Each is an even number
-# of straight legs joined in series at alternate ends on met1, so that both
-# of its ends come out at its foot.
+# Poly resistors, split about the spine like a row. One up to 35 um long is
+# a single straight leg, whose upper end comes down beside it on met1. A
+# longer one is an even number of legs joined in series at alternate ends
+# on met1, so that both of its ends come out at its foot. Each leg adds the
+# contact heads of a whole resistor, so legs are as few as the grid allows.
 proc ::refnet::resistors {units {where 0}} {
     variable current
     variable stacks
@@ -439,7 +444,7 @@ proc ::refnet::resistors {units {where 0}} {
         }
         set length [dict get $unit l]
         set leg ""
-        for {set legs 2} {$legs < 100} {incr legs 2} {
+        for {set legs 1} {$legs < 100} {incr legs [expr {$legs == 1 ? 1 : 2}]} {
             set try [expr {double($length)/$legs}]
             if {$try <= 35.0 && abs($try*200 - round($try*200)) < 1e-6} {
                 set leg [grid $try]
@@ -447,7 +452,7 @@ proc ::refnet::resistors {units {where 0}} {
             }
         }
         if {$leg eq "" || $leg < 0.5} {
-            error "refnet: no even number of legs on the grid makes L=$length"
+            error "refnet: no single leg or even number of legs on the grid makes L=$length"
         }
         set key [list [dict get $unit w] $leg $legs]
         if {![info exists resistor_cells($key)]} {
@@ -485,7 +490,7 @@ proc ::refnet::resistors {units {where 0}} {
             # second end of the schematic nearest the spine
             lassign [dict get $shape xpolycontact] x0 y0 x1 y1
             set legs [dict get $shape legs]
-            set pitch [expr {($x1 - $x0 - 0.35)/($legs - 1)}]
+            set pitch [expr {$legs > 1 ? ($x1 - $x0 - 0.35)/($legs - 1) : 0.0}]
             for {set k 0} {$k < $legs - 1} {incr k} {
                 set from [expr {$x + $x0 + 0.175 + $k*$pitch - 0.125}]
                 set pad [expr {$k % 2 ? $y + $y0 + 0.03 : $y + $y1 - 2.1}]
@@ -495,7 +500,15 @@ proc ::refnet::resistors {units {where 0}} {
             if {$side > 0} {
                 set ends [lreverse $ends]
             }
-            foreach end [list [expr {$x + $x0 + 0.175}] [expr {$x + $x1 - 0.175}]] net $ends {
+            set feet [list [expr {$x + $x0 + 0.175}] [expr {$x + $x1 - 0.175}]]
+            if {$legs == 1} {
+                set beside [expr {[lindex $feet 0] + $side*1.0}]
+                set head [expr {$y + $y1 - 1.0}]
+                rect m1 [lindex $feet 0] [expr {$head - 0.125}] $beside [expr {$head + 0.125}]
+                vline m1 $beside [expr {$y + $y0 + 1.0}] [expr {$head + 0.125}] 0.25
+                lset feet 1 $beside
+            }
+            foreach end $feet net $ends {
                 vline m1 $end $bus($net) [expr {$y + $y0 + 1.0}] 0.25
                 rect m1 [expr {$end - 0.13}] [expr {$bus($net) - 0.16}] [expr {$end + 0.13}] [expr {$bus($net) + 0.16}]
                 square via1 $end $bus($net) 0.26
@@ -511,24 +524,57 @@ proc ::refnet::resistors {units {where 0}} {
     dict set stacks($current) y [expr {$foot + $height + $row_space}]
 }
 
-# A single capacitor beside a decoupling bank, its bottom plate on the
-# bank's ground strip. Returns the place where its top plate is reached
-# from below on met4.
-proc ::refnet::side_cap {unit side x strip} {
-    variable side_caps
-    set key [list [dict get $unit w] [dict get $unit l]]
-    if {![info exists side_caps($key)]} {
-        set side_caps($key) [generate cap_mim_m3_1 {metal3 mimcap} \
-            w [dict get $unit w] l [dict get $unit l] nx 1 ny 1]
+# Capacitors on nodes of the follower, level with its rows on the other
+# side of the spine, where no row reaches: over no transistor and under no
+# plate. Each top plate is reached from below on met4 at a link height that
+# its node's trunk spans, the lowest of the node's buses where the plate
+# below leaves room. The stack grows past the plates.
+proc ::refnet::node_caps {units side} {
+    variable current
+    variable stacks
+    variable row_space
+    variable node_cap_cells
+    set center [dict get $stacks($current) center]
+    set half [dict get $stacks($current) half]
+    set buses [dict get $stacks($current) buses]
+
+    set floor -1e9
+    foreach unit $units {
+        set key [list [dict get $unit w] [dict get $unit l]]
+        if {![info exists node_cap_cells($key)]} {
+            set node_cap_cells($key) [generate cap_mim_m3_1 {metal3 mimcc} \
+                w [dict get $unit w] l [dict get $unit l] nx 1 ny 1]
+        }
+        set shape $node_cap_cells($key)
+        lassign [dict get $shape metal3] left bottom right top
+        lassign [dict get $shape mimcc] contact_left - contact_right
+
+        set node [dict get $unit top]
+        set low [tcl::mathfunc::min {*}[lmap bus $buses {
+            expr {[lindex $bus 0] eq $node ? [lindex $bus 1] : 1e9}}]]
+        if {$low == 1e9} {
+            error "refnet: node $node of a capacitor has no bus in stack $current"
+        }
+        set link [expr {max($low, $floor)}]
+
+        # The generator puts the bottom plate's met4 at the +x edge, so the
+        # top plate is reached at the contact's edge nearest the spine on the
+        # -1 side and at its far edge on the +1 side.
+        set origin_y [expr {$link + 0.8 - $bottom}]
+        set edge [expr {$center + $side*($half + 0.5)}]
+        set origin_x [expr {$side > 0 ? $edge - $left : $edge - $right}]
+        place [dict get $shape cell] $origin_x $origin_y
+        set reach_x [expr {$origin_x + ($side > 0 ? $contact_left + 0.5 : $contact_right - 0.5)}]
+        dict lappend stacks($current) caps [dict create node $node link $link \
+            x $reach_x y [expr {$origin_y + $bottom + 1.0}] edge $edge \
+            ground [expr {$origin_y + ($bottom + $top)/2.0}]]
+
+        set floor [expr {$origin_y + $top + 0.8}]
+        set outer [expr {$origin_x + ($side > 0 ? $right : $left)}]
+        dict set stacks($current) reach [expr {max([dict get $stacks($current) reach], \
+            abs($outer - $center) - $half)}]
     }
-    set shape $side_caps($key)
-    lassign [dict get $shape metal3] left bottom right top
-    set origin_x [expr {$side > 0 ? $x + 2.0 - $left : $x - 2.0 - $right}]
-    set origin_y [expr {$strip - $bottom}]
-    place [dict get $shape cell] $origin_x $origin_y
-    rect m3 $x [expr {$strip - 0.8}] [expr {$origin_x + ($side > 0 ? $right : $left)}] [expr {$strip + 0.1}]
-    lassign [dict get $shape mimcap] plate_left plate_bottom plate_right
-    return [list [expr {$origin_x + ($plate_left + $plate_right)/2.0}] [expr {$origin_y + $plate_bottom + 0.5}]]
+    dict set stacks($current) y [expr {max([dict get $stacks($current) y], $floor + $row_space)}]
 }
 
 # met3 drop from a strip at y down to its bus
@@ -715,51 +761,50 @@ proc ::refnet::spine {name extend {near {}}} {
 #------------------------------------------------------------------------------
 # reference buffers
 #------------------------------------------------------------------------------
-# Each returns the capacitor that bounds its node X, drawn beside its bank.
-# The rows on node X and the replica gate keep to the middle side of the
-# spine, next to their own tracks, to hold their wiring capacitance down.
+# The rows on node X and the follower gate keep to one side of the spine,
+# next to their own tracks, to hold their wiring capacitance down; the
+# capacitors of those nodes face them across the spine.
 proc ::refnet::refbuf_p {} {
     set devices [instance refbuf_p bufp {vdda vssa vbn vbp trim3 trim2 trim1 trim0 vrefp_in vrefp xp sgp}]
 
-    # trim inverters and gate switches of the class-A sources
-    row [pick $devices {XMTI*n XMNS*}]
-    row [pick $devices {XMTI*p XMPS* XMPU*}]
+    # trim inverters and drain switches of the class-A sources
+    row [pick $devices {XMTI*n}]
+    row [pick $devices {XMTI*p XMSW*}]
 
-    # shunt, follower and replica, their bias mirror, the resistor of node X
+    # shunt, follower and replica, their bias mirror, the resistor of node X,
+    # the capacitors of the follower gate and of node X
     set shunt [pick $devices {XMSH}]
     row [list [dummy [lindex $shunt 0]] {*}$shunt [dummy [lindex $shunt 0]]]
     interdigitated [lindex [pick $devices XMFOL] 0] [lindex [pick $devices XMREP] 0] 1
     centroid_array [pick $devices {XMIB XMIR XMND}] 1 {xp bufp.vg bufp.vbpa} 1
     resistors [pick $devices {XRX}] 1
+    node_caps [pick $devices {XCVG XCX}] -1
 
     # class-A sources with their mirror
     centroid_array [pick $devices {XMIA* XMPD}] 4
-    set cap [pick $devices XCX]
     all_drawn refbuf_p $devices
-    return [lindex $cap 0]
 }
 
 proc ::refnet::refbuf_n {} {
     set devices [instance refbuf_n bufn {vdda vssa vbn vbp trim3 trim2 trim1 trim0 vrefn_in vrefn xn sgn}]
 
-    # trim inverters and gate switches of the class-A sources
-    row [pick $devices {XMTI*n XMNS* XMNP*}]
-    row [pick $devices {XMTI*p}]
+    # drain switches of the class-A sources
+    row [pick $devices {XMSW*}]
 
     # shunt with its source resistor, follower and replica, their bias
-    # mirror, the resistor of node X
+    # mirror, the resistor of node X, the capacitors of the follower gate
+    # and of node X
     set shunt [pick $devices {XMSH}]
     row [list [dummy [lindex $shunt 0]] {*}$shunt [dummy [lindex $shunt 0]]]
     resistors [pick $devices {XRS}]
     interdigitated [lindex [pick $devices XMFOL] 0] [lindex [pick $devices XMREP] 0] -1
     centroid_array [pick $devices {XMIB XMIR XMPD}] 1 {xn bufn.vg bufn.vbna} -1
     resistors [pick $devices {XRX}] -1
+    node_caps [pick $devices {XCVG XCX}] 1
 
     # class-A sources with their mirror
     centroid_array [pick $devices {XMIA* XMND}] 4
-    set cap [pick $devices XCX]
     all_drawn refbuf_n $devices
-    return [lindex $cap 0]
 }
 
 #------------------------------------------------------------------------------
@@ -806,7 +851,7 @@ proc ::refnet::decap {side x y} {
     hline m4 $bar [expr {$origin_x + $left}] [expr {$origin_x + $right}] 1.5
     set strip [expr {$origin_y + $plate_bottom}]
     rect m3 [expr {$origin_x + $left}] [expr {$strip - 0.8}] [expr {$origin_x + $right}] [expr {$strip + 0.1}]
-    return [list $bar [expr {$strip - 0.4}] [expr {$origin_x + ($side > 0 ? $right : $left)}] $strip]
+    return [list $bar [expr {$strip - 0.4}]]
 }
 
 #------------------------------------------------------------------------------
@@ -827,17 +872,16 @@ proc ::refnet::draw {cell sizes} {
     lassign [dict get $sizes n] half_n reach_n
     stack p [expr {-1.5 - $half_p - $reach_p}] $half_p 12.0
     msb_switch swp swp8 swn8 botp8
-    set cap_p [refbuf_p]
+    refbuf_p
     stack n [expr {1.5 + $half_n + $reach_n}] $half_n 12.0
     msb_switch swn swn8 swp8 botn8
-    set cap_n [refbuf_n]
+    refbuf_n
 
-    # decoupling above each stack, the capacitors of node X outside it
+    # decoupling above each stack
     set rows_top [expr {max([dict get $stacks(p) y], [dict get $stacks(n) y])}]
     set top [expr {$rows_top + 4.0}]
     foreach name {p n} side {-1 1} {
-        lassign [decap $side [expr {$side*1.0}] $top] bar_$name plate_$name outer strip
-        set cap_$name [list [side_cap [set cap_$name] $side $outer $strip] [dict get [set cap_$name] top]]
+        lassign [decap $side [expr {$side*1.0}] $top] bar_$name plate_$name
     }
 
     # shared nets cross in a channel below the stacks
@@ -871,19 +915,33 @@ proc ::refnet::draw {cell sizes} {
         }
         dict set extend $rail [list $bottom $bar]
         dict set extend vssa [list $bottom $plate]
-        lassign [set cap_$name] reach node
-        set link [expr {$rows_top + 2.0}]
-        dict set extend $node [list $link $link]
+        foreach cap [dict get $stacks($name) caps] {
+            dict set extend [dict get $cap node] [list [dict get $cap link] [dict get $cap link]]
+        }
         set trunks_$name [spine $name $extend [dict get {
-            p {xp 1 sgp 1 bufp.vg 1} n {xn -1 sgn -1 bufn.vg -1}} $name]]
-        via3 [lindex [dict get [set trunks_$name] $rail] 0] $bar
+            p {xp 1 sgp 1 bufp.vg 1 vssa -1} n {xn -1 sgn -1 bufn.vg -1 vssa 1}} $name]]
+        set trunks [set trunks_$name]
+        via3 [lindex [dict get $trunks $rail] 0] $bar
 
-        # node X capacitor over met4, below the bar
-        lassign $reach cap_x cap_y
-        set x [lindex [dict get [set trunks_$name] $node] 0]
-        via3 $x $link
-        hline m4 $link $x $cap_x 0.6
-        vline m4 $cap_x [expr {$link - 0.3}] $cap_y 0.6
+        # The ground track meets the bank's strip through a pad over 3 um
+        # wide, outside the spine, so that it joins as large metal wherever
+        # a gap between the bank's columns falls (met3.3c).
+        set x [lindex [dict get $trunks vssa] 0]
+        set out [expr {$name eq "p" ? -1 : 1}]
+        rect m3 [expr {$x - $out*0.2}] [expr {$plate - 3.6}] [expr {$x + $out*3.4}] $plate
+
+        # Capacitors of the follower: top plates over met4 across the spine,
+        # bottom plates on met3 to the ground track at their edge of it.
+        foreach cap [dict get $stacks($name) caps] {
+            set x [lindex [dict get $trunks [dict get $cap node]] 0]
+            set link [dict get $cap link]
+            via3 $x $link
+            hline m4 $link $x [dict get $cap x] 0.6
+            vline m4 [dict get $cap x] [expr {$link - 0.3}] [dict get $cap y] 0.6
+            set ground [dict get $cap ground]
+            rect m3 [lindex [dict get $trunks vssa] 0] [expr {$ground - 0.5}] \
+                [dict get $cap edge] [expr {$ground + 0.5}]
+        }
     }
     dict for {net y} $channel {
         set x0 [lindex [dict get $trunks_p $net] 0]

@@ -11,16 +11,8 @@
 .param cdec_side = 24.85
 
 * buffers
-Xbufp vdda vssa vbn vbp trim3 trim2 trim1 trim0 vrefp_in vrefp_b xp sgp refbuf_p
-Xbufn vdda vssa vbn vbp trim3 trim2 trim1 trim0 vrefn_in vrefn_b xn sgn refbuf_n
-
-* rail wiring
-* Estimate for about 150 um of 2 um wide met3 with vias from each buffer to
-* its decoupling bank: 10 Ohm in series, 40 fF to ground on the buffer side.
-Rwp vrefp_b vrefp 10
-Cwp vrefp_b vssa  40f
-Rwn vrefn_b vrefn 10
-Cwn vrefn_b vssa  40f
+Xbufp vdda vssa vbn vbp trim3 trim2 trim1 trim0 vrefp_in vrefp xp sgp refbuf_p
+Xbufn vdda vssa vbn vbp trim3 trim2 trim1 trim0 vrefn_in vrefn xn sgn refbuf_n
 
 * MSB bottom-plate switches, P side then N side
 Xswp vdda vssa vrefp vcm vrefn swp8 swn8 botp8 cdac_sw_b8

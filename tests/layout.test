@@ -1,5 +1,5 @@
 #------------------------------------------------------------------------------
-# layout.test   Placement orders and netlist reading of the layout
+# layout.test   Placement orders, bus slots and netlist reading of the layout
 #------------------------------------------------------------------------------
 package require tcltest
 namespace import ::tcltest::*
@@ -177,6 +177,21 @@ test tracks-gap {spans closer than the gap do not share} {
 test tracks-reversed {a span that runs backwards is refused} -body {
     ::place::tracks {{a 5 0}}
 } -returnCodes error -match glob -result {*span of a runs from '5' to '0'*}
+
+#------------------------------------------------------------------------------
+# bus slots
+#------------------------------------------------------------------------------
+test slots-plain {nets take slots in order of appearance, once each} {
+    ::place::slots {x a b a x b} {}
+} {{{x 0} {a 1} {b 2}} 3}
+
+test slots-last {a last net goes one free slot beyond the rest} {
+    ::place::slots {vrefp xp vg vrefp xp vrefp_in} {xp}
+} {{{vrefp 0} {vg 1} {vrefp_in 2} {xp 4}} 5}
+
+test slots-only-last {a row of last nets alone leaves no free slot} {
+    ::place::slots {xp xp} {xp}
+} {{{xp 0}} 1}
 
 #------------------------------------------------------------------------------
 # subcircuit reading

@@ -52,6 +52,7 @@ pending:
 
 check: test
 	$(MAKE) pending
+	signoff run signoff/refnet.toml
 	signoff run signoff/tsar.toml
 
 #------------------------------------------------------------------------------
@@ -61,6 +62,7 @@ MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 REFNET_SUBCELLS := $(addprefix build/xschem/,refbuf_p.spice refbuf_n.spice cdac_sw_b8.spice)
 
 .PHONY: layout
+all: layout
 layout: build/layout/refnet.gds build/layout/refnet.spice
 
 build/layout/refnet.gds: layout/refnet.tcl layout/place.tcl $(REFNET_SUBCELLS)

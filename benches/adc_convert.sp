@@ -2,7 +2,6 @@
 
 * adc.tcl fills the fields between @ signs and supplies the models and cells.
 .include $ROOT/spice/cdac.spice
-.include $ROOT/spice/refnet.spice
 .include $ROOT/spice/tsar_core.spice
 .option klu
 

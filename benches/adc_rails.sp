@@ -1,7 +1,6 @@
 * adc_rails  Common-mode level of the references at the top code
 
 .include $ROOT/spice/cdac.spice
-.include $ROOT/spice/refnet.spice
 .include $ROOT/spice/tsar_core.spice
 
 *------------------------------------------------------------------------------

@@ -1,7 +1,6 @@
 * adc_transition  Critical transition of both paths, rail currents and trim steps
 
 * adc.tcl fills the fields between @ signs and supplies the models and cells.
-.include $ROOT/spice/refnet.spice
 .include $ROOT/spice/cdac.spice
 .option klu
 

@@ -47,6 +47,8 @@ VSWN0  swn0  0 0
 * device under test
 *------------------------------------------------------------------------------
 .include $ROOT/spice/cdac.spice
+* The MSB switches are drawn inside refnet, so their schematic is read here.
+.include $ROOT/build/xschem/cdac_sw_b8.spice
 Xdut vdda vssa vrefp vcm vrefn topp topn botp8 botn8
 + swp7 swp6 swp5 swp4 swp3 swp2 swp1 swp0
 + swn7 swn6 swn5 swn4 swn3 swn2 swn1 swn0 swh cdac

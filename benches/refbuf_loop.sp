@@ -3,7 +3,6 @@
 *------------------------------------------------------------------------------
 * supplies and references
 *------------------------------------------------------------------------------
-.include $ROOT/spice/refnet.spice
 
 VDD   vdda      0 {vdd}
 VHI   hi        0 {vdd}

@@ -3,7 +3,6 @@
 *------------------------------------------------------------------------------
 * supplies and references
 *------------------------------------------------------------------------------
-.include $ROOT/spice/refnet.spice
 
 .param charge = 0.24p
 .param width  = 1n

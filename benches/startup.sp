@@ -1,6 +1,5 @@
 * startup  Start-up of the reference network from every node at zero
 
-.include $ROOT/spice/refnet.spice
 
 *------------------------------------------------------------------------------
 * timing

@@ -190,3 +190,77 @@ larger capacitor slows the tail more than it lowers the first droop. At
 15 pF the error at ss_cold fell to 0.546 LSB, still above the limit, while
 the loop phase margin fell to 41.3 degrees at ss_cold, below the 45 degree
 limit, so Cdec stays at 20 pF.
+
+6. Reference network, second revision
+=====================================
+
+The figures of this section come from transition decks of the converter
+core (the critical transition at each code, as in the ``adc`` bench) and
+from ``refbuf_loop``, run at each corner on scratch variants of the buffer
+schematics that are not kept. Attempts 1 to 3 used a stand-in for
+``bias_gen`` with a flat unit current of 0.28 uA. Settling figures are the
+third decision's error at code 2, which the calibration chose at every
+corner once code 0 failed.
+
+6.1 Node-X diode moved the rail with the code
+---------------------------------------------
+
+With the code scaling Ia alone and the follower bias fixed, the diode at X
+(a fourteenth of the shunt) carried a current that follows the shunt
+current. The follower current rose from 1.0 to 3.5 uA between code 0 and
+code 15, and Vrefp rose by 44 mV. The diode was replaced by a resistor in
+series with a capacitor, which bounds X near crossover and carries no DC
+current.
+
+6.2 Settling against phase margin
+---------------------------------
+
+The following table records the attempts. Each figure pair is tt and
+ss_cold.
+
+========= ======================================== =============== ============
+Attempt   Change                                   Settle (LSB)    Margin (deg)
+========= ======================================== =============== ============
+1         1 MOhm and 2 pF at X, follower W 10       0.05, 0.31      22 to 32 at
+          L 1, five follower bias units                             codes 7, 15
+2         400 and 300 kOhm at X, 3 kOhm in the      0.36, 0.49      40 to 56
+          refbuf_n shunt source
+3         as 2 with the kit's res_high_po at X      0.52, 0.50      47 to 56
+4         0.3 pF at X                               0.11, -0.09     45.1 at
+                                                                    ff_hot
+5         0.8 pF on the follower gate, 370 and      0.09, -0.02     51.8 at
+          310 kOhm at X                                             ff_hot
+========= ======================================== =============== ============
+
+The crossover rises with the shunt current, so a resistor large enough for
+fast settling at code 2 left too little margin at codes 7 and 15. The
+margin limit came from the follower gate, which followed the rail through
+the follower's gate-source capacitance near crossover. Holding the gate
+with 0.8 pF raised the margin at codes 7 and 15 to 58 to 66 degrees, which
+left room for a larger resistor at X.
+
+6.3 A code change left the rail unsettled at the next sampling
+--------------------------------------------------------------
+
+With 2 pF at X, a code change from 15 to 2 1.5 clocks before sampling left
+7.2 LSB at the third decision against 0.56 LSB steady, because X must move
+to the shunt's new gate voltage and the capacitor held it there through
+the resistor. At 0.3 pF the same change left 0.02 LSB against 0.07 LSB.
+
+The converter bench then chose code 6 at every corner (81 uW at tt),
+because codes 4 and 5 failed the comparison after a downward code change.
+The banks were switched at their gates, and a bank that turned on dumped
+its gate charge (about 0.25 pC from the supply level) onto the local bias
+line. The line rose from 0.75 to 1.11 V, every Ia unit turned off, and
+Vrefn was still 35 mV high at the next sampling. The banks are now switched
+at their drains, so the gates stay on the bias line. The same change from
+code 8 to code 4 leaves 1.3 mV on Vrefp and 1.6 mV on Vrefn at the next
+sampling.
+
+6.4 PMOS pass device of the trim gates at ss_cold
+-------------------------------------------------
+
+A PMOS pass device alone between the bias line and a bank's gates stopped
+near its threshold at ss_cold, so a bank that should have been on stayed
+half off and the power at code 2 was that of code 1. An NMOS half was
+added before the gate switching was replaced by drain switches.

@@ -149,3 +149,166 @@ rerun on the design as far as its parts exist.
        mismatch.
      - ``adc`` at every corner and ``tests/fit.test`` (a 63 LSB offset must
        fail).
+
+4. Review of the first circuit
+==============================
+
+A review of the first circuit read its netlists, benches and the logs of a
+whole sign-off run, and reran short decks at ``ss_cold``. Each finding below
+was seen in those runs. The last column says what covers it now and what is
+still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The calibration passed code 0 at every corner and landed on code 1,
+       so it adapted nothing.
+     - serious
+     - The code scales the net class-A current alone, in steps of seven Ia
+       units (about 4 uA at ``tt``), with a base that leaves about 0.3 uA
+       of net current at code 0.
+     - ``adc`` at every corner prints ``cal_code`` and ``lowest_code``. The
+       calibrated code now differs between corners, but the logic still
+       passes code 0 at ``tt`` and ``ss_cold`` (see section 5, F7).
+   * - C2
+     - The second decision saw more error than the third and was not
+       measured.
+     - serious
+     - The transition deck records the signed error at the second, third
+       and fourth decisions on both paths.
+     - ``adc`` prints ``first_settle_lsb`` and the signed table, and
+       converts points on both sides of codes 256 and 768. ``model_dnl`` is
+       not built yet.
+   * - C3
+     - The error turned negative from code 2 (overshoot), so pass and fail
+       were not monotonic in code.
+     - serious
+     - Node X is bounded by a resistor and capacitor and the follower gate
+       is held, for 58 to 66 degrees of margin at codes 7 and 15.
+     - ``refnet_step`` and ``refbuf_loop``. The load-step overshoot of the
+       span is 1.7 to 3.2 LSB at ``tt``, over the 0.25 LSB design target,
+       and stays open.
+   * - C4
+     - A trim change disturbed the shared bias lines for about 1 us.
+     - serious
+     - Each buffer has its own short Ia bias line, and the banks are
+       switched at their drains, so no gate charge moves on a code change.
+     - ``adc`` prints ``trim_step_lsb`` from a code change 1.5 clocks
+       before sampling, from above and from below.
+   * - C5
+     - Power was met only because the calibration was stuck, and the bias
+       gave the least current at ``ss_cold``.
+     - serious
+     - The step is net class-A current only, and ``bias_gen`` is a VGS/R
+       reference whose current does not fall at ``ss_cold``.
+     - Row ``power`` at ``tt`` at the code that the calibration picks;
+       ``startup`` at every corner.
+   * - C6
+     - The sweep's passing rule differed from the logic's.
+     - moderate
+     - The sweep applies the fourth decision's error against the placement
+       margin of 1.5 LSB.
+     - ``adc`` fails when its lowest code and the logic's differ by more
+       than one.
+   * - C7
+     - The rail charge was read below the simulator's tolerance.
+     - moderate
+     - Each rail's current is read through a 0 V source in the bench.
+     - ``adc`` runs one code twice and fails unless the charges agree
+       within 1 percent.
+   * - C8
+     - Start-up and reset order were not measured.
+     - moderate
+     - A start-up bench from every node at zero, and an enable-to-reset
+       time of 50 us in the datasheet.
+     - Row ``startup`` at every corner.
+
+5. Review of the revised reference network
+==========================================
+
+The revised plan of the reference network (the first form of
+``doc/reference_network.rst``) was reviewed before design work by a
+reviewer who read only the specification and that plan. The reviewer's
+own decks used sizes of its choosing, since the plan gave none.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - A step of 1.2 uA for ``refbuf_n`` left 0.64 LSB on Vrefn at the
+       calibrated code at ``ss_cold``.
+     - serious
+     - ``refbuf_n`` takes the same step as ``refbuf_p``.
+     - ``adc`` prints the charge and signed error of both rails.
+   * - F2
+     - With 1 uA of follower bias the loop's tail was as long as the
+       window, so the calibrated code left 0.67 to 0.96 LSB.
+     - serious
+     - Five bias units of follower bias, a held follower gate and a larger
+       X resistor, sized from transients (design notes, section 6.2).
+     - Row ``settle`` from ``adc`` at every corner.
+   * - F3
+     - A W 4 / L 0.5 PMOS shunt left node X below Vrefn at code 15 at
+       ``ss_cold``.
+     - serious
+     - The shunt of ``refbuf_n`` is W 10 / L 0.5 with 3 kOhm in its source.
+     - ``adc`` prints Vrefn at codes 0 and 15.
+   * - F4
+     - The two-diode clamp stack of ``refbuf_n`` did not fit in 1.71 V.
+     - serious
+     - No clamp. Node X is bounded by a resistor and capacitor.
+     - ``refbuf_loop`` and ``refnet_step``.
+   * - F5
+     - W 1 / L 2 fingers in the bias core starved it at ``ss_cold``.
+     - serious
+     - Wide low-density devices in the core. The unit current is 1.09
+       times that of ``tt`` at ``ss_cold``.
+     - ``startup`` at every corner, which also prints the unit current.
+   * - F6
+     - A diode at X moves the rail with the code or kills the margin.
+     - moderate
+     - Resistor and capacitor at X, no DC current.
+     - ``adc`` prints Vrefp and Vrefn at codes 0 and 15.
+   * - F7
+     - With the base under Q/(2T) and the step over it, code 1 always
+       passes, so the calibrated code is the same at every corner.
+     - moderate
+     - None in the network alone. The calibrated code now differs between
+       ``ss_cold`` and ``ff_hot``, but the logic passes code 0 at ``tt`` and
+       ``ss_cold``.
+     - ``adc`` prints ``cal_code`` and ``lowest_code``. Open.
+   * - F8
+     - Power over 40 uW at ``tt`` once F1 was fixed and the calibrated code
+       was 3.
+     - serious
+     - The calibrated code stays at 1 or 2.
+     - Row ``power`` at ``tt``.
+   * - F9
+     - Switching 32 gates onto the bias line on a code change lifted the
+       line by 1 V and left Vrefp 6 mV off at the next sampling.
+     - moderate
+     - Drain switches, so the gates stay on the line.
+     - ``trim_step_lsb`` of ``adc``.
+   * - F10
+     - A fixed clamp level made the error overshoot at high codes.
+     - moderate
+     - No clamp.
+     - ``refnet_step``. Overshoot is still over the design target.
+   * - F11
+     - The clamp conducted in steady state at code 0.
+     - minor
+     - No clamp.
+     - Not applicable.

@@ -44,15 +44,15 @@ C {devices/lab_pin.sym} 1040 -30 0 1 {name=l15 sig_type=std_logic lab=shs}
 C {devices/lab_pin.sym} 1040 30 0 1 {name=l16 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l17 sig_type=std_logic lab=vssa}
 T {1 kOhm: flattens the shunt gm at high codes} 1020 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1300 0 0 0 {name=RX W=0.35 L=330 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1300 0 0 0 {name=RX W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1300 -30 0 1 {name=l18 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 1300 30 0 1 {name=l19 sig_type=std_logic lab=xr}
 C {devices/lab_pin.sym} 1280 0 0 0 {name=l20 sig_type=std_logic lab=vssa}
-T {about 310 kOhm: bounds x near crossover for phase margin} 1280 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 0 0 0 {name=CX model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+T {about 230 kOhm: bounds x near crossover for phase margin} 1280 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 0 0 0 {name=CX model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1560 -30 0 1 {name=l21 sig_type=std_logic lab=xr}
 C {devices/lab_pin.sym} 1560 30 0 1 {name=l22 sig_type=std_logic lab=vssa}
-T {0.3 pF blocks DC, so x draws no code-dependent current. At 2 pF x recovered too slowly after a code change.} 1540 45 0 0 0.2 0.2 {}
+T {0.4 pF blocks DC, so x draws no code-dependent current. At 2 pF x recovered too slowly after a code change.} 1540 45 0 0 0.2 0.2 {}
 T {fixed bias} -20 240 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MIB L=2 W=5 nf=5 mult=1 ad=0.87 as=0.87 pd=7.74 ps=7.74 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l23 sig_type=std_logic lab=vdda}

@@ -79,3 +79,22 @@ build/layout/refnet.spice: spice/refnet.spice $(REFNET_SUBCELLS)
 plots-layout: build/layout/refnet.gds
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/refnet.gds \
 	    $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp doc/refnet_layout.png
+
+#------------------------------------------------------------------------------
+# runs outside CI, recorded in doc/design_notes.rst
+#------------------------------------------------------------------------------
+CROSSINGS := ss_cold_rc_low ff_hot_low_vdd ff_hot_rc_high
+SHORT     := refbuf_loop refnet_step startup comp_noise adc
+
+.PHONY: mismatch crossings
+mismatch: all
+	signoff sim signoff/tsar.toml adc --corner tt --samples 3 --out build/mismatch/adc_tt
+	signoff sim signoff/tsar.toml adc --corner ss_cold --samples 3 --out build/mismatch/adc_ss_cold
+	signoff sim signoff/tsar.toml refbuf_loop --corner tt --samples 10 --out build/mismatch/rails
+
+crossings: all
+	tclsh scripts/crossings.tcl signoff/tsar.toml build/crossings.toml
+	for corner in $(CROSSINGS); do for bench in $(SHORT); do \
+	    signoff sim build/crossings.toml $$bench --corner $$corner --out build/crossings/$$corner/$$bench \
+	        || echo "crossings: $$bench failed at $$corner"; \
+	done; done

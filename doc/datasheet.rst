@@ -13,10 +13,12 @@ SKY130 PDK, for the I or Q baseband of a narrowband telemetry receiver. The
 input is sampled on the top plates of a binary capacitor array of 512 MIM
 units a side and resolved with Vcm-based switching. Two flipped-voltage-
 follower buffers drive Vrefp (1.2 V) and Vrefn (0.4 V) from inputs of the same
-value, and a resistor divider between them gives Vcm. A 4-bit code scales the
-bias of both buffers. After reset the SAR logic finds the lowest code at
-which the reference still settles at the critical transition and adds one
-step of margin.
+value, and a resistor divider between them gives Vcm. A 4-bit code scales
+the net class-A current of both buffers. After reset the SAR logic finds the
+lowest code at which the reference still settles at the critical transition
+and adds one step of margin. The buffers, their trim, the decoupling and the
+MSB bottom-plate switches form the drawn cell ``refnet``, and every figure
+of the converter is simulated on its extraction.
 
 2. Pins
 =======
@@ -63,6 +65,11 @@ cycles strobes the comparator on the rising clock edge and switches the next
 bit on the falling edge, which leaves about 60 ns for the array and the
 references to settle. The result is updated with ``valid`` in the last
 clocks of the frame. An input beyond full scale gives code 0 or 1023.
+
+Enable must precede reset release by at least 50 us. During that time the
+logic holds the trim code at 15. The reference span settles within 0.5 LSB
+in about 2 to 5 us from every node at zero, and the 50 us cover the Vcm
+divider, which takes up to 43 us at ss_cold (``startup`` bench).
 
 4. Calibration
 ==============

@@ -264,3 +264,82 @@ A PMOS pass device alone between the bias line and a bank's gates stopped
 near its threshold at ss_cold, so a bank that should have been on stayed
 half off and the power at code 2 was that of code 1. An NMOS half was
 added before the gate switching was replaced by drain switches.
+
+6.5 Shunt width against headroom and margin at the top code
+-----------------------------------------------------------
+
+A step of ten Ia units puts about 84 uA through each shunt at code 15. The
+PMOS shunt of ``refbuf_n`` (W 10 um with 3 kOhm in its source) then pulled
+node X so low at ss_cold that Vrefn fell 89 mV (``refbuf_loop`` at ss_cold),
+which would move the placement of the calibration input made at that code.
+The shunts were widened (W 5 um for ``refbuf_p``, W 20 um with 1 kOhm for
+``refbuf_n``), which cost 6 degrees of margin at codes 7 and 15. The
+resistor and capacitor at X were then set (240 kOhm with 0.5 pF for
+``refbuf_p``, 230 kOhm with 0.4 pF for ``refbuf_n``) for at least 46
+degrees on the extracted cell (``signoff run signoff/refnet.toml``).
+
+6.6 Rail wiring estimate hid phase margin
+-----------------------------------------
+
+The schematic of ``refnet`` carried an estimated 10 Ohm and 40 fF between
+each buffer and its decoupling bank. Margins measured with it were 5 to 6
+degrees higher than without it, so the buffer sizes of attempts 1 to 5
+(section 6.2) were chosen on optimistic margins. The drawn cell has no such
+resistance (its extraction is capacitance only), and the estimate was
+removed when the cell was drawn.
+
+6.7 Load-step overshoot
+-----------------------
+
+``refnet_step`` draws the transition charge of 0.24 pC from both rails in
+1 ns. At tt the span droops by about 15 LSB and overshoots by 1.7 to 3.4
+LSB on the way back (run at commit a403ddc), against a design target of
+0.25 LSB. Node X lags the rail after the shunt has turned off, so the rail
+passes its level before the shunt takes its current again. The overshoot
+reaches the comparator through the MSB capacitors at about a quarter of its
+size, and the third decision's settling error stays under 0.3 LSB at the
+calibrated code, but the target is not met and is recorded as open.
+
+7. Runs outside CI
+==================
+
+7.1 Crossing corners
+--------------------
+
+``make crossings`` writes ``build/crossings.toml`` with three crossings of
+the specification's ranges: ss at 1.71 V and -40 C with passives low, ff at
+1.71 V and 85 C with passives low, and ff at 1.89 V and 85 C with passives
+high. Only part of it was run at commit 1e41131, because the converter runs
+of the target were stopped when the machine ran out of memory beside the
+sign-off run. The results of what did run are as follows.
+
+=================== ======================================================
+Crossing            Result
+=================== ======================================================
+ss, 1.71 V, -40 C,  ``refbuf_loop`` 45.4 to 56.2 degrees, ``comp_noise``
+passives low        0.180 mV, ``startup`` 1.47 us and 1.2e-9 LSB at 50 us,
+                    ``refnet_step`` overshoot 3.41 LSB
+ff, 1.71 V, 85 C,   ``refbuf_loop`` 47.9 to 132 degrees. Vrefn is 50 mV
+passives low        high at code 0, where the buffer no longer regulates.
+                    The other benches were not run.
+ff, 1.89 V, 85 C,   not run
+passives high
+=================== ======================================================
+
+The converter bench (``adc``) was not completed at any crossing.
+
+7.2 Mismatch
+------------
+
+``make mismatch`` runs the converter bench at tt and ss_cold with three
+fixed-seed mismatch samples each and ``refbuf_loop`` with ten samples for
+the rails' offset. Its converter runs were stopped for the same reason as
+in section 7.1 and have no result. Of the ten ``refbuf_loop`` samples,
+three were killed by the out-of-memory handler in their loop analysis. The
+seven that finished have margins of 47.2 to 58.2 degrees. The rail offsets
+against the inputs, read at codes 0, 7 and 15 in all ten samples, reach
+-29.6 mV on Vrefp (code 0) and +19.1 mV on Vrefp, and up to 15 mV on
+Vrefn, against about 5 mV without mismatch. The replica and follower pair
+(W 2 um and W 10 um at L 1 um) is too small to hold the rails within a few
+millivolts, which moves the gain and the placement of the calibration
+input, and is recorded as open.

@@ -35,9 +35,11 @@ the rail voltage does not move with the code.
 The calibration watches the fourth decision with a placement margin of 1.5
 LSB. Simulation of the transition showed that it passes a code once Inet
 reaches about Q/T, while the third decision still carries about 0.5 to 1
-LSB, so one added step must add about Q/T again. The step is therefore six
-Ia units, about 3.4 uA at tt, and the base leaves about 0.3 uA of Inet at
-code 0, which fails at every corner.
+LSB, so one added step must add about Q/T again. The second decision,
+which follows the MSB switching alone, sees the rail error through half the
+array and needs about twice the settling of the third. The step is
+therefore ten Ia units, about 5.6 uA at tt, and the base leaves about 0.3 uA
+of Inet at code 0.
 
 The following table gives the sizes. Units are W 1 um fingers, L 2 um for
 the bias mirrors, L 1 um for the PMOS Ia units and L 2 um for the NMOS Ia
@@ -47,21 +49,21 @@ units.
 Quantity                        refbuf_p              refbuf_n
 ============================== ===================== =====================
 Ia base                         4 Ia units            5 Ia units
-Ia step a code                  6 Ia units            6 Ia units
+Ia step a code                  10 Ia units           10 Ia units
 Follower bias                   5 bias units          5 bias units
 Replica bias                    1 bias unit           1 bias unit
 Local Ia diode, fed by          1 Ia unit, 2 units    1 Ia unit, 2 units
 Follower, replica               W 10 / L 1, W 2 / L 1 W 10 / L 1, W 2 / L 1
-Shunt                           W 2 / L 0.5           W 10 / L 0.5, 3 kOhm
-X network                       370 kOhm, 0.3 pF      310 kOhm, 0.3 pF
+Shunt                           W 5 / L 0.5           W 20 / L 0.5, 1 kOhm
+X network                       240 kOhm, 0.5 pF      230 kOhm, 0.4 pF
 Follower gate hold              0.8 pF                0.8 pF
 ============================== ===================== =====================
 
-The code switches the gates of the Ia units between a local bias line and
-the supply (ground for ``refbuf_n``), so no switch sits in series with Ia
-and the 0.51 V of headroom above Vrefp at ss_cold is kept. A transmission
-gate connects each bank, because a PMOS pass device alone stops near its
-threshold at ss_cold and leaves the bank half on.
+Each bank of Ia units has its gates on a short local bias line of its
+buffer and is switched at its drain by a small switch (PMOS onto Vrefp,
+NMOS onto Vrefn). The gates never move, so a code change puts no charge on
+the bias line, and the switch drops only tens of millivolts of the 0.51 V
+of headroom above Vrefp at ss_cold.
 
 3. Bias
 =======
@@ -81,8 +83,10 @@ pole at the follower drain X. A diode at X would bound its impedance but
 carries a current that follows the shunt current, which moved Vrefp by
 44 mV from code 0 to code 15. A resistor in series with a small capacitor
 bounds X near crossover and carries no DC current instead. The capacitor is
-0.3 pF, because a larger one holds X at its old level after a code change
-and the rail was still several LSB off at the next sampling.
+0.4 to 0.5 pF. A larger one holds X at its old level after a code change,
+and at 2 pF the rail was still several LSB off at the next sampling. A
+smaller one puts the pole-zero pair of the network close to the crossover
+at code 0.
 
 The follower gate is held by a 0.8 pF capacitor. Without it the gate
 follows the rail through the follower's gate-source capacitance near
@@ -92,6 +96,7 @@ instead of 58 to 66.
 5. Budget
 =========
 
-The transition deck draws 34.9 uW from vdda at code 2 at tt, the bias and
-comparator included. The converter bench adds the conversions' switching
-and the reference inputs' replica current.
+The converter bench measures the analog power after calibration, the
+reference inputs' replica current included. At tt the calibration picks
+code 1, and the budget is about 33 uW, against 40 uW of the specification
+and 32 uW of the design target.

@@ -124,6 +124,15 @@ enabled operating point, releases reset after 1.5 us, uses the KLU solver
 and aligns the DC input windows to the conversion frame, so that each window
 of one conversion holds exactly one sampling instant.
 
+4.4 Converter bench on the extracted network
+--------------------------------------------
+
+On the extracted reference network, with the three corners side by side in
+``.ci/run``, the conversion run of ``adc`` took 9.4 minutes instead of 5,
+and the bench passed its time-out of 15 minutes (CI run at commit a403ddc).
+The time-out is now 30 minutes. The plan's aim of 15 minutes at one corner
+on one thread is not met on the extracted network.
+
 5. Calibration
 ==============
 

@@ -88,41 +88,57 @@ no code passes.
 5. Characteristics
 ==================
 
-The figures below were made by ``signoff run signoff/tsar.toml`` at commit
-3786c3e, on the schematic with estimated wire loads, at the corners tt
-(1.80 V, 27 C), ss_cold (1.71 V, -40 C) and ff_hot (1.89 V, 85 C).
+The figures below were made by ``.ci/run`` (``signoff run
+signoff/tsar.toml``) at commit 93419f4, at the corners tt (1.80 V, 27 C),
+ss_cold (1.71 V, -40 C) and ff_hot (1.89 V, 85 C). The reference network is
+the extraction of the drawn ``refnet``. The other blocks are schematics with
+estimated wire loads.
 
 =============================================== =========== ======== ======== ========
 Characteristic                                  Limit       tt       ss_cold  ff_hot
 =============================================== =========== ======== ======== ========
-DC code error against the ideal code (LSB)      at most 2   0.649    0.341    0.410
-Critical-transition settling error (LSB)        at most 0.5 0.379    0.621    0.176
-Calibrated trim code                                        1        1        1
-Lowest passing code of the transistor sweep     at most 12  0        1        0
-Calibration cycles after reset release                      242      242      242
-Analog power after calibration (uW)             at most 40  38.69    30.91    51.57
-Buffer loop phase margin, worst code (deg)      at least 45 52.0     49.5     52.6
-Shunt current at code 0, refbuf_p (uA)                      1.91     1.28     2.60
+DC code error against the ideal code (LSB)      at most 2   2.098    0.430    (0.372)
+Critical-transition settling error (LSB)        at most 0.5 0.268    0.237    (0.320)
+Second-decision settling error (LSB)                        1.907    1.483    (1.024)
+Error change after a code change (LSB)                      19.47    12.01    (1.11)
+Calibrated trim code                                        1        1        (6)
+Lowest passing code of the transistor sweep     at most 12  1        1        1
+Calibration cycles after reset release                      242      242      (202)
+Analog power after calibration (uW)             at most 40  34.39    33.80    (136.9)
+Buffer loop phase margin, worst code (deg)      at least 45 48.9     47.5     46.2
 Comparator noise, estimate from .noise (mV rms) at most 0.5 0.230    0.166    0.302
-Gain error, untrimmed (%)                                   6.36     4.63     8.81
-Vrefp after calibration (V)                                 1.1942   1.1993   1.1891
-Vrefn after calibration (V)                                 0.4042   0.4010   0.4076
-Vcm after calibration (V)                                   0.8033   0.8040   0.8024
-Charge from Vrefp at the second switching (pC)              0.189    0.237    0.150
+Start-up span error at 50 us (LSB)              at most 0.5 0.000    0.000    0.000
+Gain error, untrimmed (%)                                   6.50     4.69     (8.98)
+Vrefp after calibration (V)                                 1.1980   1.2050   (1.1933)
+Vrefn after calibration (V)                                 0.4067   0.4016   (0.4085)
 =============================================== =========== ======== ======== ========
 
-The comparator offset sigma is 1.99 mV at tt over ten mismatch samples. The
-gain error comes from the top-plate parasitic, which attenuates the DAC step
-but not the sampled input. The settling error at ss_cold misses its limit
-because the calibration there passes code 0, whose error at the third
-decision is 1.95 LSB, and one added step leaves 0.62 LSB. It is listed as
-open in ``signoff/pending``.
+At ff_hot the converter bench stops on its own check, because the
+calibration picks code 6 while the transistor sweep passes code 1, so its
+figures there (in parentheses) are not counted. At tt the point above the code 256 edge
+converts to 255, because the second decision still carries 1.9 LSB at the
+calibrated code. Both are listed as open in ``signoff/pending``.
 
-6. Verification status
+6. Layout
+=========
+
+The drawn cell ``refnet`` measures 254 um by 300 um. It contains both
+buffers with their trim and bias mirrors, 20 pF of MIM decoupling on each
+rail and the two MSB bottom-plate switches, which sit at the edge nearest
+the array. The follower and replica are interdigitated with dummies, and
+the Ia units of each buffer form a common-centroid array with their local
+diode. ``signoff run signoff/refnet.toml`` reports zero DRC errors and an
+LVS match, and the loop margin on the extraction is 46.2 to 59.7 degrees at
+codes 0, 7 and 15 of both buffers at the three corners (commit 93419f4).
+The picture below is written by ``make plots-layout``.
+
+.. image:: refnet_layout.png
+
+7. Verification status
 ======================
 
 Every row that is not met or not built yet is listed in ``signoff/pending``,
-which the continuous integration prints. The reference network is not drawn
-yet, so the settling figures come from the schematic with estimated wire
-loads. The real-number model, the logic flow and the layout are not built
-yet, so the DNL, SNDR, calibration-cycle and slack rows are not measured.
+which the continuous integration prints. The real-number model and the
+logic flow are not built yet, so the DNL, SNDR, model calibration and slack
+rows are not measured. The mismatch and crossing runs outside CI were only
+partly run (design notes, section 7).

@@ -309,6 +309,20 @@ reaches the comparator through the MSB capacitors at about a quarter of its
 size, and the third decision's settling error stays under 0.3 LSB at the
 calibrated code, but the target is not met and is recorded as open.
 
+6.8 Code changes on the extracted network
+-----------------------------------------
+
+With 0.4 and 0.5 pF at node X (section 6.5) and the extracted network, a
+code change 1.5 clocks before sampling leaves the third decision 19.5 LSB
+off its steady value at tt, 12.0 at ss_cold and 1.1 at ff_hot
+(``trim_step_lsb`` of ``adc`` in the CI run at commit 38ce525). The
+capacitor at X holds the node at the shunt's old gate voltage through the
+resistor. At ff_hot the calibration failed codes 1 to 5 after downward code
+changes and picked code 6 (137 uW), and the bench stops on its check against
+the sweep's lowest code. The capacitor was set for phase margin after the
+estimated rail wiring was removed, and no size of it met both the margin on
+the extracted cell and the code-change aim in the time left. This is open.
+
 7. Runs outside CI
 ==================
 

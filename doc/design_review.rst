@@ -175,8 +175,9 @@ still open.
        units (about 4 uA at ``tt``), with a base that leaves about 0.3 uA
        of net current at code 0.
      - ``adc`` at every corner prints ``cal_code`` and ``lowest_code``. The
-       calibrated code now differs between corners, but the logic still
-       passes code 0 at ``tt`` and ``ss_cold`` (see section 5, F7).
+       logic still passes code 0 at ``tt`` and ``ss_cold`` and picks code 1
+       there (see section 5, F7), and picks code 6 at ``ff_hot`` for the
+       reason given under C4. Open.
    * - C2
      - The second decision saw more error than the third and was not
        measured.
@@ -184,8 +185,10 @@ still open.
      - The transition deck records the signed error at the second, third
        and fourth decisions on both paths.
      - ``adc`` prints ``first_settle_lsb`` and the signed table, and
-       converts points on both sides of codes 256 and 768. ``model_dnl`` is
-       not built yet.
+       converts points on both sides of codes 256 and 768. At ``tt`` the
+       second decision keeps 1.9 LSB at the calibrated code and the point
+       above code 256 converts to 255, so ``convert_tt`` is missed and
+       listed. ``model_dnl`` is not built yet.
    * - C3
      - The error turned negative from code 2 (overshoot), so pass and fail
        were not monotonic in code.
@@ -201,7 +204,12 @@ still open.
      - Each buffer has its own short Ia bias line, and the banks are
        switched at their drains, so no gate charge moves on a code change.
      - ``adc`` prints ``trim_step_lsb`` from a code change 1.5 clocks
-       before sampling, from above and from below.
+       before sampling, from above and from below. On the extracted network
+       it is 19.5 LSB at ``tt``, 12.0 at ``ss_cold`` and 1.1 at ``ff_hot``
+       against the 0.1 LSB aim, so the fix is not complete: node X must move
+       to the shunt's new gate voltage and the capacitor at X holds it. At
+       ``ff_hot`` the calibration then fails codes 1 to 5 and picks code 6.
+       Open.
    * - C5
      - Power was met only because the calibration was stuck, and the bias
        gave the least current at ``ss_cold``.
@@ -301,7 +309,7 @@ own decks used sizes of its choosing, since the plan gave none.
        line by 1 V and left Vrefp 6 mV off at the next sampling.
      - moderate
      - Drain switches, so the gates stay on the line.
-     - ``trim_step_lsb`` of ``adc``.
+     - ``trim_step_lsb`` of ``adc``, still over its aim (see C4).
    * - F10
      - A fixed clamp level made the error overshoot at high codes.
      - moderate

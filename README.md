@@ -23,24 +23,26 @@ so reference power is spent only where the corner needs it.
 
 ## 2. Results
 
-Every figure below comes from the schematic with estimated wire loads, in
-`signoff run signoff/tsar.toml` at commit 3786c3e (tt, ss_cold and ff_hot).
-Rows of the real-number model, the logic flow and the layout are not built
-yet and are listed in `signoff/pending`.
+The figures below come from `.ci/run` on a clean clone at commit 93419f4
+(`signoff run signoff/tsar.toml`, verdict SIGNOFF OPEN, and
+`signoff run signoff/refnet.toml`, verdict SIGNOFF PASS). The reference
+network is the extraction of the drawn `refnet` (extracted); the other
+blocks are schematics with estimated wire loads. At ff_hot the converter
+bench stops on its own calibration check, so its figures there are not
+counted. The model, logic-flow and open rows are listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| DC code error, whole converter (LSB) | at most 2 | 0.649 | 0.341 | 0.410 | met |
-| Critical-transition settling at the calibrated code (LSB) | at most 0.5 | 0.379 | 0.621 | 0.176 | missed at ss_cold, pending |
-| Lowest passing bias code, transistor sweep | at most 12 at ss_cold | 0 | 1 | 0 | met |
-| Calibrated code (cal_flag clear) | | 1 | 1 | 1 | |
-| Calibration cycles after reset release (transistors) | at most 256 | 242 | 242 | 242 | model row pending |
-| Analog power after calibration (uW) | at most 40 at tt | 38.69 | 30.91 | 51.57 | met |
-| Buffer loop phase margin, codes 0/7/15 (deg) | at least 45 | 52.0 | 49.5 | 52.6 | met |
-| Comparator noise, estimate from .noise (mV rms) | at most 0.5 | 0.230 | 0.166 | 0.302 | met |
-| Comparator offset sigma, 10 samples (mV) | reported | 1.99 | | | |
-| Gain error (%) | reported | 6.36 | 4.63 | 8.81 | |
-| Vrefp, Vrefn after calibration (V) | | 1.194, 0.404 | 1.199, 0.401 | 1.189, 0.408 | |
+| DC code error, whole converter (LSB), extracted refnet | at most 2 | 2.098 | 0.430 | not counted | missed at tt, pending |
+| Critical-transition settling (LSB), extracted refnet | at most 0.5 | 0.268 | 0.237 | not counted | pending at ff_hot |
+| Lowest passing code, transistor sweep, extracted refnet | at most 12 at ss_cold | 1 | 1 | 1 | met |
+| Calibrated code (cal_flag clear), extracted refnet | | 1 | 1 | 6 | |
+| Analog power after calibration (uW), extracted refnet | at most 40 at tt | 34.39 | 33.80 | | met |
+| Buffer loop phase margin, codes 0/7/15 (deg), extracted refnet | at least 45 | 48.9 | 47.5 | 46.2 | met |
+| refnet_pm, refnet configuration (deg), extracted | at least 45 | 48.9 | 47.5 | 46.2 | met |
+| Start-up span error at 50 us (LSB), extracted refnet | at most 0.5 | 0.000 | 0.000 | 0.000 | met |
+| Comparator noise, estimate from .noise (mV rms), schematic | at most 0.5 | 0.230 | 0.166 | 0.302 | met |
+| Comparator offset sigma, 10 samples (mV), schematic | reported | 1.99 | | | |
 | Reset test, unknown outputs | 0 | 0 | | | met |
 
 ## 3. Use

@@ -5,6 +5,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts adcmeas.tcl]
 source [file join $root scripts fit.tcl]
+source [file join $root scripts transition.tcl]
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -48,9 +49,6 @@ set edge_codes   {256 768}
 set edge_spacing 1.5
 
 # transition runs
-set tracked    0.2e-6
-set delay      2e-9
-set hold       2e-6
 set cal_input  63
 set margin     1.5
 set charge_tolerance 0.01
@@ -127,6 +125,10 @@ proc run_deck {name text} {
 
 proc run_plain {name} {
     return [run_deck $name [deck_text $name]]
+}
+
+proc run_filled {name fields} {
+    return [run_deck $name [deck_text $name $fields]]
 }
 
 # Runs a deck in two parts split at its line '* @RESUME@'. ngspice runs the
@@ -423,117 +425,27 @@ set power [expr {-($vdd*[figure $convert_log idd] \
 #------------------------------------------------------------------------------
 # 4. critical transition of both paths at every trim code
 #------------------------------------------------------------------------------
-# Path 10 takes decisions 1, 0, 0, 0 and switches swn8, swp7 and swp6. Path
-# 01 takes 0, 1, 1, 1 and switches swp8, swn7 and swn6. As in sar_ctrl,
-# tracking ends half a clock before the first strobe and each switching
-# follows a falling clock edge after the logic's delay. A normal run reads
-# the top-plate difference before the second, third and fourth strobes. A
-# held run repeats it with 2 us added before each of those strobes, so it
-# reads the same difference 2 us later with the same switches held and the
-# same strobes before it. The operating point starts every run settled at
-# its first code, so tracking can be short.
-# ngspice substitutes times into the control section with six digits, which
-# resolve 10 ps below 10 us, so a switch that stays at vcm moves at 10 us,
-# after every stop.
-set strobe1 [expr {$tracked + 0.5*$period}]
-set never   10e-6
-set paths   {10 01}
-set switches {10 {swn8 swp7 swp6} 01 {swp8 swn7 swn6}}
-
-proc transition_run {from code path held} {
-    global strobe1 period delay hold never switches vcm_top cal_input nominal
-    set sign [expr {$path eq "10" ? 1 : -1}]
-    set input [expr {0.5*$sign*$cal_input*$nominal}]
-    set run [dict create from $from code $code path $path held $held \
-        vinp [expr {$vcm_top + $input}] vinn [expr {$vcm_top - $input}]]
-    set stage [expr {$period + ($held ? $hold : 0)}]
-    foreach name {swp8 swn8 swp7 swn7 swp6 swn6} {
-        dict set run $name $never
-    }
-    foreach name [dict get $switches $path] index {1 2 3} {
-        set strobe [expr {$strobe1 + ($index - 1)*$stage}]
-        dict set run strobe$index $strobe
-        dict set run $name [expr {$strobe + 0.5*$period + $delay}]
-        dict set run read[expr {$index + 1}] [expr {$strobe + $stage - 0.1e-9}]
-    }
-    dict set run stop [expr {[dict get $run read4] + 10e-9}]
-    if {[dict get $run stop] >= $never} {
-        fail "a transition run ends after 10 us"
-    }
-    # The normal run's reads move by 0.01 LSB from a 2 ns to a 5 ns step,
-    # while the held run's settled reads move by less than 0.005 LSB from
-    # 5 ns to 20 ns.
-    dict set run step [expr {$held ? 20e-9 : 2e-9}]
-    return $run
+set half_input [expr {0.5*$cal_input*$nominal}]
+if {[catch {
+    set runs [::transition::sweep_runs $vcm_top $half_input]
+    # The chosen code runs once more, for the repeatability of its charge,
+    # and then is reached from code 15 and from code 0 by a step 1.5 clocks
+    # before sampling, as sar_ctrl changes the code between its calibration
+    # steps.
+    set repeat_run [llength $runs]
+    lappend runs [::transition::run $cal_code $cal_code 10 0 $vcm_top $half_input]
+    set step_runs [list [llength $runs] [expr {[llength $runs] + 1}]]
+    lappend runs [::transition::run 15 $cal_code 10 0 $vcm_top $half_input] \
+        [::transition::run 0 $cal_code 10 0 $vcm_top $half_input]
+    set runs [::transition::simulate $runs $vcm_top $vdd run_filled]
+    set result [::transition::errors $runs]
+} message]} {
+    fail $message
 }
-
-set runs {}
-foreach path $paths {
-    for {set code 0} {$code < 16} {incr code} {
-        lappend runs [transition_run $code $code $path 0] [transition_run $code $code $path 1]
-    }
-}
-# The chosen code runs once more, for the repeatability of its charge, and
-# then is reached from code 15 and from code 0 by a step 1.5 clocks before
-# sampling, as sar_ctrl changes the code between its calibration steps.
-set repeat_run [llength $runs]
-lappend runs [transition_run $cal_code $cal_code 10 0]
-set step_runs [list [llength $runs] [expr {[llength $runs] + 1}]]
-lappend runs [transition_run 15 $cal_code 10 0] [transition_run 0 $cal_code 10 0]
-
-set count -1
-set fields [dict create \
-    VCM         $vcm_top \
-    VDD         $vdd \
-    TRACKED     [time_text $tracked] \
-    TRACKED_END [time_text [expr {$tracked + 0.5e-9}]] \
-    PERIOD      $period \
-    TRIM_STEP   [time_text [expr {$tracked - 1.5*$period}]] \
-    SWITCH1     [time_text [expr {$strobe1 + 0.5*$period + $delay - 1e-9}]] \
-    SWITCH2     [time_text [expr {$strobe1 + 1.5*$period + $delay - 1e-9}]] \
-    WINDOW_END  [time_text [expr {$strobe1 + 2*$period - 0.1e-9}]] \
-    RUNS        [join [lmap run $runs {incr count}]]]
-foreach column {from code vinp vinn swp8 swn8 swp7 swn7 swp6 swn6
-                strobe1 strobe2 strobe3 read2 read3 read4 stop step} {
-    dict set fields RUN_[string toupper $column] [join [lmap run $runs {
-        set value [dict get $run $column]
-        expr {[string is integer $value] ? $value : [format %.6e $value]}
-    }]]
-}
-set log [run_deck adc_transition [deck_text adc_transition $fields]]
-if {[catch {::adcmeas::parse_runs $log [llength $runs] 9} rows]} {
-    fail $rows
-}
-set index 0
-foreach row $rows {
-    lassign $row top2 top3 top4 rail_p rail_n q1_p q1_n q2_p q2_n
-    lset runs $index [dict merge [lindex $runs $index] [dict create \
-        tops [list $top2 $top3 $top4] rails [list $rail_p $rail_n] \
-        charges [lmap charge [list $q1_p $q1_n $q2_p $q2_n] {expr {1e12*$charge}}]]]
-    incr index
-}
-
-# signed errors
-# Positive: the residue at the strobe still lies on the input's side of its
-# settled value, as rails that have not recovered their droop leave it.
-# Negative: the reference has overshot.
-set index 0
-foreach path $paths {
-    set sign [expr {$path eq "10" ? 1 : -1}]
-    for {set code 0} {$code < 16} {incr code} {
-        set normal [lindex $runs $index]
-        set held [lindex $runs [expr {$index + 1}]]
-        set sweep($path,$code) $normal
-        set rails($path,$code) [dict get $held rails]
-        foreach decision {2 3 4} read [dict get $normal tops] final [dict get $held tops] {
-            if {[catch {::adcmeas::signed_error $read $final {*}$rails($path,$code) $sign} error]} {
-                fail "transition of code $code, path $path, decision $decision: $error"
-            }
-            set errors($path,$decision,$code) $error
-        }
-        incr index 2
-    }
-}
+array set errors [dict get $result errors]
+array set sweep  [dict get $result sweep]
+array set rails  [dict get $result rails]
+set paths $::transition::paths
 
 proc error_list {path decision} {
     global errors

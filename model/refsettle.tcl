@@ -67,18 +67,30 @@ proc ::refsettle::dac_error {vrefp vrefn rout cdec ron c t} {
 }
 
 # settling time to half an LSB, equation 12
+# With a large Cdec the ripple of the dominant pole starts below half an LSB
+# and equation 12 turns negative. The DAC then settles on the remaining pole
+# of the switch and unit capacitor, which carries the rest of the step, so
+# the longer of the two terms is returned.
 proc ::refsettle::tdac {vref lsb rout cdec ron c} {
     Positive vref $vref lsb $lsb
-    set tau [tau $rout $cdec $ron $c]
     set gain [amplitude $rout $cdec $ron $c]
-    return [expr {$tau*log($vref/(4.0*$lsb)*$gain)}]
+    set ratio [expr {$vref/(4.0*$lsb)}]
+    set dominant 0.0
+    if {$ratio*$gain > 1.0} {
+        set dominant [expr {[tau $rout $cdec $ron $c]*log($ratio*$gain)}]
+    }
+    set remaining 0.0
+    if {$gain < 1.0 && $ratio*(1.0 - $gain) > 1.0} {
+        set remaining [expr {[pole2 $rout $cdec $ron $c]*log($ratio*(1.0 - $gain))}]
+    }
+    return [expr {max($dominant, $remaining)}]
 }
 
 # time constants needed for n bits with Vref equal to full scale, equation 15
 proc ::refsettle::count {bits rout cdec ron c} {
     Positive bits $bits
-    set gain [amplitude $rout $cdec $ron $c]
-    return [expr {($bits - 2)*log(2.0) + log($gain)}]
+    set lsb [expr {1.0/2**$bits}]
+    return [expr {[tdac 1.0 $lsb $rout $cdec $ron $c]/[tau $rout $cdec $ron $c]}]
 }
 
 #------------------------------------------------------------------------------

@@ -46,6 +46,34 @@ test tdac-count {equation 13: TDAC is tau times Nt when Vref is full scale} {
     near $time [expr {$tau*$count}] 1e-9
 } 1
 
+# Edges of Cdec, Section IV.B network: Rout 200 ohm, Ron 100 ohm, C 25 fF,
+# 10 bits. At 1 uF the dominant ripple starts at 6e-8 of the step, so the
+# remaining pole 4 Ron C = 10 ps sets the time: 10 ps ln(256) = 55.45 ps.
+test tdac-large-cdec {a very large Cdec settles on the switch and unit pole} {
+    set time [::refsettle::tdac 1.6 [expr {1.6/1024}] 200 1e-6 100 25e-15]
+    near $time 55.45e-12 1e-3
+} 1
+
+test count-large-cdec {the count stays positive with a very large Cdec} {
+    set count [::refsettle::count 10 200 1e-6 100 25e-15]
+    expr {$count > 0 && $count < 1e-3}
+} 1
+
+# At 1 fF: S = 37.70 ps, D = 37.594 ps, tau = 37.647 ps, amplitude 0.3325,
+# so TDAC = 37.647 ps ln(256 x 0.3325) = 167.3 ps.
+test tdac-small-cdec {a very small Cdec keeps the dominant pole of equation 12} {
+    set time [::refsettle::tdac 1.6 [expr {1.6/1024}] 200 1e-15 100 25e-15]
+    near $time 167.3e-12 2e-3
+} 1
+
+test tdac-cdec-shape {settling is slowest at a moderate Cdec} {
+    set lsb [expr {1.6/1024}]
+    set small  [::refsettle::tdac 1.6 $lsb 200 1e-15 100 25e-15]
+    set middle [::refsettle::tdac 1.6 $lsb 200 0.5e-12 100 25e-15]
+    set large  [::refsettle::tdac 1.6 $lsb 200 1e-6 100 25e-15]
+    expr {$small > 0 && $large > 0 && $middle > $small && $middle > $large}
+} 1
+
 # Section IV.A: Cdec 0.5 pF, Ron 100 ohm, DAC of 0.2 pF at 10 bits and
 # 0.8 pF at 11 bits (C is one eighth of it). At TDAC = 2 ns one more bit
 # needs more than 2.3 times the buffer power, power going as 1/Rout.

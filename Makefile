@@ -80,6 +80,16 @@ plots-layout: build/layout/refnet.gds
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/refnet.gds \
 	    $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp doc/refnet_layout.png
 
+# datasheet curves from a finished signoff run, named by PLOT_LABEL
+PLOT_RUN   ?= build/signoff/tsar
+PLOT_LABEL ?= signoff run in $(PLOT_RUN)
+
+.PHONY: plots
+plots:
+	python3 -m venv build/plotenv
+	build/plotenv/bin/pip install --quiet matplotlib==3.11.2
+	build/plotenv/bin/python scripts/plot_datasheet.py $(PLOT_RUN) doc "$(PLOT_LABEL)"
+
 #------------------------------------------------------------------------------
 # runs outside CI, recorded in doc/design_notes.rst
 #------------------------------------------------------------------------------

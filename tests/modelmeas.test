@@ -1,0 +1,193 @@
+#------------------------------------------------------------------------------
+# modelmeas.test   Code density, SNDR and spectrum of model records
+#------------------------------------------------------------------------------
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] .. scripts modelmeas.tcl]
+
+#------------------------------------------------------------------------------
+# records
+#------------------------------------------------------------------------------
+# ramp with the same hits in every code, then one code changed
+proc ramp_codes {hits {changes {}}} {
+    set codes {}
+    for {set code 0} {$code < 1024} {incr code} {
+        set count $hits
+        if {[dict exists $changes $code]} {
+            set count [dict get $changes $code]
+        }
+        for {set index 0} {$index < $count} {incr index} {
+            lappend codes $code
+        }
+    }
+    return $codes
+}
+
+# Tones quantized ideally: amplitudes in LSB around mid-scale, each given as
+# {cycles amplitude}.
+proc tone_codes {count tones} {
+    set pi [expr {acos(-1.0)}]
+    set codes {}
+    for {set index 0} {$index < $count} {incr index} {
+        set value 512.0
+        foreach {cycles amplitude} $tones {
+            set value [expr {$value + $amplitude*sin(2.0*$pi*$cycles*$index/$count)}]
+        }
+        lappend codes [expr {max(0, min(1023, int(floor($value))))}]
+    }
+    return $codes
+}
+
+set fs 500e3
+set fin [expr {127*$fs/4096}]
+
+#------------------------------------------------------------------------------
+# DNL
+#------------------------------------------------------------------------------
+test dnl-flat {equal hits give no DNL and no missing code} {
+    set result [::modelmeas::dnl [ramp_codes 16]]
+    list [dict get $result worst] [dict get $result missing] \
+        [llength [dict get $result dnl]]
+} {0.0 0 1022}
+
+test dnl-missing {one missing code gives DNL -1 there} {
+    set result [::modelmeas::dnl [ramp_codes 20 {500 0}]]
+    list [dict get $result missing] \
+        [format %.3f [lindex [dict get $result dnl] 499]] \
+        [format %.3f [dict get $result worst]]
+} {1 -1.000 1.000}
+
+test dnl-double {a doubled code width gives DNL +1 there} {
+    set result [::modelmeas::dnl [ramp_codes 16 {300 32}]]
+    list [dict get $result missing] \
+        [format %.2f [lindex [dict get $result dnl] 299]] \
+        [format %.2f [lindex [dict get $result dnl] 300]]
+} {0 1.00 -0.00}
+
+test dnl-worst-low-first {the larger magnitude wins, narrow code low} {
+    set result [::modelmeas::dnl [ramp_codes 20 {10 5 900 30}]]
+    format %.2f [dict get $result worst]
+} 0.75
+
+test dnl-worst-high-first {the larger magnitude wins, narrow code high} {
+    set result [::modelmeas::dnl [ramp_codes 20 {10 30 900 5}]]
+    format %.2f [dict get $result worst]
+} 0.75
+
+test dnl-ends {the end codes do not count} {
+    set result [::modelmeas::dnl [ramp_codes 16 {0 400 1023 3}]]
+    list [dict get $result worst] [dict get $result missing]
+} {0.0 0}
+
+test dnl-few-hits {fewer than 16 hits a code fails} -body {
+    ::modelmeas::dnl [ramp_codes 15]
+} -returnCodes error -match glob -result {*below 16*}
+
+test dnl-garbled {a garbled code fails} -body {
+    ::modelmeas::dnl [lreplace [ramp_codes 16] 7 7 12x]
+} -returnCodes error -match glob -result {*code 7 is '12x'*}
+
+test dnl-range {a code above 1023 fails} -body {
+    ::modelmeas::dnl [concat [ramp_codes 16] 1024]
+} -returnCodes error -match glob -result {*'1024'*}
+
+test dnl-empty {no codes fail} -body {
+    ::modelmeas::dnl {}
+} -returnCodes error -match glob -result {*no codes*}
+
+#------------------------------------------------------------------------------
+# SNDR
+#------------------------------------------------------------------------------
+test sndr-ideal {an ideal 10-bit full-scale sine gives 61.96 dB} {
+    set result [::modelmeas::sndr [tone_codes 4096 {127 511.999}] $fs $fin]
+    list [expr {abs([dict get $result sndr_db] - 61.96) < 0.5}] \
+        [expr {abs([dict get $result enob] - 10.0) < 0.09}] \
+        [dict get $result bin]
+} {1 1 127}
+
+test sndr-spur {a tone 40 dB down sets SNDR and SFDR near 40 dB} {
+    set result [::modelmeas::sndr [tone_codes 4096 {127 500.0 381 5.0}] $fs $fin]
+    list [format %.1f [dict get $result sndr_db]] [format %.1f [dict get $result sfdr_db]]
+} {39.9 40.0}
+
+test sndr-half {half the amplitude loses 6 dB} {
+    set result [::modelmeas::sndr [tone_codes 4096 {127 256.0}] $fs $fin]
+    expr {abs([dict get $result sndr_db] - 55.94) < 0.5}
+} 1
+
+test sndr-incoherent {a tone off its bin fails} -body {
+    ::modelmeas::sndr [tone_codes 4096 {127 500.0}] $fs [expr {127.5*$fs/4096}]
+} -returnCodes error -match glob -result {*not a whole number*}
+
+test sndr-length {a record that is not a power of two fails} -body {
+    ::modelmeas::sndr [tone_codes 4000 {127 500.0}] $fs $fin
+} -returnCodes error -match glob -result {*not a power of two*}
+
+test sndr-garbled {a garbled code fails} -body {
+    ::modelmeas::sndr [lreplace [tone_codes 4096 {127 500.0}] 3 3 nan] $fs $fin
+} -returnCodes error -match glob -result {*code 3 is 'nan'*}
+
+#------------------------------------------------------------------------------
+# spectrum
+#------------------------------------------------------------------------------
+test spectrum-levels {tones of half and quarter scale at -6 and -12 dBFS} -setup {
+    set path [makeFile {} spectrum.txt]
+} -body {
+    ::modelmeas::spectrum [tone_codes 4096 {127 256.0 381 128.0}] $path $fs
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    list [llength $lines] [lindex $lines 0] \
+        [format %.1f [lindex [lindex $lines 128] 2]] \
+        [format %.1f [lindex [lindex $lines 382] 2]] \
+        [format %.4g [lindex [lindex $lines 128] 1]]
+} -cleanup {
+    removeFile spectrum.txt
+} -result {2050 {# bin frequency_hz dbfs} -6.0 -12.0 1.55e+04}
+
+test spectrum-garbled {a garbled code fails} -body {
+    ::modelmeas::spectrum {1 2 x 4} [file join [temporaryDirectory] never.txt]
+} -returnCodes error -match glob -result {*code 2 is 'x'*}
+
+#------------------------------------------------------------------------------
+# parameter file
+#------------------------------------------------------------------------------
+test params-full-scale {full scale is vrefp - vrefn at the chosen code} -setup {
+    set path [makeFile "# rails\nvrefp_3 1.25\nvrefn_3 0.45  # trimmed\nvrefp_4 1.20\nvrefn_4 0.40\n" rails.params]
+} -body {
+    set params [::modelmeas::read_params $path]
+    list [format %.3f [::modelmeas::full_scale $params 3]] \
+        [format %.3f [::modelmeas::full_scale $params 4]]
+} -cleanup {
+    removeFile rails.params
+} -result {0.800 0.800}
+
+test params-swapped {rails in the wrong order fail} -setup {
+    set path [makeFile "vrefp_2 0.40\nvrefn_2 1.20\n" swapped.params]
+} -body {
+    ::modelmeas::full_scale [::modelmeas::read_params $path] 2
+} -cleanup {
+    removeFile swapped.params
+} -returnCodes error -match glob -result {*not above*}
+
+test params-missing-key {a missing rail fails} -setup {
+    set path [makeFile "vrefp_2 1.20\n" short.params]
+} -body {
+    ::modelmeas::full_scale [::modelmeas::read_params $path] 2
+} -cleanup {
+    removeFile short.params
+} -returnCodes error -match glob -result {*has no vrefn_2*}
+
+test params-garbled {a garbled line fails} -setup {
+    set path [makeFile "vrefp_2 1.2V\n" garbled.params]
+} -body {
+    ::modelmeas::read_params $path
+} -cleanup {
+    removeFile garbled.params
+} -returnCodes error -match glob -result {*line 1 *'vrefp_2 1.2V'*}
+
+test params-no-file {a missing file fails} -body {
+    ::modelmeas::read_params [file join [temporaryDirectory] none.params]
+} -returnCodes error -match glob -result {*no parameter file*}
+
+cleanupTests

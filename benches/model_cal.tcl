@@ -66,6 +66,9 @@ proc worst_error {errors code} {
 if {[catch {::modelparams::measure $folder} params]} {
     fail "parameter benches failed: $params"
 }
+# The transition runs compile in this run's own folder, because the
+# corners run side by side.
+set ::modeltransition::work [file join $folder model_transition]
 if {[catch {::modelsim::build [file join $folder model_cal]} binary]} {
     fail $binary
 }

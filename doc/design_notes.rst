@@ -366,3 +366,103 @@ Vrefn, against about 5 mV without mismatch. The replica and follower pair
 (W 2 um and W 10 um at L 1 um) is too small to hold the rails within a few
 millivolts, which moves the gain and the placement of the calibration
 input, and is recorded as open.
+
+8. Real-number model and logic
+==============================
+
+The figures of this section come from ``signoff sim signoff/tsar.toml
+BENCH --corner CORNER`` on the commits named in each part, run before the
+final CI run.
+
+8.1 Rail charge without the bottom-plate parasitics
+---------------------------------------------------
+
+The first model took the charge of each switching from the array
+capacitors alone, 0.143 pC a rail at the first switching at tt, while the
+transistors drew 0.172 to 0.179 pC through the 0 V sources of the rails.
+At the slew-limited codes the model then read too little error
+(``model_settle`` at tt, diff_lsb 0.725 at code 0, path 01). The parameter
+benches now measure each bottom plate's parasitic capacitance, and the
+model adds its charge to the rail that the plate moves to. diff_lsb fell to
+0.132 at tt (commit c810672).
+
+8.2 Rail fit weighted over the whole response
+---------------------------------------------
+
+The rail fit (Rout, Lout and Islew at each code) first minimised an even
+rms misfit over 350 ns of the rails' response to the two transition
+charges. It followed the slewing part and missed the rail by about 0.15 mV
+at the strobe, so the third decision at code 1 read 0.50 LSB on the model
+against 0.22 LSB on transistors at ss_cold (diff_lsb 0.298 against 0.25).
+The points at which the comparator reads the rails (40 to 75 ns after the
+first charge and 40 to 205 ns after the second) now weigh ten times as
+much. Refitted from the same rail tables, diff_lsb is 0.150 at tt, 0.128 at
+ss_cold and 0.201 at ff_hot. The second decision still differs by 0.57 to
+0.82 LSB, because the transistor sweep differs between paths 10 and 01 by
+up to 0.5 LSB there and the model is symmetric. The cause of that asymmetry
+has not been found.
+
+8.3 Model run time
+------------------
+
+At first the model took 21 ms of Icarus time for each conversion, so a
+code-density ramp of 16 hits a code took 9.5 minutes a mismatch sample. The
+second-order rail step computed its matrix twice in each of 64 steps an
+interval, also below the slew knee and on rails that had settled. The
+matrix is now computed once an interval, a rail below the knee is advanced
+in one exact step, and a rail within 1 nV of settled is not stepped. The
+codes of a 2000-point ramp are unchanged and the time is 4.3 ms a
+conversion.
+
+8.4 Missing codes at the second decision
+----------------------------------------
+
+``model_dnl`` at tt gives 1.43 to 2.16 LSB of DNL and 4 to 11 missing codes
+in its five mismatch samples, and codes 192, 256, 767 and 831 are missing
+in all of them (commit c810672). These are the edges set by the second and
+third decisions. The transistor sweep of the same network keeps 1.5 to 1.9
+LSB at the second decision at the calibrated code 1 at tt, and overshoots
+by up to -1.1 LSB at codes 3 to 10, so no code holds the second decision
+within 0.5 LSB at every corner. Because the code is chosen on the fourth
+decision, a passing code is followed by one step of class-A current, which
+is too small for the MSB charge. The model carries the same errors into its
+codes, which is what the review asked of it (C2). The fix belongs to the
+reference network (a step of the net class-A current that completes the
+MSB recovery, and no overshoot), and is open.
+
+8.5 Calibration flag with rails that settle at no code
+------------------------------------------------------
+
+``logic_tb`` runs ``sar_ctrl`` around the model on a parameter set whose
+rails slew at 0.65 uA at every code. The calibration chooses code 1 with
+the flag clear, where the flag is expected. The placement of the internal
+input is made at code 15 and takes on that code's settling error, and from
+there the normal and slow conversions of lower codes were not found to
+differ by more than 1 LSB. The case stays in the bench as a listed miss.
+
+8.6 Runs without a seed
+-----------------------
+
+A nominal run of a corner carries no ``SIGNOFF_SEED``, so the model
+benches stopped with a missing variable in the runs of the rows that have
+no mismatch samples. They now start their random draws from seed 1 in
+such a run.
+
+8.7 Logic flow
+--------------
+
+At the platform's placement density of 0.60 the detailed router of the
+stock flow spent three minutes on met1 shorts. A density of 0.50 routes in
+about 90 seconds with no violation. Of the 1.95 V fast libraries, the one
+at -40 C gave the lower hold slack on the same routed netlist, so it is
+the fast corner.
+
+8.8 Icarus Verilog traps
+------------------------
+
+Icarus Verilog 13 stopped the model in these cases, each of which the
+model avoids: associative arrays are not supported; a ``case`` on a string
+printed "VVP ERROR" at run time while ``vvp`` still exited with 0, so
+``scripts/modelsim.tcl`` scans the log for such lines; a function that
+returns ``cond ? $sformatf(...) : $sformatf(...)`` returned an empty
+string; and functions cannot have ``inout`` arguments.

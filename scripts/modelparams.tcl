@@ -283,13 +283,37 @@ proc ::modelparams::response {packets cdec rout lout islew grid count {substeps 
     return $result
 }
 
+# Weighted rms misfit. The comparator reads the rails 55 to 65 ns after a
+# switching, the fourth decision 185 ns after the second, so points from 40
+# to 75 ns after each packet but the last, and from 40 to 205 ns after the
+# last, count ten times. An even weight fitted the slewing part and left
+# 0.3 LSB at the third decision at ss_cold.
+proc ::modelparams::Weight {packets time} {
+    set last [expr {[llength $packets] - 1}]
+    set index 0
+    foreach packet $packets {
+        set after [expr {$time - [lindex $packet 0]}]
+        set end [expr {$index == $last ? 205e-9 : 75e-9}]
+        if {$after > 40e-9 && $after < $end} {
+            return 10.0
+        }
+        incr index
+    }
+    return 1.0
+}
+
 proc ::modelparams::Misfit {measured packets cdec rout lout islew grid substeps} {
     set model [response $packets $cdec $rout $lout $islew $grid [llength $measured] $substeps]
     set sum 0.0
+    set total 0.0
+    set index 0
     foreach a $model b $measured {
-        set sum [expr {$sum + ($a - $b)**2}]
+        set weight [Weight $packets [expr {$index*$grid}]]
+        set sum [expr {$sum + $weight*($a - $b)**2}]
+        set total [expr {$total + $weight}]
+        incr index
     }
-    return [expr {sqrt($sum/[llength $measured])}]
+    return [expr {sqrt($sum/$total)}]
 }
 
 # Fits rout, lout and islew of one rail to its error after a train of

@@ -286,4 +286,11 @@ test params-round-trip {a written file reads back} -setup {
     file delete $path
 } -result 1
 
+test weight-reads {points near the reads count ten times, others once} -body {
+    set packets {{0.0 2e-13} {125e-9 2e-13}}
+    lmap time {20e-9 50e-9 100e-9 170e-9 320e-9 340e-9} {
+        ::modelparams::Weight $packets $time
+    }
+} -result {1.0 10.0 1.0 10.0 10.0 1.0}
+
 cleanupTests

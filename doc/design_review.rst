@@ -39,7 +39,8 @@ The first review found nine faults, each fixed in the plan before design.
        (``swh``).
      - Calibration on transistors in the ``adc`` bench at every corner, and the
        placement cases of ``tests/sar_ctrl_tb.sv`` (offsets of plus and minus
-       four sigma, residue under 1 LSB). ``model_cal`` is not built yet.
+       four sigma, residue under 1 LSB). ``model_cal`` calibrates around the
+       model at every corner and repeats it with 50 comparator-noise seeds.
    * - R2
      - The settling row was taken at the code of its own analog sweep, not at
        the code that the logic chooses.
@@ -62,7 +63,8 @@ The first review found nine faults, each fixed in the plan before design.
      - The step is sized at ``ss_cold`` from the watched decision's threshold
        down to 0.5 LSB at the third decision (``model/size_refnet.tcl``).
      - Row ``settle`` at every corner, still missed at ``ss_cold`` and listed
-       in ``signoff/pending``. ``model_settle`` is not built yet.
+       in ``signoff/pending``. ``model_settle`` compares the model with the
+       same sweep at every corner (row ``model_match``).
    * - R5
      - The critical-transition charge was understated (0.15 pC against 0.17 pC
        at ``tt`` and 0.22 pC at ``ss_cold``).
@@ -121,7 +123,9 @@ rerun on the design as far as its parts exist.
        backs off by four half-LSB steps from the first half step that reads
        1).
      - Placement cases of ``tests/sar_ctrl_tb.sv`` with seeded comparator
-       noise. The many-seed ``model_cal`` check is not built yet.
+       noise, and the 50-seed check of ``model_cal``, which prints how many
+       seeds chose a code whose third decision keeps more than 0.5 LSB on the
+       model (datasheet, section 7).
    * - S2
      - A trim step of 0.9 uA net at ``ss_cold`` leaves 1.4 LSB at the third
        decision. Meeting 0.5 LSB needs a step of about 2.2 uA net.
@@ -188,7 +192,9 @@ still open.
        converts points on both sides of codes 256 and 768. At ``tt`` the
        second decision keeps 1.9 LSB at the calibrated code and the point
        above code 256 converts to 255, so ``convert_tt`` is missed and
-       listed. ``model_dnl`` is not built yet.
+       listed. ``model_dnl`` carries the error of every decision into its
+       codes and loses codes 192, 256, 767 and 831 at ``tt``, so rows
+       ``dnl`` and ``missing_codes`` are listed too. Open.
    * - C3
      - The error turned negative from code 2 (overshoot), so pass and fail
        were not monotonic in code.

@@ -14,7 +14,7 @@ namespace eval ::modelparams {
     variable step_start  10e-9
     variable step_width  1e-9
     variable step_spacing 125e-9
-    variable step_stop   0.8e-6
+    variable step_stop   0.4e-6
     variable fit_window  350e-9
     variable fit_grid    1e-9
     variable fit_substeps 4
@@ -80,7 +80,7 @@ proc ::modelparams::read_text {path} {
 }
 
 # A deck of benches/ with this run's models and cells, fields filled.
-proc ::modelparams::deck_text {name fields} {
+proc ::modelparams::deck_text {name fields {extra {}}} {
     variable root
     foreach variable {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
         if {![info exists ::env($variable)] || $::env($variable) eq ""} {
@@ -92,7 +92,7 @@ proc ::modelparams::deck_text {name fields} {
         lappend map "@$key@" $value
     }
     set lines [split [string map $map [read_text [file join $root benches $name.sp]]] \n]
-    set text "[lindex $lines 0]\n.include $::env(SIGNOFF_HEADER)\n.include $::env(SIGNOFF_NETLIST)\n.param vdd=$::env(SIGNOFF_VDD)\n[join [lrange $lines 1 end] \n]"
+    set text "[lindex $lines 0]\n.include $::env(SIGNOFF_HEADER)\n.include $::env(SIGNOFF_NETLIST)\n.param vdd=$::env(SIGNOFF_VDD)\n[join [concat $extra [lrange $lines 1 end]] \n]"
     if {[regexp {@[A-Z][A-Z0-9_]*@} $text field]} {
         error "modelparams: $name: field $field is not filled"
     }
@@ -101,8 +101,8 @@ proc ::modelparams::deck_text {name fields} {
 
 # Runs a deck in folder and returns its log. ngspice runs in the folder, so
 # the tables a deck writes land there.
-proc ::modelparams::run_deck {folder name fields} {
-    set text [deck_text $name $fields]
+proc ::modelparams::run_deck {folder name fields {extra {}}} {
+    set text [deck_text $name $fields $extra]
     set channel [open [file join $folder $name.sp] w]
     puts $channel $text
     close $channel
@@ -590,10 +590,14 @@ proc ::modelparams::measure {folder} {
         dict set params c_top_$side [figure $log c_top_$side]
     }
     dict set params c_sample [figure $log c_sample]
+    # A bit without units reads a few zeptofarads either side of zero, and is
+    # taken as empty. Any bit reading less is a failed measurement.
     foreach key [dict keys $params cap_*] {
-        if {[dict get $params $key] <= 0} {
-            error "modelparams: $key is [dict get $params $key] F"
+        set value [dict get $params $key]
+        if {$value < -1e-18} {
+            error "modelparams: $key is $value F"
         }
+        dict set params $key [expr {max($value, 0.0)}]
     }
     set side_p [expr {[dict get $params c_top_p] + [dict get $params c_sample]}]
     set side_n [expr {[dict get $params c_top_n] + [dict get $params c_sample]}]
@@ -650,7 +654,10 @@ proc ::modelparams::measure {folder} {
     set vcm [dict get $params vcm_[expr {$codes - 1}]]
 
     # comparator noise, estimated from .noise
-    set log [run_deck $folder comp_noise {}]
+    # In a mismatch sample the latch can leave its balanced bias at the
+    # .noise operating point, so the estimate is made without mismatch, as
+    # row comp_noise is.
+    set log [run_deck $folder comp_noise {} {{.param MC_MM_SWITCH=0}}]
     dict set params comp_noise [expr {1e-3*[figure $log noise_mv]}]
 
     # comparator offset of eight mismatch draws

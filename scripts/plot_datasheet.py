@@ -25,7 +25,9 @@ def fail(message):
 
 
 def find(run, bench, corner, name):
-    paths = sorted(glob.glob(os.path.join(run, "**", bench, corner, "**", name),
+    # A mismatch sample runs in a folder named after its corner and sample
+    # number, and the first one found is plotted.
+    paths = sorted(glob.glob(os.path.join(run, "**", bench, corner + "*", "**", name),
                              recursive=True))
     if not paths:
         fail(f"no {name} of {bench} at {corner} under {run}")
@@ -57,8 +59,9 @@ def settling_table(log):
             fail(f"unreadable settling row '{line}' in {log}")
         code = int(fields[0])
         values = [float(value) for value in fields[1:]]
-        rows[code] = {"d2": max(values[0], values[3]),
-                      "d3": max(values[1], values[4])}
+        # signed error of the path with the larger magnitude
+        rows[code] = {"d2": max(values[0], values[3], key=abs),
+                      "d3": max(values[1], values[4], key=abs)}
     if sorted(rows) != list(range(16)):
         fail(f"the settling table of {log} does not hold codes 0 to 15")
     return rows
@@ -67,16 +70,17 @@ def settling_table(log):
 def plot_settling(run, output, label):
     figure, axes = plt.subplots(figsize=(6.4, 3.6))
     for corner in CORNERS:
-        rows = settling_table(find(run, "adc", corner, "run.log"))
+        rows = settling_table(find(run, "adc", corner, "command.log"))
         codes = list(range(16))
         axes.plot(codes, [rows[code]["d3"] for code in codes], "o-",
                   color=COLOURS[corner], label=f"{corner}, third decision")
         axes.plot(codes, [rows[code]["d2"] for code in codes], "x--",
                   color=COLOURS[corner], label=f"{corner}, second decision")
-    axes.axhline(0.5, color="0.3", linewidth=0.8)
+    for limit in (0.5, -0.5):
+        axes.axhline(limit, color="0.3", linewidth=0.8)
     axes.set_yscale("symlog", linthresh=0.1)
     axes.set_xlabel("trim code")
-    axes.set_ylabel("settling error, worse path (LSB)")
+    axes.set_ylabel("signed settling error, worse path (LSB)")
     axes.set_xticks(range(16))
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, ncol=2)
@@ -102,13 +106,14 @@ def columns(path, count):
 
 
 def plot_spectrum(run, output, label, corner):
-    rows = columns(find(run, "model_sndr", corner, "spectrum.txt"), 2)
+    # bin, frequency in Hz, dBFS
+    rows = columns(find(run, "model_sndr", corner, "spectrum.txt"), 3)
     figure, axes = plt.subplots(figsize=(6.4, 3.2))
-    axes.plot([row[0]/1e3 for row in rows], [row[1] for row in rows],
+    axes.plot([row[1]/1e3 for row in rows], [row[2] for row in rows],
               linewidth=0.6, color="tab:blue")
     axes.set_xlabel("frequency (kHz)")
     axes.set_ylabel("dBFS")
-    axes.set_xlim(0, max(row[0] for row in rows)/1e3)
+    axes.set_xlim(0, max(row[1] for row in rows)/1e3)
     axes.set_ylim(-130, 5)
     axes.grid(True, linewidth=0.3)
     save(figure, os.path.join(output, "spectrum.png"), label)

@@ -20,7 +20,26 @@ and adds one step of margin. The buffers, their trim, the decoupling and the
 MSB bottom-plate switches form the drawn cell ``refnet``, and every figure
 of the converter is simulated on its extraction.
 
-2. Pins
+2. Operating conditions
+=======================
+
+The macro is specified over the following conditions. The corners of every
+figure in this datasheet are tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C,
+passives high) and ff_hot (ff, 1.89 V, 85 C, passives low).
+
+============================== ================= =============================
+Parameter                      Value             Note
+============================== ================= =============================
+Analog supply vdda             1.71 to 1.89 V    1.8 V plus or minus 5 %
+Temperature                    -40 to 85 C
+Clock clk                      8 MHz             125 ns, 16 clocks a sample
+Sample rate                    500 kS/s
+Input vinp - vinn              -0.8 to +0.8 V    common mode at vcm
+Reference inputs               1.2 V and 0.4 V   vrefp_in and vrefn_in
+Enable to reset release        at least 50 us    trim held at 15
+============================== ================= =============================
+
+3. Pins
 =======
 
 The analog macro ``tsar_core`` has the following pins.
@@ -56,89 +75,185 @@ cal_done, cal_flag   output    calibration finished, and no code passed
 trim[3:0]            output    bias code, 15 during reset
 ==================== ========= ================================================
 
-3. Operation
-============
+4. Timing
+=========
 
 A conversion takes 16 clocks of 125 ns. The input is tracked for three
-clocks and sampled half a clock before the first strobe. Each of the ten bit
-cycles strobes the comparator on the rising clock edge and switches the next
-bit on the falling edge, which leaves about 60 ns for the array and the
-references to settle. The result is updated with ``valid`` in the last
-clocks of the frame. An input beyond full scale gives code 0 or 1023.
+clocks and sampled when ``smp`` falls, half a clock before the first strobe.
+Each of the ten bit cycles strobes the comparator on the rising clock edge
+and switches the next bit on the falling edge, which leaves at least 55 ns
+for the array and the references to settle. The result is updated with
+``valid`` in the last clocks of the frame. An input beyond full scale gives
+code 0 or 1023.
 
-Enable must precede reset release by at least 50 us. During that time the
+The conversion and the calibration follow the clock counts below.
+
+=============================== ============= ================================
+Phase                           Clocks        Note
+=============================== ============= ================================
+Tracking                        0 to 2        ``smp`` high
+Bit cycles                      3 to 12       one decision a clock
+Result                          13 to 15      ``data`` and ``valid``
+Placement trial                 8             stops after the fourth decision
+Calibration conversion, normal  16
+Calibration conversion, slow    24            187.5 ns of settling a bit
+Search step                     40            one normal and one slow
+Calibration in all              at most 248   placement at most 48, five steps
+=============================== ============= ================================
+
+Enable must precede reset release by at least 50 us, during which the
 logic holds the trim code at 15. The reference span settles within 0.5 LSB
-in about 2 to 5 us from every node at zero, and the 50 us cover the Vcm
-divider, which takes up to 43 us at ss_cold (``startup`` bench).
+in a few microseconds from every node at zero, and the 50 us cover the Vcm
+divider, which is the slowest node (``startup`` bench, section 7).
 
-4. Calibration
+5. Calibration
 ==============
 
-The calibration runs once after reset release and ends within 256 clocks.
-With the top plates tracking Vcm, the logic holds small units at the
-references and releases them to make an internal input near +63 LSB, whose
-first two decisions are 1 then 0 (the critical transition). At the top code
-it first finds the threshold of the fourth decision in half-LSB steps and
-places the input 1.5 to 2 LSB below it. A binary search then converts the
-internal input at normal and at double bit time for each candidate code and
-passes a code when the two results agree within 1 LSB. The chosen code is
-the lowest passing code plus one, held at 15, and ``cal_flag`` is raised when
-no code passes.
+The calibration runs once after reset release. With the top plates
+tracking Vcm, the logic holds small units at the references and releases
+them to make an internal input near +63 LSB, whose first two decisions are
+1 then 0 (the critical transition). At the top code it first finds the
+threshold of the fourth decision in half-LSB steps and places the input 1.5
+to 2 LSB below it. A binary search then converts the internal input at
+normal and at double bit time for each candidate code and passes a code
+when the two results agree within 1 LSB. The chosen code is the lowest
+passing code plus one, held at 15, and ``cal_flag`` is raised when no code
+passes.
 
-5. Characteristics
+6. Characteristics
 ==================
 
-The figures below were made by ``.ci/run`` (``signoff run
-signoff/tsar.toml``) at commit 93419f4, at the corners tt (1.80 V, 27 C),
-ss_cold (1.71 V, -40 C) and ff_hot (1.89 V, 85 C). The reference network is
-the extraction of the drawn ``refnet``. The other blocks are schematics with
-estimated wire loads.
+The figures below were made by ``.ci/run`` on a clean clone of commit
+36d4c59 (``signoff run signoff/tsar.toml``, 59 minutes on 8 cores).
+The source column says what each figure was simulated on. Transistor
+figures use the extraction of the drawn ``refnet`` (extracted) with the
+other blocks as schematics with estimated wire loads. Model figures come
+from ``tsar_model``, whose parameters are measured by block benches on the
+same netlists at the same corner inside each model bench. A range gives the
+least and the greatest of five mismatch samples.
 
-=============================================== =========== ======== ======== ========
-Characteristic                                  Limit       tt       ss_cold  ff_hot
-=============================================== =========== ======== ======== ========
-DC code error against the ideal code (LSB)      at most 2   2.098    0.430    (0.372)
-Critical-transition settling error (LSB)        at most 0.5 0.268    0.237    (0.320)
-Second-decision settling error (LSB)                        1.907    1.483    (1.024)
-Error change after a code change (LSB)                      19.47    12.01    (1.11)
-Calibrated trim code                                        1        1        (6)
-Lowest passing code of the transistor sweep     at most 12  1        1        1
-Calibration cycles after reset release                      242      242      (202)
-Analog power after calibration (uW)             at most 40  34.39    33.80    (136.9)
-Buffer loop phase margin, worst code (deg)      at least 45 48.9     47.5     46.2
-Comparator noise, estimate from .noise (mV rms) at most 0.5 0.230    0.166    0.302
-Start-up span error at 50 us (LSB)              at most 0.5 0.000    0.000    0.000
-Gain error, untrimmed (%)                                   6.50     4.69     (8.98)
-Vrefp after calibration (V)                                 1.1980   1.2050   (1.1933)
-Vrefn after calibration (V)                                 0.4067   0.4016   (0.4085)
-=============================================== =========== ======== ======== ========
+=============================================== =========== ========= ========== ========== ==========
+Characteristic                                  Limit       Source    tt         ss_cold    ff_hot
+=============================================== =========== ========= ========== ========== ==========
+DC code error against the ideal code (LSB)      at most 2   extracted 2.098      0.430      (0.372)
+Critical-transition settling error (LSB)        at most 0.5 extracted 0.268      0.237      (0.320)
+Second-decision settling error (LSB)                        extracted 1.907      1.483      (1.024)
+Calibrated trim code, transistors                           extracted 1          1          (6)
+Lowest passing code of the transistor sweep     at most 12  extracted 1          1          1
+Analog power after calibration (uW)             at most 40  extracted 34.39      33.80      (136.9)
+Buffer loop phase margin, worst code (deg)      at least 45 extracted 48.9       47.5       46.2
+Start-up span error at 50 us (LSB)              at most 0.5 extracted 6.9e-8     1.6e-6     4.8e-9
+Comparator noise, estimate from .noise (mV rms) at most 0.5 schematic 0.230      0.166      0.302
+Comparator offset sigma, 10 samples (mV)        reported    schematic 1.99
+Gain error, untrimmed (%)                       reported    extracted 6.50       4.69       (8.98)
+Model against transistors, third decision (LSB) max 0.25    model     0.149      0.128      0.201
+Calibration cycles after reset release          at most 256 model     244        244        244
+Calibration flag                                0           model     0          0          0
+DNL, five mismatch samples (LSB)                at most 0.9 model     0.48-2.37  0.67-0.98  0.77-2.59
+Missing codes, five mismatch samples            0           model     0-12       0          0-11
+SNDR, -1 dBFS near 100 kHz (dB)                 at least 55 model     57.9-59.7  60.0-60.4  57.5-58.3
+Logic bench failures                            0           model     2
+Reset test, unknown outputs                     0           logic     0
+Setup slack, slow and fast, 5 % derate (ns)     at least 0  routed    4.44
+Hold slack, slow and fast, 5 % derate (ns)      at least 0  routed    0.10
+Detailed-route violations                       0           routed    0
+=============================================== =========== ========= ========== ========== ==========
 
 At ff_hot the converter bench stops on its own check, because the
 calibration picks code 6 while the transistor sweep passes code 1, so its
-figures there (in parentheses) are not counted. At tt the point above the code 256 edge
-converts to 255, because the second decision still carries 1.9 LSB at the
-calibrated code. Both are listed as open in ``signoff/pending``.
+figures there (in parentheses) are not counted. At tt the point above the
+code 256 edge converts to 255, because the second decision still carries
+1.9 LSB at the calibrated code. The same second-decision error makes the
+model lose codes 192, 256, 767 and 831 in some mismatch samples at tt and
+ff_hot. Each of these is listed as open in ``signoff/pending``.
 
-6. Layout
+7. Model
+========
+
+``tsar_model`` is driven by ``sar_ctrl`` unchanged. Each switching adds the
+droop and the slew-limited second-order recovery of both rails at the code
+in use, each sample adds kT/C noise, each strobe adds comparator noise and
+the sample's offset, and the bit weights are those measured on the
+sample's array. The table gives the model's own figures from the same run.
+
+=============================================== ========== ========== ==========
+Figure                                          tt         ss_cold    ff_hot
+=============================================== ========== ========== ==========
+Trim code chosen by the model's calibration      1          2          2
+Codes chosen over 50 comparator-noise seeds     1 (9), 2   2 (50)     1 (7), 2
+                                                (41)                  (43)
+Seeds whose code keeps over 0.5 LSB             0          0          7
+Worst third-decision error at a chosen code     0.230      0.316      0.610
+Model against transistors, second decision      0.725      0.572      0.827
+ENOB, nominal run                               9.35       9.73       9.38
+=============================================== ========== ========== ==========
+
+At ff_hot, 7 of the 50 noise seeds chose code 1, whose third decision
+keeps 0.61 LSB on the model, so comparator noise can pass an unsettled code
+there. The second decision differs from transistors by up to 0.83 LSB,
+because the transistor sweep differs between its two paths by up to 0.5 LSB
+there and the model is symmetric (design notes, section 8.2).
+
+8. Area and power
+=================
+
+The area of the macro is made up as follows. Only ``refnet`` is drawn, and
+the logic is placed and routed by the stock OpenROAD flow. The rest is an
+estimate from the unit counts and device sizes of the schematics.
+
+=============================== ============== ===============================
+Block                           Area (um2)     Source
+=============================== ============== ===============================
+refnet                          75916  drawn cell (``signoff run signoff/refnet.toml``)
+sar_ctrl                        6640   cell area after routing (``logic_flow``)
+cdac, both sides                about 5000     estimate: 1024 MIM units at 2 um pitch with straps
+comparator, sampling switches,  about 4000     estimate
+bias_gen, vcm_div and switches
+Total                           about 91500  estimate
+=============================== ============== ===============================
+
+The analog power is 34.4 uW at tt after calibration (section 6). The
+logic draws 65.7 uW at tt in OpenSTA on the routed netlist with the activity
+of ``logic_tb``. Only the 42 port pins of that activity match the routed
+netlist, so OpenSTA estimates the activity of the internal pins.
+
+9. Curves
 =========
 
-The drawn cell ``refnet`` measures 254 um by 300 um. It contains both
-buffers with their trim and bias mirrors, 20 pF of MIM decoupling on each
-rail and the two MSB bottom-plate switches, which sit at the edge nearest
-the array. The follower and replica are interdigitated with dummies, and
-the Ia units of each buffer form a common-centroid array with their local
-diode. ``signoff run signoff/refnet.toml`` reports zero DRC errors and an
-LVS match, and the loop margin on the extraction is 46.2 to 59.7 degrees at
-codes 0, 7 and 15 of both buffers at the three corners (commit 93419f4).
-The picture below is written by ``make plots-layout``.
+The curves are written by ``make plots`` from the run folder of the CI run
+named in section 6. The first gives the signed settling error of the worse
+path at the second and third decisions against the trim code on
+transistors, the second the spectrum of the model for the -1 dBFS tone at
+ss_cold (first mismatch sample), and the third the DNL of the model's ramp
+at ss_cold (first mismatch sample).
+
+.. image:: settling.png
+
+.. image:: spectrum.png
+
+.. image:: dnl.png
+
+10. Layout
+==========
+
+The drawn cell ``refnet`` contains both buffers with their trim and bias
+mirrors, 20 pF of MIM decoupling on each rail and the two MSB bottom-plate
+switches, which sit at the edge nearest the array. The follower and replica
+are interdigitated with dummies, and the Ia units of each buffer form a
+common-centroid array with their local diode. ``signoff run
+signoff/refnet.toml`` reports zero DRC errors and an LVS match, and the
+loop margin on the extraction is 46.2 degrees at the worst code and
+corner (commit 36d4c59). The picture below is written by ``make
+plots-layout``.
 
 .. image:: refnet_layout.png
 
-7. Verification status
-======================
+11. Verification status
+=======================
 
-Every row that is not met or not built yet is listed in ``signoff/pending``,
-which the continuous integration prints. The real-number model and the
-logic flow are not built yet, so the DNL, SNDR, model calibration and slack
-rows are not measured. The mismatch and crossing runs outside CI were only
-partly run (design notes, section 7).
+Every row that is not met is listed in ``signoff/pending`` with its best
+figure and its cause, and the continuous integration prints the list. The
+open rows are the DC code error at tt and at ff_hot, the settling error at
+ff_hot (not measured there), DNL and missing codes of the model, and the
+logic bench's case of rails that settle at no code. The mismatch and
+crossing runs outside CI were only partly run (design notes, section 7).

@@ -104,7 +104,7 @@ Calibration in all              at most 248   placement at most 48, five steps
 Enable must precede reset release by at least 50 us, during which the
 logic holds the trim code at 15. The reference span settles within 0.5 LSB
 in a few microseconds from every node at zero, and the 50 us cover the Vcm
-divider, which is the slowest node (``startup`` bench, section 7).
+divider, which is the slowest node (``startup`` bench, section 6).
 
 5. Calibration
 ==============

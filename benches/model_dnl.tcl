@@ -12,20 +12,7 @@ proc fail {message} {
     exit 1
 }
 
-if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
-    puts stderr "model_dnl: SIGNOFF_DIR is not set"
-    exit 2
-}
-set folder $::env(SIGNOFF_DIR)
-
-# A nominal run at a corner carries no seed, so its draws start from seed 1.
-set seed 1
-if {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""} {
-    set seed $::env(SIGNOFF_SEED)
-}
-if {![string is integer -strict $seed] || $seed < 0} {
-    fail "SIGNOFF_SEED '$seed' is not a non-negative integer"
-}
+lassign [::modelparams::bench_run model_dnl] folder seed
 
 #------------------------------------------------------------------------------
 # bench settings

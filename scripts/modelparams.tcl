@@ -41,6 +41,28 @@ namespace eval ::modelparams {
 }
 
 #------------------------------------------------------------------------------
+# model benches
+#------------------------------------------------------------------------------
+# Run folder and seed of a model bench, which stops on a missing folder or a
+# garbled seed. A nominal run at a corner carries no seed, so its draws start
+# from seed 1.
+proc ::modelparams::bench_run {name} {
+    if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
+        puts stderr "$name: SIGNOFF_DIR is not set"
+        exit 2
+    }
+    set seed 1
+    if {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""} {
+        set seed $::env(SIGNOFF_SEED)
+    }
+    if {![string is integer -strict $seed] || $seed < 0} {
+        puts stderr "$name: SIGNOFF_SEED '$seed' is not a non-negative integer"
+        exit 1
+    }
+    return [list $::env(SIGNOFF_DIR) $seed]
+}
+
+#------------------------------------------------------------------------------
 # numbers and logs
 #------------------------------------------------------------------------------
 proc ::modelparams::Check {what values} {

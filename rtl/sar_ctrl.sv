@@ -22,7 +22,7 @@ module sar_ctrl (
     // Modes
     //--------------------------------------------------------------------------
     // BOOT    one clock after reset release, starts the first tracking
-    // PLACE   8-clock trials that stop after the fourth decision (data[6])
+    // PLACE   10-clock trials that stop after the fourth decision (data[6])
     // NORMAL  calibration conversion at normal bit time, 16 clocks
     // SLOW    calibration conversion at double bit time, 24 clocks
     // RUN     conversion of the external input, 16 clocks
@@ -31,6 +31,13 @@ module sar_ctrl (
     // Placement trials cover internal inputs of 56 to 71.5 LSB in half-LSB
     // steps (112 to 143 half steps), so the fourth decision's threshold is
     // found for a comparator offset from -8 to +7.5 LSB.
+    //
+    // The fourth decision of a trial waits until count 8, two clocks later
+    // than in a conversion, so that the threshold is found on recovered
+    // rails at code 15. A threshold found on rails that are still moving
+    // puts the input too far below the settled threshold for a normal
+    // conversion to decide wrong, and every code then passes.
+    localparam logic [4:0] PLACE_FOURTH = 5'd8;
     localparam logic [7:0] PLACE_BASE   = 8'd112;
     localparam logic [4:0] PLACE_TOP    = 5'd31;
     localparam logic [7:0] PLACE_MARGIN = 8'd4;
@@ -80,7 +87,7 @@ module sar_ctrl (
 
     function automatic logic is_strobe(input mode_t m, input logic [4:0] c);
         case (m)
-            PLACE:       is_strobe = (c >= 5'd3) && (c <= 5'd6);
+            PLACE:       is_strobe = ((c >= 5'd3) && (c <= 5'd5)) || (c == PLACE_FOURTH);
             NORMAL, RUN: is_strobe = (c >= 5'd3) && (c <= 5'd12);
             SLOW:        is_strobe = (c >= 5'd4) && (c <= 5'd22) && ((c & 5'd1) == 5'd0);
             default:     is_strobe = 1'b0;
@@ -90,7 +97,7 @@ module sar_ctrl (
     always_comb begin
         case (mode)
             BOOT:    last_count = 5'd0;
-            PLACE:   last_count = 5'd7;
+            PLACE:   last_count = PLACE_FOURTH + 5'd1;
             SLOW:    last_count = 5'd23;
             default: last_count = 5'd15;
         endcase
@@ -99,8 +106,9 @@ module sar_ctrl (
         strobe_next = is_strobe(mode, count + 5'd1);
 
         // decision index k: data[k] is decided in this clock
-        if (mode == SLOW) bit_index = 4'((5'd22 - count) >> 1);
-        else              bit_index = 4'(5'd12 - count);
+        if (mode == SLOW)                                bit_index = 4'((5'd22 - count) >> 1);
+        else if (mode == PLACE && count == PLACE_FOURTH) bit_index = 4'd6;
+        else                                             bit_index = 4'(5'd12 - count);
         last_bit = (mode == PLACE) ? 4'd6 : 4'd0;
 
         case (mode)
@@ -159,7 +167,7 @@ module sar_ctrl (
             end
 
             // threshold search of the fourth decision
-            if (mode == PLACE && count == 5'd6) begin
+            if (mode == PLACE && count == PLACE_FOURTH) begin
                 if (result[6]) place_hi <= place_mid;
                 else           place_lo <= place_mid + 5'd1;
             end

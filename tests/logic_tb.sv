@@ -107,6 +107,22 @@ module logic_tb;
     endtask
 
     //--------------------------------------------------------------------------
+    // Search trace
+    //--------------------------------------------------------------------------
+    // The placement and the codes of every search step are read from inside
+    // sar_ctrl, during the calibration cases only.
+    bit trace = 1'b0;
+
+    always @(posedge clk) if (trace && dut.reset_n) begin
+        if (dut.mode == dut.PLACE && dut.count == dut.last_count && dut.place_lo == dut.place_hi)
+            $display("  placement: threshold %.1f LSB, internal input %.1f LSB",
+                     (dut.PLACE_BASE + dut.place_lo) / 2.0, dut.cal_input / 2.0);
+        if (dut.mode == dut.SLOW && dut.count == 5'd22)
+            $display("  search code %2d: normal %4d, slow %4d, %s",
+                     dut.trim, dut.code_normal, dut.result, dut.codes_agree ? "pass" : "fail");
+    end
+
+    //--------------------------------------------------------------------------
     // Checks
     //--------------------------------------------------------------------------
     integer failures = 0;
@@ -168,7 +184,9 @@ module logic_tb;
         expected      = (lowest >= 15) ? 15 : lowest + 1;
         drive(0.0);
         reset_pulse({"calibration ", name});
+        trace = 1'b1;
         wait_calibration(cycles);
+        trace = 1'b0;
         $display("  lowest settling code %0d, cal_done after %0d clocks, trim %0d, flag %0b",
                  lowest, cycles, trim, cal_flag);
         check({"calibration ", name, ": done within 256 clocks"}, cal_done === 1'b1 && cycles <= CAL_BUDGET);

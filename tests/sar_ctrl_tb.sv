@@ -42,6 +42,11 @@ module sar_ctrl_tb;
     logic   first_strobe  = 1'b0;
     real    internal_input = 0.0;
 
+    // error at the fourth decision of the first placement trial
+    integer conversions   = 0;
+    integer strobes       = 0;
+    real    place_error   = 0.0;
+
     function automatic real dac_level();
         real level;
         level = swh ? 0.5 : 0.0;
@@ -58,6 +63,8 @@ module sar_ctrl_tb;
         large_moved   = 1'b0;
         cal_sample    = 1'b0;
         first_strobe  = 1'b1;
+        conversions++;
+        strobes       = 0;
     end
 
     always @(negedge smp_cal) begin
@@ -66,7 +73,11 @@ module sar_ctrl_tb;
         large_moved   = 1'b0;
         cal_sample    = 1'b1;
         first_strobe  = 1'b1;
+        conversions++;
+        strobes       = 0;
     end
+
+    always @(negedge rst_n) conversions = 0;
 
     always @(posedge swp[8] or posedge swp[7] or posedge swp[6] or
              posedge swn[8] or posedge swn[7] or posedge swn[6]) begin
@@ -84,7 +95,9 @@ module sar_ctrl_tb;
         residue = sampled_input + dac_level() - dac_sampled - offset_lsb + error
                 + noise_lsb * $dist_normal(seed, 0, 1000) / 1000.0;
         if (first_strobe && cal_sample) internal_input = dac_level() - dac_sampled;
+        if (cal_sample && conversions == 1 && strobes == 3) place_error = error;
         first_strobe = 1'b0;
+        strobes++;
         #5 cmp = (residue > 0.0);
     end
 
@@ -137,7 +150,7 @@ module sar_ctrl_tb;
             cycles++;
         end
         #1;
-        threshold = 64.0 + offset - settle_lsb[15];
+        threshold = 64.0 + offset - place_error;
         distance  = threshold - internal_input;
         $display("%s: cal_done after %0d clocks, trim %0d, flag %0b, input %.1f LSB, %.2f LSB below threshold",
                  name, cycles, trim, cal_flag, internal_input, distance);
@@ -202,6 +215,12 @@ module sar_ctrl_tb;
         // every code settles
         set_law(0.2, 0.2, 0, 25.0);
         calibrate("settled at every code", 0.0, 1, 1'b0, 1'b1);
+
+        // A reference that settles at twice the bit time only. The trials
+        // must place the input below the settled threshold, or the normal
+        // conversions decide right and every code passes.
+        set_law(3.0, 3.0, 0, 25.0);
+        calibrate("settled at double bit time only", 0.0, 15, 1'b1, 1'b1);
 
         // a reference that never settles within a bit cycle
         set_law(10.0, 10.0, 0, 1000.0);

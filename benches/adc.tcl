@@ -30,11 +30,11 @@ set nominal    [expr {$full_scale/1024}]
 # tens of microseconds to start and its start-up is not what this bench
 # measures. Reset is released once the buffers have moved to the top code.
 set release    1.5e-6
-# sar_ctrl finishes calibrating within 256 clocks of reset release.
-set calibrated [expr {$release + 256*$period}]
-# Calibration and conversions last whole multiples of eight clocks, so input
-# windows of one conversion that start on that grid hold exactly one sampling
-# instant, 0.31 or 1.31 us after the window opens.
+# sar_ctrl finishes calibrating within 256 clocks of reset release, and
+# takes 254 along its longest search. The input windows start eight clocks
+# after that limit, so that each window of one conversion holds exactly one
+# sampling instant, 0.82 us after the window opens.
+set calibrated [expr {$release + 264*$period}]
 set window     2e-6
 set fractions  {-0.75 -0.5 -0.25 0.03 0.25 0.5 0.75}
 set guard      0.25e-6
@@ -429,9 +429,9 @@ set half_input [expr {0.5*$cal_input*$nominal}]
 if {[catch {
     set runs [::transition::sweep_runs $vcm_top $half_input]
     # The chosen code runs once more, for the repeatability of its charge,
-    # and then is reached from code 15 and from code 0 by a step 1.5 clocks
-    # before sampling, as sar_ctrl changes the code between its calibration
-    # steps.
+    # and then is reached from code 15 and from code 0 by a step 3.5 clocks
+    # before sampling, as sar_ctrl changes the code before a normal
+    # calibration conversion.
     set repeat_run [llength $runs]
     lappend runs [::transition::run $cal_code $cal_code 10 0 $vcm_top $half_input]
     set step_runs [list [llength $runs] [expr {[llength $runs] + 1}]]

@@ -23,7 +23,8 @@ module sar_ctrl (
     //--------------------------------------------------------------------------
     // BOOT    one clock after reset release, starts the first tracking
     // PLACE   10-clock trials that stop after the fourth decision (data[6])
-    // NORMAL  calibration conversion at normal bit time, 16 clocks
+    // NORMAL  calibration conversion at normal bit time, 16 clocks, sampled
+    //         two clocks late
     // SLOW    calibration conversion at double bit time, 24 clocks
     // RUN     conversion of the external input, 16 clocks
     typedef enum logic [2:0] {BOOT, PLACE, NORMAL, SLOW, RUN} mode_t;
@@ -38,6 +39,13 @@ module sar_ctrl (
     // puts the input too far below the settled threshold for a normal
     // conversion to decide wrong, and every code then passes.
     localparam logic [4:0] PLACE_FOURTH = 5'd8;
+
+    // A normal conversion follows a trim change and samples two clocks
+    // later than a conversion of the external input. The bias lines and
+    // node X of the buffers need about 0.4 us to settle after a change,
+    // and a conversion 1.5 clocks after it failed codes that pass when
+    // settled. The two clocks come out of the three idle clocks at the end.
+    localparam logic [4:0] NORMAL_DELAY = 5'd2;
     localparam logic [7:0] PLACE_BASE   = 8'd112;
     localparam logic [4:0] PLACE_TOP    = 5'd31;
     localparam logic [7:0] PLACE_MARGIN = 8'd4;
@@ -53,6 +61,7 @@ module sar_ctrl (
     logic [9:0]  result;
     logic        clk_en;
     logic        calibrating;
+    logic [4:0]  sample_count;
 
     //--------------------------------------------------------------------------
     // Reset synchronizer
@@ -88,7 +97,8 @@ module sar_ctrl (
     function automatic logic is_strobe(input mode_t m, input logic [4:0] c);
         case (m)
             PLACE:       is_strobe = ((c >= 5'd3) && (c <= 5'd5)) || (c == PLACE_FOURTH);
-            NORMAL, RUN: is_strobe = (c >= 5'd3) && (c <= 5'd12);
+            NORMAL:      is_strobe = (c >= 5'd3 + NORMAL_DELAY) && (c <= 5'd12 + NORMAL_DELAY);
+            RUN:         is_strobe = (c >= 5'd3) && (c <= 5'd12);
             SLOW:        is_strobe = (c >= 5'd4) && (c <= 5'd22) && ((c & 5'd1) == 5'd0);
             default:     is_strobe = 1'b0;
         endcase
@@ -108,6 +118,7 @@ module sar_ctrl (
         // decision index k: data[k] is decided in this clock
         if (mode == SLOW)                                bit_index = 4'((5'd22 - count) >> 1);
         else if (mode == PLACE && count == PLACE_FOURTH) bit_index = 4'd6;
+        else if (mode == NORMAL)                         bit_index = 4'(5'd12 + NORMAL_DELAY - count);
         else                                             bit_index = 4'(5'd12 - count);
         last_bit = (mode == PLACE) ? 4'd6 : 4'd0;
 
@@ -122,6 +133,7 @@ module sar_ctrl (
         endcase
 
         calibrating = (mode == PLACE) || (mode == NORMAL) || (mode == SLOW);
+        sample_count = (mode == NORMAL) ? 5'd1 + NORMAL_DELAY : 5'd1;
 
         // Internal input in half LSB. Once the threshold is found the input
         // sits PLACE_MARGIN half steps (1.5 to 2 LSB) below it.
@@ -173,7 +185,7 @@ module sar_ctrl (
             end
 
             // lowest passing code
-            if (mode == NORMAL && count == 5'd12) code_normal <= result;
+            if (mode == NORMAL && count == 5'd12 + NORMAL_DELAY) code_normal <= result;
             if (mode == SLOW && count == 5'd22) begin
                 if (codes_agree) search_hi <= search_mid;
                 else             search_lo <= search_mid + 5'd1;
@@ -228,10 +240,11 @@ module sar_ctrl (
                 if (next_mode != RUN) swn[6:0] <= cal_input[7:1];
             end
 
-            // The calibration samples one clock early so that the held units
-            // can return to vcm half a clock before the first strobe.
-            if (calibrating && count == 5'd1) smp_cal <= 1'b0;
-            if (calibrating && count == 5'd2) begin
+            // A calibration conversion samples a clock before its strobes
+            // begin, so that the held units can return to vcm half a clock
+            // before the first strobe.
+            if (calibrating && count == sample_count) smp_cal <= 1'b0;
+            if (calibrating && count == sample_count + 5'd1) begin
                 swn[6:0] <= 7'd0;
                 swh      <= cal_input[0];
             end

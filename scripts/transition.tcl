@@ -12,13 +12,15 @@ source [file join [file dirname [info script]] adcmeas.tcl]
 # held run repeats it with 2 us added before each of those strobes, so it
 # reads the same difference 2 us later with the same switches held and the
 # same strobes before it. The operating point starts every run settled at
-# its first code, so tracking can be short.
+# its first code. Tracking lasts long enough for a trim step 3.5 clocks
+# before sampling, where sar_ctrl changes the code before a normal
+# calibration conversion.
 # ngspice substitutes times into the control section with six digits, which
 # resolve 10 ps below 10 us, so a switch that stays at vcm moves at 10 us,
 # after every stop.
 namespace eval ::transition {
     variable period   125e-9
-    variable tracked  0.2e-6
+    variable tracked  0.5e-6
     variable delay    2e-9
     variable hold     2e-6
     variable strobe1  [expr {$tracked + 0.5*$period}]
@@ -96,7 +98,7 @@ proc ::transition::fields {runs vcm vdd} {
         TRACKED     [time_text $tracked] \
         TRACKED_END [time_text [expr {$tracked + 0.5e-9}]] \
         PERIOD      $period \
-        TRIM_STEP   [time_text [expr {$tracked - 1.5*$period}]] \
+        TRIM_STEP   [time_text [expr {$tracked - 3.5*$period}]] \
         SWITCH1     [time_text [expr {$strobe1 + 0.5*$period + $delay - 1e-9}]] \
         SWITCH2     [time_text [expr {$strobe1 + 1.5*$period + $delay - 1e-9}]] \
         WINDOW_END  [time_text [expr {$strobe1 + 2*$period - 0.1e-9}]] \

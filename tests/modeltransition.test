@@ -16,12 +16,12 @@ set ::modeltransition::work [file join [temporaryDirectory] model_transition]
 test schedule-normal {a normal run of path 10 in ns} {
     set run [::transition::run 5 5 10 0 0.8 0.0492]
     lrange [::modeltransition::schedule_line 7 $run] 0 end
-} {7 5 0.849200000 0.750800000 200.000000 10000.000000 327.000000 452.000000 10000.000000 577.000000 10000.000000 262.400000 387.400000 512.400000 637.400000 62.500000}
+} {7 5 0.849200000 0.750800000 500.000000 10000.000000 627.000000 752.000000 10000.000000 877.000000 10000.000000 562.400000 687.400000 812.400000 937.400000 62.500000}
 
 test schedule-held {a held run reads 2 us later} {
     set run [::transition::run 5 5 01 1 0.8 0.0492]
     lrange [::modeltransition::schedule_line 0 $run] 11 14
-} {262.400000 2387.400000 4512.400000 6637.400000}
+} {562.400000 2687.400000 4812.400000 6937.400000}
 
 test schedule-missing {a run without its reads fails} -body {
     ::modeltransition::schedule_line 0 {code 1 vinp 0.8 vinn 0.8}

@@ -166,7 +166,7 @@ proc ::refnet::instance {cell prefix connections} {
                 set unit [dict create kind mos model $model w [grid [expr {$w/double($nf)}]] \
                     l $l nf $nf d $d g $g s $s b $b]
             }
-            res_high_po {
+            res_high_po - res_xhigh_po {
                 lassign $nets a z b
                 set unit [dict create kind res model $model w $w l $l a $a z $z b $b]
             }
@@ -454,9 +454,12 @@ proc ::refnet::resistors {units {where 0}} {
         if {$leg eq "" || $leg < 0.5} {
             error "refnet: no single leg or even number of legs on the grid makes L=$length"
         }
-        set key [list [dict get $unit w] $leg $legs]
+        if {[dict get $unit w] != 0.35} {
+            error "refnet: a resistor is drawn 0.35 um wide, not [dict get $unit w]"
+        }
+        set key [list [dict get $unit model] $leg $legs]
         if {![info exists resistor_cells($key)]} {
-            set resistor_cells($key) [dict merge [generate res_high_po_0p35 {xpolycontact} \
+            set resistor_cells($key) [dict merge [generate [dict get $unit model]_0p35 {xpolycontact} \
                 w [dict get $unit w] l $leg nx $legs snake 0 guard 0] [dict create legs $legs]]
         }
         lappend cells $resistor_cells($key)
@@ -778,6 +781,10 @@ proc ::refnet::refbuf_p {} {
     interdigitated [lindex [pick $devices XMFOL] 0] [lindex [pick $devices XMREP] 0] 1
     centroid_array [pick $devices {XMIB XMIR XMND}] 1 {xp bufp.vg bufp.vbpa} 1
     resistors [pick $devices {XRX}] 1
+
+    # low-code resistor of node X and its bypass
+    row [pick $devices {XMXS*}] 1
+    resistors [pick $devices {XRXL}] 1
     node_caps [pick $devices {XCVG XCX}] -1
 
     # class-A sources with their mirror
@@ -788,8 +795,8 @@ proc ::refnet::refbuf_p {} {
 proc ::refnet::refbuf_n {} {
     set devices [instance refbuf_n bufn {vdda vssa vbn vbp trim3 trim2 trim1 trim0 vrefn_in vrefn xn sgn}]
 
-    # drain switches of the class-A sources
-    row [pick $devices {XMSW*}]
+    # drain switches of the class-A sources, trim inverters
+    row [pick $devices {XMSW* XMTI*n}]
 
     # shunt with its source resistor, follower and replica, their bias
     # mirror, the resistor of node X, the capacitors of the follower gate
@@ -800,6 +807,12 @@ proc ::refnet::refbuf_n {} {
     interdigitated [lindex [pick $devices XMFOL] 0] [lindex [pick $devices XMREP] 0] -1
     centroid_array [pick $devices {XMIB XMIR XMPD}] 1 {xn bufn.vg bufn.vbna} -1
     resistors [pick $devices {XRX}] -1
+
+    # low-code resistor of node X and its bypass
+    row [pick $devices {XMTI*p}] -1
+    row [pick $devices {XMXS*}] -1
+    row [pick $devices {XMXT*}] -1
+    resistors [pick $devices {XRXL}] -1
     node_caps [pick $devices {XCVG XCX}] 1
 
     # class-A sources with their mirror

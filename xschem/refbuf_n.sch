@@ -44,9 +44,9 @@ C {devices/lab_pin.sym} 1040 -30 0 1 {name=l15 sig_type=std_logic lab=shs}
 C {devices/lab_pin.sym} 1040 30 0 1 {name=l16 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l17 sig_type=std_logic lab=vssa}
 T {1 kOhm: flattens the shunt gm at high codes} 1020 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1300 0 0 0 {name=RX W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 1300 0 0 0 {name=RX W=0.35 L=31.25 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1300 -30 0 1 {name=l18 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 1300 30 0 1 {name=l19 sig_type=std_logic lab=xr}
+C {devices/lab_pin.sym} 1300 30 0 1 {name=l19 sig_type=std_logic lab=xm}
 C {devices/lab_pin.sym} 1280 0 0 0 {name=l20 sig_type=std_logic lab=vssa}
 T {about 230 kOhm: bounds x near crossover for phase margin} 1280 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 0 0 0 {name=CX model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
@@ -130,3 +130,72 @@ C {devices/lab_pin.sym} 1840 570 0 1 {name=l71 sig_type=std_logic lab=vrefn}
 C {devices/lab_pin.sym} 1840 630 0 1 {name=l72 sig_type=std_logic lab=d0}
 C {devices/lab_pin.sym} 1800 600 0 0 {name=l73 sig_type=std_logic lab=trim0}
 C {devices/lab_pin.sym} 1840 600 0 1 {name=l74 sig_type=std_logic lab=vssa}
+T {low codes: node X resistor} -20 1140 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 0 1200 0 0 {name=RXL W=0.35 L=150 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 1170 0 1 {name=l75 sig_type=std_logic lab=xm}
+C {devices/lab_pin.sym} 0 1230 0 1 {name=l76 sig_type=std_logic lab=xr}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l77 sig_type=std_logic lab=vssa}
+T {about 1.1 MOhm more at codes 0 and 1, where the shunt current is lowest: with 240 kOhm alone the MSB droop was still 1.6 LSB at the next strobe. High-sheet poly keeps its own capacitance from shorting it near crossover.} -20 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 1200 0 0 {name=MXS1 L=0.35 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 280 1170 0 1 {name=l78 sig_type=std_logic lab=xr}
+C {devices/lab_pin.sym} 280 1230 0 1 {name=l79 sig_type=std_logic lab=xm}
+C {devices/lab_pin.sym} 240 1200 0 0 {name=l80 sig_type=std_logic lab=t1b}
+C {devices/lab_pin.sym} 280 1200 0 1 {name=l81 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 1200 0 0 {name=MXS2 L=0.35 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 540 1170 0 1 {name=l82 sig_type=std_logic lab=xr}
+C {devices/lab_pin.sym} 540 1230 0 1 {name=l83 sig_type=std_logic lab=xm}
+C {devices/lab_pin.sym} 500 1200 0 0 {name=l84 sig_type=std_logic lab=t2b}
+C {devices/lab_pin.sym} 540 1200 0 1 {name=l85 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 1200 0 0 {name=MXS3 L=0.35 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 800 1170 0 1 {name=l86 sig_type=std_logic lab=xr}
+C {devices/lab_pin.sym} 800 1230 0 1 {name=l87 sig_type=std_logic lab=xm}
+C {devices/lab_pin.sym} 760 1200 0 0 {name=l88 sig_type=std_logic lab=t3b}
+C {devices/lab_pin.sym} 800 1200 0 1 {name=l89 sig_type=std_logic lab=vdda}
+T {bypass from code 2 up, any of trim1 to trim3} 240 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1200 0 0 {name=MTI1n L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 1170 0 1 {name=l90 sig_type=std_logic lab=t1b}
+C {devices/lab_pin.sym} 1060 1230 0 1 {name=l91 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 1020 1200 0 0 {name=l92 sig_type=std_logic lab=trim1}
+C {devices/lab_pin.sym} 1060 1200 0 1 {name=l93 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 1200 0 0 {name=MTI1p L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 1170 0 1 {name=l94 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 1320 1230 0 1 {name=l95 sig_type=std_logic lab=t1b}
+C {devices/lab_pin.sym} 1280 1200 0 0 {name=l96 sig_type=std_logic lab=trim1}
+C {devices/lab_pin.sym} 1320 1200 0 1 {name=l97 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 1200 0 0 {name=MTI2n L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 1170 0 1 {name=l98 sig_type=std_logic lab=t2b}
+C {devices/lab_pin.sym} 1580 1230 0 1 {name=l99 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 1540 1200 0 0 {name=l100 sig_type=std_logic lab=trim2}
+C {devices/lab_pin.sym} 1580 1200 0 1 {name=l101 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 1820 1200 0 0 {name=MTI2p L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1840 1170 0 1 {name=l102 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 1840 1230 0 1 {name=l103 sig_type=std_logic lab=t2b}
+C {devices/lab_pin.sym} 1800 1200 0 0 {name=l104 sig_type=std_logic lab=trim2}
+C {devices/lab_pin.sym} 1840 1200 0 1 {name=l105 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 1200 0 0 {name=MTI3n L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2100 1170 0 1 {name=l106 sig_type=std_logic lab=t3b}
+C {devices/lab_pin.sym} 2100 1230 0 1 {name=l107 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 2060 1200 0 0 {name=l108 sig_type=std_logic lab=trim3}
+C {devices/lab_pin.sym} 2100 1200 0 1 {name=l109 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 2340 1200 0 0 {name=MTI3p L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2360 1170 0 1 {name=l110 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 2360 1230 0 1 {name=l111 sig_type=std_logic lab=t3b}
+C {devices/lab_pin.sym} 2320 1200 0 0 {name=l112 sig_type=std_logic lab=trim3}
+C {devices/lab_pin.sym} 2360 1200 0 1 {name=l113 sig_type=std_logic lab=vdda}
+T {x sits above 1 V, so the bypass is PMOS, driven by inverted trim bits} 1020 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 1500 0 0 {name=MXT1 L=0.35 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 280 1470 0 1 {name=l114 sig_type=std_logic lab=xm}
+C {devices/lab_pin.sym} 280 1530 0 1 {name=l115 sig_type=std_logic lab=xr}
+C {devices/lab_pin.sym} 240 1500 0 0 {name=l116 sig_type=std_logic lab=trim1}
+C {devices/lab_pin.sym} 280 1500 0 1 {name=l117 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 1500 0 0 {name=MXT2 L=0.35 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 540 1470 0 1 {name=l118 sig_type=std_logic lab=xm}
+C {devices/lab_pin.sym} 540 1530 0 1 {name=l119 sig_type=std_logic lab=xr}
+C {devices/lab_pin.sym} 500 1500 0 0 {name=l120 sig_type=std_logic lab=trim2}
+C {devices/lab_pin.sym} 540 1500 0 1 {name=l121 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 1500 0 0 {name=MXT3 L=0.35 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 800 1470 0 1 {name=l122 sig_type=std_logic lab=xm}
+C {devices/lab_pin.sym} 800 1530 0 1 {name=l123 sig_type=std_logic lab=xr}
+C {devices/lab_pin.sym} 760 1500 0 0 {name=l124 sig_type=std_logic lab=trim3}
+C {devices/lab_pin.sym} 800 1500 0 1 {name=l125 sig_type=std_logic lab=vssa}
+T {NMOS half of each bypass: at ss_cold and code 15 x falls to where the PMOS alone left 41 degrees} 240 1545 0 0 0.2 0.2 {}

@@ -6,6 +6,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts adcmeas.tcl]
 source [file join $root scripts fit.tcl]
 source [file join $root scripts transition.tcl]
+source [file join $root scripts modelparams.tcl]
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -106,35 +107,44 @@ proc check_log {name log text} {
     }
 }
 
-# runs one deck in the bench folder and returns its log
-proc run_deck {name text} {
+# Starts a deck in the bench folder beside the others, at most three at a
+# time, and finish_deck waits for its log.
+proc start_deck {name text} {
     global folder
-    stamp $name
+    stamp "start $name"
     check_filled $name $text
-    write_file [file join $folder $name.sp] $text
-    set log [file join $folder $name.log]
-    if {[catch {exec -ignorestderr ngspice -b $name.sp >& $log} message options]} {
-        if {[lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
-            fail "ngspice failed on $name, see $log"
-        }
+    if {[catch {::modelparams::launch $folder $name $text} message]} {
+        fail $message
     }
-    set text [read_file $log]
-    check_log $name $log $text
+}
+
+proc finish_deck {name} {
+    global folder
+    if {[catch {::modelparams::collect $folder $name} text]} {
+        fail $text
+    }
     return $text
+}
+
+proc start_transition {name fields} {
+    start_deck $name [deck_text adc_transition $fields]
+}
+
+proc run_deck {name text} {
+    start_deck $name $text
+    return [finish_deck $name]
 }
 
 proc run_plain {name} {
     return [run_deck $name [deck_text $name]]
 }
 
-proc run_filled {name fields} {
-    return [run_deck $name [deck_text $name $fields]]
-}
-
 # Runs a deck in two parts split at its line '* @RESUME@'. ngspice runs the
 # first part in pipe mode. Once it echoes the line given in paused, the
 # procedure named in resume returns the fields of the second part, whose
-# lines are then sent to the waiting ngspice.
+# lines are then sent to the waiting ngspice. Its output is read from the
+# event loop, so that decks started beside it keep running, and the caller
+# holds a slot for it.
 proc run_paused {name text paused resume} {
     global folder
     stamp $name
@@ -151,17 +161,16 @@ proc run_paused {name text paused resume} {
     set output [open $log w]
 
     set channel [open "|ngspice -p $name.sp 2>@1" r+]
-    fconfigure $channel -buffering line
-    set found 0
-    while {[gets $channel line] >= 0} {
-        puts $output $line
-        if {[string trim $line] eq $paused} {
-            set found 1
-            break
-        }
+    fconfigure $channel -buffering line -blocking 0
+    set ::paused_state running
+    fileevent $channel readable [list relay_paused $channel $output $paused]
+    while {$::paused_state eq "running"} {
+        vwait ::paused_state
     }
     flush $output
-    if {!$found} {
+    if {$::paused_state ne "paused"} {
+        fileevent $channel readable {}
+        fconfigure $channel -blocking 1
         catch {close $channel}
         close $output
         fail "$name: ngspice ended before '$paused', see $log"
@@ -184,20 +193,40 @@ proc run_paused {name text paused resume} {
     lappend sent quit
     check_filled $name [join $sent \n]
     write_file [file join $folder $name.resume] [join $sent \n]
-    foreach line $sent {
-        puts $channel $line
+    if {[catch {
+        foreach line $sent {
+            puts $channel $line
+        }
+        flush $channel
+    } message]} {
+        fail "$name: ngspice did not take the rest of the deck ($message), see $log"
     }
-    flush $channel
-    while {[gets $channel line] >= 0} {
-        puts $output $line
+    while {$::paused_state ne "ended"} {
+        vwait ::paused_state
     }
+    fileevent $channel readable {}
     close $output
+    fconfigure $channel -blocking 1
     if {[catch {close $channel} message]} {
         fail "ngspice failed on $name ($message), see $log"
     }
     set text [read_file $log]
     check_log $name $log $text
     return $text
+}
+
+# Copies the paused deck's output to its log and marks the pause and the end.
+proc relay_paused {channel output paused} {
+    while {[gets $channel line] >= 0} {
+        puts $output $line
+        if {$::paused_state eq "running" && [string trim $line] eq $paused} {
+            set ::paused_state paused
+        }
+    }
+    if {[eof $channel]} {
+        fileevent $channel readable {}
+        set ::paused_state [expr {$::paused_state eq "paused" ? "ended" : "stopped"}]
+    }
 }
 
 # value of a 'name = number' line of a log
@@ -275,28 +304,22 @@ cd $folder
 set vcm_top [figure [run_plain adc_rails] vcm_v]
 
 #------------------------------------------------------------------------------
-# 2. comparator offset at this corner, no mismatch
+# 2. sweep of the critical transition, comparator offset and bit weights
 #------------------------------------------------------------------------------
-set log [run_plain comp_offset]
-set offset_mv [figure $log offset_mv]
-
-# bit weights, since a multiplier that ngspice drops would halve a weight
-# without an error
-set log [run_plain cdac_weights]
-set failures {}
-set weights {}
-for {set bit 8} {$bit >= 0} {incr bit -1} {
-    set weight [figure $log weight_b$bit]
-    lappend weights $weight
-    set ideal [expr {2**$bit}]
-    if {abs($weight - $ideal) > max(0.02*$ideal, 0.1)} {
-        lappend failures "weight of bit $bit is $weight units, not $ideal"
-    }
+# These decks run beside the conversion run below, which takes the third
+# slot. The sweep takes two processes, one a path, and the offset and weight
+# decks start once either has ended.
+set half_input [expr {0.5*$cal_input*$nominal}]
+if {[catch {
+    set sweep_runs [::transition::sweep_runs $vcm_top $half_input]
+    set sweep_parts [::transition::launch $sweep_runs $vcm_top $vdd adc_transition_sweep 2 \
+        start_transition]
+} message]} {
+    fail $message
 }
-set weight_h [figure $log weight_h]
-if {abs($weight_h - 1.0) > 0.1} {
-    lappend failures "weight of the terminating unit is $weight_h units, not 1"
-}
+::modelparams::hold
+start_deck comp_offset [deck_text comp_offset]
+start_deck cdac_weights [deck_text cdac_weights]
 
 #------------------------------------------------------------------------------
 # 3. calibration, seven DC inputs and the points beside two code edges
@@ -363,6 +386,29 @@ set text [deck_text adc_convert [dict create \
     PAUSE       [time_text $pause] \
     END         [time_text $stop]]]
 set convert_log [run_paused adc_convert $text "paused for the edge points" place_edges]
+::modelparams::release
+
+# comparator offset at this corner, no mismatch
+set offset_mv [figure [finish_deck comp_offset] offset_mv]
+
+# bit weights, since a multiplier that ngspice drops would halve a weight
+# without an error
+set log [finish_deck cdac_weights]
+set failures {}
+set weights {}
+for {set bit 8} {$bit >= 0} {incr bit -1} {
+    set weight [figure $log weight_b$bit]
+    lappend weights $weight
+    set ideal [expr {2**$bit}]
+    if {abs($weight - $ideal) > max(0.02*$ideal, 0.1)} {
+        lappend failures "weight of bit $bit is $weight units, not $ideal"
+    }
+}
+set weight_h [figure $log weight_h]
+if {abs($weight_h - 1.0) > 0.1} {
+    lappend failures "weight of the terminating unit is $weight_h units, not 1"
+}
+
 set result [conversion_codes [::adcmeas::read_table [file join $folder convert.tab]] $windows]
 set cal_code [dict get $result code]
 set flag     [dict get $result flag]
@@ -425,19 +471,19 @@ set power [expr {-($vdd*[figure $convert_log idd] \
 #------------------------------------------------------------------------------
 # 4. critical transition of both paths at every trim code
 #------------------------------------------------------------------------------
-set half_input [expr {0.5*$cal_input*$nominal}]
+# The chosen code runs once more, for the repeatability of its charge, and
+# then is reached from code 15 and from code 0 by a step 3.5 clocks before
+# sampling, as sar_ctrl changes the code before a normal calibration
+# conversion. The three runs go to three processes.
 if {[catch {
-    set runs [::transition::sweep_runs $vcm_top $half_input]
-    # The chosen code runs once more, for the repeatability of its charge,
-    # and then is reached from code 15 and from code 0 by a step 3.5 clocks
-    # before sampling, as sar_ctrl changes the code before a normal
-    # calibration conversion.
-    set repeat_run [llength $runs]
-    lappend runs [::transition::run $cal_code $cal_code 10 0 $vcm_top $half_input]
-    set step_runs [list [llength $runs] [expr {[llength $runs] + 1}]]
-    lappend runs [::transition::run 15 $cal_code 10 0 $vcm_top $half_input] \
-        [::transition::run 0 $cal_code 10 0 $vcm_top $half_input]
-    set runs [::transition::simulate $runs $vcm_top $vdd run_filled]
+    set chosen [list \
+        [::transition::run $cal_code $cal_code 10 0 $vcm_top $half_input] \
+        [::transition::run 15 $cal_code 10 0 $vcm_top $half_input] \
+        [::transition::run 0 $cal_code 10 0 $vcm_top $half_input]]
+    set chosen_parts [::transition::launch $chosen $vcm_top $vdd adc_transition_chosen 3 start_transition]
+    set runs [::transition::collect [concat $sweep_parts $chosen_parts] finish_deck]
+    set repeat_run [llength $sweep_runs]
+    set step_runs [list [expr {$repeat_run + 1}] [expr {$repeat_run + 2}]]
     set result [::transition::errors $runs]
 } message]} {
     fail $message

@@ -40,9 +40,14 @@ set largest   4.0
 set paths     $::transition::paths
 set ::modeltransition::work [file join $folder model_transition]
 
-proc transistor_deck {name fields} {
+proc start_transition {name fields} {
     global folder
-    return [::modelparams::run_deck $folder $name $fields]
+    ::modelparams::launch $folder $name [::modelparams::deck_text adc_transition $fields]
+}
+
+proc finish_transition {name} {
+    global folder
+    return [::modelparams::collect $folder $name]
 }
 
 proc stamp {name} {
@@ -61,20 +66,19 @@ if {[catch {::modelparams::read_params $params_path} params]} {
 }
 
 # The adc bench takes the input common mode from the rails at the top code.
-if {[catch {::modelparams::figure [transistor_deck adc_rails {}] vcm_v} vcm_top]} {
+if {[catch {::modelparams::figure [::modelparams::run_deck $folder adc_rails {}] vcm_v} vcm_top]} {
     fail $vcm_top
 }
 
 #------------------------------------------------------------------------------
 # transistor and model sweeps
 #------------------------------------------------------------------------------
+# The transistor sweep is split over every slot, and the model's runs in
+# Icarus go on beside it.
 stamp "transistor sweep"
 if {[catch {
-    set runs [::transition::sweep_runs $vcm_top $half]
-    set runs [::transition::simulate $runs $vcm_top $vdd transistor_deck]
-    set result [::transition::errors $runs]
-    set transistor [dict get $result errors]
-    set sweep [dict get $result sweep]
+    set parts [::transition::launch [::transition::sweep_runs $vcm_top $half] \
+        $vcm_top $vdd adc_transition $::modelparams::slots start_transition]
 } message]} {
     fail $message
 }
@@ -83,6 +87,16 @@ stamp "model sweep"
 if {[catch {::modeltransition::errors $params_path $seed $vcm_top $half} model]} {
     fail $model
 }
+
+if {[catch {
+    set runs [::transition::collect $parts finish_transition]
+    set result [::transition::errors $runs]
+    set transistor [dict get $result errors]
+    set sweep [dict get $result sweep]
+} message]} {
+    fail $message
+}
+stamp "transistor sweep collected"
 
 #------------------------------------------------------------------------------
 # agreement

@@ -49,50 +49,59 @@ IACBN 0 botn8 DC 0 AC 0
 .control
 set num_threads=1
 
+let high = @VDD@
+
+* The codes can be split over several runs of this deck. Only the run with
+* ADMITTANCE at 1 measures the switch and the decoupling.
+let admittance = @ADMITTANCE@
+
 *------------------------------------------------------------------------------
 * MSB switch on-resistance at the top code
 *------------------------------------------------------------------------------
 * swp8 moves botp8 to vrefp and botn8 to vrefn. The probe current returns
 * through the rail, so the drop across the switch alone is read.
-let high = @VDD@
-alter vtrim3 dc = $&high
-alter vtrim2 dc = $&high
-alter vtrim1 dc = $&high
-alter vtrim0 dc = $&high
-alter vswp8 dc = $&high
-alter iacbp ac = 1
-alter iacbn ac = 1
-ac lin 1 1k 1k
-let ron_p = real(v(botp8) - v(vrefp))
-let ron_n = real(v(botn8) - v(vrefn))
-echo "ron_p = $&ron_p"
-echo "ron_n = $&ron_n"
-destroy all
-alter vswp8 dc = 0
-alter iacbp ac = 0
-alter iacbn ac = 0
+if admittance
+  alter vtrim3 dc = $&high
+  alter vtrim2 dc = $&high
+  alter vtrim1 dc = $&high
+  alter vtrim0 dc = $&high
+  alter vswp8 dc = $&high
+  alter iacbp ac = 1
+  alter iacbn ac = 1
+  ac lin 1 1k 1k
+  let ron_p = real(v(botp8) - v(vrefp))
+  let ron_n = real(v(botn8) - v(vrefn))
+  echo "ron_p = $&ron_p"
+  echo "ron_n = $&ron_n"
+  destroy all
+  alter vswp8 dc = 0
+  alter iacbp ac = 0
+  alter iacbn ac = 0
+end
 
 *------------------------------------------------------------------------------
 * decoupling capacitance at the top code
 *------------------------------------------------------------------------------
 * Far above the loop's crossover each rail is its capacitance alone.
-alter iacp ac = 1
-alter iacn ac = 1
-ac lin 1 @CDEC_FREQ@ @CDEC_FREQ@
-let omega = 2*pi*@CDEC_FREQ@
-let cdec_p = imag(1/v(vrefp))/omega
-let cdec_n = imag(1/v(vrefn))/omega
-echo "cdec_p = $&cdec_p"
-echo "cdec_n = $&cdec_n"
-destroy all
-alter iacp ac = 0
-alter iacn ac = 0
+if admittance
+  alter iacp ac = 1
+  alter iacn ac = 1
+  ac lin 1 @CDEC_FREQ@ @CDEC_FREQ@
+  let omega = 2*pi*@CDEC_FREQ@
+  let cdec_p = imag(1/v(vrefp))/omega
+  let cdec_n = imag(1/v(vrefn))/omega
+  echo "cdec_p = $&cdec_p"
+  echo "cdec_n = $&cdec_n"
+  destroy all
+  alter iacp ac = 0
+  alter iacn ac = 0
+end
 
 *------------------------------------------------------------------------------
 * rails and transition response at each code
 *------------------------------------------------------------------------------
 save v(vrefp) v(vrefn) v(vcm)
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+foreach code @CODES@
   let c = $code
   let b3 = high*(floor(c/8) - 2*floor(c/16))
   let b2 = high*(floor(c/4) - 2*floor(c/8))

@@ -7,6 +7,8 @@ source [file join [file dirname [info script]] adcmeas.tcl]
 namespace eval ::modelparams {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable codes 16
+    # runs of the rails deck, each with its share of the codes
+    variable rail_runs 2
 
     # The step deck draws the charges of the first two switchings, each in
     # 1 ns with 0.1 ns edges and one clock apart, the first at step_start.
@@ -124,22 +126,141 @@ proc ::modelparams::deck_text {name fields {extra {}}} {
 # Runs a deck in folder and returns its log. ngspice runs in the folder, so
 # the tables a deck writes land there.
 proc ::modelparams::run_deck {folder name fields {extra {}}} {
-    set text [deck_text $name $fields $extra]
+    launch $folder $name [deck_text $name $fields $extra]
+    return [collect $folder $name]
+}
+
+#------------------------------------------------------------------------------
+# decks in the background
+#------------------------------------------------------------------------------
+namespace eval ::modelparams {
+    # ngspice processes of one bench at a time, each on one thread
+    variable slots     3
+    variable simulator {ngspice -b}
+    variable busy      0
+    variable peak      0
+    variable queue     {}
+    variable finished  0
+    variable jobs
+    array set jobs {}
+}
+
+# Writes a filled deck to folder as name.sp and starts it once a slot is
+# free. Its log is name.log.
+proc ::modelparams::launch {folder name text} {
+    variable jobs
+    variable queue
+    set log [file join $folder $name.log]
+    if {[info exists jobs($log)]} {
+        error "modelparams: $name is already started in $folder"
+    }
     set channel [open [file join $folder $name.sp] w]
     puts $channel $text
     close $channel
+    set jobs($log) queued
+    lappend queue [list $folder $name]
+    Dispatch
+}
+
+# A slot for a process that the bench drives itself, such as a deck paused
+# half-way, given back with release.
+proc ::modelparams::hold {} {
+    variable busy
+    variable slots
+    variable peak
+    while {$busy >= $slots} {
+        vwait ::modelparams::finished
+    }
+    incr busy
+    set peak [expr {max($peak, $busy)}]
+}
+
+proc ::modelparams::release {} {
+    variable busy
+    incr busy -1
+    Dispatch
+}
+
+proc ::modelparams::Dispatch {} {
+    variable jobs
+    variable queue
+    variable busy
+    variable slots
+    variable peak
+    variable simulator
+    variable finished
+    while {$busy < $slots && [llength $queue] > 0} {
+        set queue [lassign $queue job]
+        lassign $job folder name
+        set log [file join $folder $name.log]
+        set here [pwd]
+        cd $folder
+        set failed [catch {open [list | {*}$simulator $name.sp 2>@1] r} channel]
+        cd $here
+        if {$failed} {
+            set jobs($log) [list failed "ngspice did not run on $name: $channel"]
+            incr finished
+            continue
+        }
+        set output [open $log w]
+        fconfigure $channel -blocking 0 -translation binary
+        fconfigure $output -translation binary
+        set jobs($log) running
+        incr busy
+        set peak [expr {max($peak, $busy)}]
+        fileevent $channel readable [list ::modelparams::Drain $channel $output $log $name]
+    }
+}
+
+# Copies a running deck's output to its log. ngspice stops while its pipe is
+# full, so the pipe is read whenever the bench waits.
+proc ::modelparams::Drain {channel output log name} {
+    variable jobs
+    variable busy
+    variable finished
+    puts -nonewline $output [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fileevent $channel readable {}
+    close $output
+    fconfigure $channel -blocking 1
+    if {[catch {close $channel} message options]} {
+        if {[lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
+            set jobs($log) [list failed "ngspice failed on $name, see $log"]
+        } else {
+            set jobs($log) [list failed "ngspice did not run on $name: $message"]
+        }
+    } else {
+        set jobs($log) done
+    }
+    incr busy -1
+    incr finished
+    Dispatch
+}
+
+# Waits for a deck started with launch and returns its log.
+proc ::modelparams::collect {folder name} {
+    variable jobs
     set log [file join $folder $name.log]
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec -ignorestderr ngspice -b $name.sp >& $log} message options]
-    cd $here
-    if {$failed && [lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
-        error "modelparams: ngspice failed on $name, see $log"
-    } elseif {$failed} {
-        error "modelparams: ngspice did not run on $name: $message"
+    if {![info exists jobs($log)]} {
+        error "modelparams: $name was not started in $folder"
+    }
+    while {$jobs($log) in {queued running}} {
+        vwait ::modelparams::finished
+    }
+    set state $jobs($log)
+    unset jobs($log)
+    if {[lindex $state 0] eq "failed"} {
+        error "modelparams: [lindex $state 1]"
     }
     set text [read_text $log]
-    check_log $name $text
+    if {[string trim $text] eq ""} {
+        error "modelparams: ngspice printed nothing on $name, see $log"
+    }
+    if {[catch {check_log $name $text} message]} {
+        error "$message (see $log)"
+    }
     return $text
 }
 
@@ -574,8 +695,30 @@ proc ::modelparams::read_params {path} {
 #------------------------------------------------------------------------------
 # measurement
 #------------------------------------------------------------------------------
+# Splits codes 0 to count-1 into parts contiguous runs of the rails deck, the
+# larger parts first.
+proc ::modelparams::rail_parts {count parts} {
+    if {![string is integer -strict $count] || ![string is integer -strict $parts]
+            || $parts < 1 || $count < $parts} {
+        error "modelparams: cannot split $count codes into $parts parts"
+    }
+    set result {}
+    set code 0
+    for {set part 0} {$part < $parts} {incr part} {
+        set size [expr {($count - $code + $parts - $part - 1)/($parts - $part)}]
+        set codes {}
+        for {set index 0} {$index < $size} {incr index} {
+            lappend codes $code
+            incr code
+        }
+        lappend result $codes
+    }
+    return $result
+}
+
 proc ::modelparams::measure {folder} {
     variable codes
+    variable rail_runs
     variable step_start
     variable step_width
     variable step_spacing
@@ -596,8 +739,13 @@ proc ::modelparams::measure {folder} {
     set params [dict create temp_k [expr {$::env(SIGNOFF_TEMP) + 273.15}] vdd $vdd]
     set notes {}
 
-    # array at nominal rails
-    set log [run_deck $folder param_array [dict create VCM 0.8]]
+    # array at nominal rails, comparator noise beside it
+    # In a mismatch sample the latch can leave its balanced bias at the
+    # .noise operating point, so the noise is estimated without mismatch, as
+    # row comp_noise is.
+    launch $folder param_array [deck_text param_array [dict create VCM 0.8]]
+    launch $folder comp_noise [deck_text comp_noise {} {{.param MC_MM_SWITCH=0}}]
+    set log [collect $folder param_array]
     # A bottom plate's own parasitic loads its rail but not the top plate.
     foreach side {p n} {
         foreach bit {8 7 6 5 4 3 2 1 0 t} {
@@ -632,7 +780,8 @@ proc ::modelparams::measure {folder} {
     set charges [transition_charges [dict get $params cap_p_8] [dict get $params cbot_p_8] \
         [dict get $params cap_p_7] [dict get $params cbot_p_7] $side_p 1.2 0.4]
     set packets [list [list 0.0 [lindex $charges 0]] [list $step_spacing [lindex $charges 1]]]
-    set fields [dict create VDD $vdd CBOT [format %.6e [dict get $params cap_p_8]] CDEC_FREQ 1e9]
+    set fields [dict create VDD $vdd CBOT [format %.6e [dict get $params cap_p_8]] CDEC_FREQ 1e9 \
+        STEP 0.5e-9 STOP [format %.6e $step_stop]]
     foreach packet $packets suffix {1 2} {
         lassign $packet offset charge
         set start [expr {$step_start + $offset}]
@@ -642,59 +791,24 @@ proc ::modelparams::measure {folder} {
         dict set fields END$suffix   [format %.6e [expr {$start + $step_width + 0.1e-9}]]
         dict set fields LEVEL$suffix [format %.6e [expr {$charge/$step_width}]]
     }
-    set log [run_deck $folder param_rails [dict merge $fields [dict create \
-        STEP      0.5e-9 \
-        STOP      [format %.6e $step_stop]]]]
-    set ron_p [figure $log ron_p]
-    set ron_n [figure $log ron_n]
-    dict set params ron_msb [largest [list $ron_p $ron_n]]
-    foreach rail {p n} {
-        set value [figure $log cdec_$rail]
-        if {$value <= 0} {
-            error "modelparams: cdec_$rail is $value F"
-        }
-        dict set params cdec_$rail $value
+    set parts [rail_parts $codes $rail_runs]
+    set index 0
+    foreach part $parts {
+        incr index
+        dict set fields CODES $part
+        dict set fields ADMITTANCE [expr {$index == 1}]
+        launch $folder param_rails_$index [deck_text param_rails $fields]
     }
-    lappend notes [format "charges of the step deck %.4e and %.4e C" {*}$charges]
-    lappend notes "rms misfit of the rail fits in uV, code: p n"
-    for {set code 0} {$code < $codes} {incr code} {
-        foreach name {vrefp vrefn vcm} {
-            dict set params ${name}_$code [figure $log ${name}_$code]
-        }
-        figure $log table_$code
-        set table [::adcmeas::read_table [file join $folder rails_$code]]
-        set misfits {}
-        foreach rail {p n} errors [step_errors $table] {
-            set fit [fit_rail $errors $packets [dict get $params cdec_$rail] $fit_grid]
-            foreach name {rout lout islew} {
-                dict set params ${name}_${rail}_$code [dict get $fit $name]
-            }
-            lappend misfits [format %.1f [expr {1e6*[dict get $fit misfit]}]]
-        }
-        lappend notes "  code $code: $misfits"
-    }
-    set vcm [dict get $params vcm_[expr {$codes - 1}]]
 
-    # comparator noise, estimated from .noise
-    # In a mismatch sample the latch can leave its balanced bias at the
-    # .noise operating point, so the estimate is made without mismatch, as
-    # row comp_noise is.
-    set log [run_deck $folder comp_noise {} {{.param MC_MM_SWITCH=0}}]
-    dict set params comp_noise [expr {1e-3*[figure $log noise_mv]}]
-
-    # comparator offset of eight mismatch draws
-    set log [run_deck $folder param_offset [dict create VCM $vcm]]
-    set offsets {}
-    for {set index 1} {$index <= 8} {incr index} {
-        lappend offsets [figure $log offset_$index]
-    }
-    dict set params comp_offset_sigma [sigma $offsets]
-    lappend notes "comparator offsets of the eight draws, V: $offsets"
-
-    # sampling distortion from a coherent tone
+    # The top code's vcm, from the last part, sets the input of the offset
+    # and tone decks, which then run beside the other parts.
+    set top [expr {$codes - 1}]
+    set logs([llength $parts]) [collect $folder param_rails_[llength $parts]]
+    set vcm [figure $logs([llength $parts]) vcm_$top]
+    launch $folder param_offset [deck_text param_offset [dict create VCM $vcm]]
     set frequency [expr {$tone_cycles/($tone_count*$tone_period)}]
     set read [expr {$tone_track + 0.25*($tone_period - $tone_track)}]
-    set log [run_deck $folder param_sample [dict create \
+    launch $folder param_sample [deck_text param_sample [dict create \
         VCM       $vcm \
         AMPLITUDE [format %.6e $tone_amplitude] \
         FREQUENCY [format %.6e $frequency] \
@@ -706,7 +820,58 @@ proc ::modelparams::measure {folder} {
         STOP      [format %.6e [expr {$tone_count*$tone_period + $read}]] \
         COUNT     $tone_count \
         READ      [format %.6e $read]]]
-    set held [samples $log $tone_count]
+    for {set index 1} {$index < [llength $parts]} {incr index} {
+        set logs($index) [collect $folder param_rails_$index]
+    }
+
+    set ron_p [figure $logs(1) ron_p]
+    set ron_n [figure $logs(1) ron_n]
+    dict set params ron_msb [largest [list $ron_p $ron_n]]
+    foreach rail {p n} {
+        set value [figure $logs(1) cdec_$rail]
+        if {$value <= 0} {
+            error "modelparams: cdec_$rail is $value F"
+        }
+        dict set params cdec_$rail $value
+    }
+    lappend notes [format "charges of the step deck %.4e and %.4e C" {*}$charges]
+    lappend notes "rms misfit of the rail fits in uV, code: p n"
+    set index 0
+    foreach part $parts {
+        set log $logs([incr index])
+        foreach code $part {
+            foreach name {vrefp vrefn vcm} {
+                dict set params ${name}_$code [figure $log ${name}_$code]
+            }
+            figure $log table_$code
+            set table [::adcmeas::read_table [file join $folder rails_$code]]
+            set misfits {}
+            foreach rail {p n} errors [step_errors $table] {
+                set fit [fit_rail $errors $packets [dict get $params cdec_$rail] $fit_grid]
+                foreach name {rout lout islew} {
+                    dict set params ${name}_${rail}_$code [dict get $fit $name]
+                }
+                lappend misfits [format %.1f [expr {1e6*[dict get $fit misfit]}]]
+            }
+            lappend notes "  code $code: $misfits"
+        }
+    }
+
+    # comparator noise, estimated from .noise
+    set log [collect $folder comp_noise]
+    dict set params comp_noise [expr {1e-3*[figure $log noise_mv]}]
+
+    # comparator offset of eight mismatch draws
+    set log [collect $folder param_offset]
+    set offsets {}
+    for {set index 1} {$index <= 8} {incr index} {
+        lappend offsets [figure $log offset_$index]
+    }
+    dict set params comp_offset_sigma [sigma $offsets]
+    lappend notes "comparator offsets of the eight draws, V: $offsets"
+
+    # sampling distortion from a coherent tone
+    set held [samples [collect $folder param_sample] $tone_count]
     set inputs {}
     set quadratures {}
     set pi [expr {acos(-1)}]

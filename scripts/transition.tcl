@@ -126,11 +126,46 @@ proc ::transition::merge {runs log} {
     return $runs
 }
 
-# Runs the deck through runner, a command that takes the deck's name and
-# its fields and returns the log, and gives the runs with their results.
-proc ::transition::simulate {runs vcm vdd runner} {
-    set log [{*}$runner adc_transition [fields $runs $vcm $vdd]]
-    return [merge $runs $log]
+# Splits runs into count parts in their order, the larger parts first.
+proc ::transition::parts {runs count} {
+    set total [llength $runs]
+    if {![string is integer -strict $count] || $count < 1 || $count > $total} {
+        error "transition: cannot split $total runs into '$count' parts"
+    }
+    set result {}
+    set start 0
+    for {set part 0} {$part < $count} {incr part} {
+        set size [expr {($total - $start + $count - $part - 1)/($count - $part)}]
+        lappend result [lrange $runs $start [expr {$start + $size - 1}]]
+        incr start $size
+    }
+    return $result
+}
+
+# Starts each of count parts of the runs as its own run of the deck
+# adc_transition, named prefix_1, prefix_2 and so on. starter is a command
+# that takes the name and the deck's fields. Returns the names and their
+# parts, for collect.
+proc ::transition::launch {runs vcm vdd prefix count starter} {
+    set result {}
+    set index 0
+    foreach part [parts $runs $count] {
+        set name ${prefix}_[incr index]
+        {*}$starter $name [fields $part $vcm $vdd]
+        lappend result $name $part
+    }
+    return $result
+}
+
+# Reads the log of each part through collector, a command that takes the
+# name and returns the log, and gives every run with its results in the
+# order of launch.
+proc ::transition::collect {parts collector} {
+    set runs {}
+    foreach {name part} $parts {
+        lappend runs {*}[merge $part [{*}$collector $name]]
+    }
+    return $runs
 }
 
 # Signed errors of the sweep, the first 64 runs in the order of sweep_runs.

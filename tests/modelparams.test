@@ -293,4 +293,114 @@ test weight-reads {points near the reads count ten times, others once} -body {
     }
 } -result {1.0 10.0 1.0 10.0 10.0 1.0}
 
+#------------------------------------------------------------------------------
+# rail parts and decks in the background
+#------------------------------------------------------------------------------
+test rail-parts-two {16 codes in two runs} {
+    ::modelparams::rail_parts 16 2
+} {{0 1 2 3 4 5 6 7} {8 9 10 11 12 13 14 15}}
+
+test rail-parts-uneven {the larger parts come first} {
+    lmap part [::modelparams::rail_parts 16 3] {llength $part}
+} {6 5 5}
+
+test rail-parts-zero {no runs fail} -body {
+    ::modelparams::rail_parts 16 0
+} -returnCodes error -match glob -result {*cannot split 16 codes into 0 parts*}
+
+test rail-parts-garbled {a garbled count fails} -body {
+    ::modelparams::rail_parts 16 two
+} -returnCodes error -match glob -result {*cannot split*}
+
+# A stand-in for ngspice prints the deck's 'print' lines and exits with the
+# code of its 'exit' line.
+set stand_in [makeFile {
+    set channel [open [lindex $argv 0] r]
+    set lines [split [read $channel] \n]
+    close $channel
+    foreach line $lines {
+        if {[lindex $line 0] eq "print"} {
+            puts [lrange $line 1 end]
+        } elseif {[lindex $line 0] eq "exit"} {
+            exit [lindex $line 1]
+        }
+    }
+} stand_in.tcl]
+set pool [makeDirectory pool]
+
+proc with_stand_in {slots body} {
+    set saved [list $::modelparams::simulator $::modelparams::slots]
+    set ::modelparams::simulator [list [info nameofexecutable] $::stand_in]
+    set ::modelparams::slots $slots
+    set ::modelparams::peak 0
+    set failed [catch {uplevel 1 $body} result options]
+    lassign $saved ::modelparams::simulator ::modelparams::slots
+    return -options $options $result
+}
+
+test pool-log {a deck's output comes back as its log} {
+    with_stand_in 3 {
+        ::modelparams::launch $pool first "print value = 1.5"
+        ::modelparams::figure [::modelparams::collect $pool first] value
+    }
+} 1.5
+
+test pool-slots {no more decks run at a time than there are slots} {
+    with_stand_in 2 {
+        foreach index {1 2 3 4 5} {
+            ::modelparams::launch $pool deck$index "print value = $index"
+        }
+        set values [lmap index {5 3 1 4 2} {
+            ::modelparams::figure [::modelparams::collect $pool deck$index] value
+        }]
+        list $values $::modelparams::peak $::modelparams::busy
+    }
+} {{5 3 1 4 2} 2 0}
+
+test pool-hold {a held slot keeps a deck waiting} {
+    with_stand_in 1 {
+        ::modelparams::hold
+        ::modelparams::launch $pool waiting "print value = 2"
+        set before $::modelparams::jobs([file join $pool waiting.log])
+        ::modelparams::release
+        list $before [::modelparams::figure [::modelparams::collect $pool waiting] value]
+    }
+} {queued 2}
+
+test pool-exit {a deck whose ngspice exits with an error fails} -body {
+    with_stand_in 3 {
+        ::modelparams::launch $pool failing "print value = 1\nexit 1"
+        ::modelparams::collect $pool failing
+    }
+} -returnCodes error -match glob -result {*ngspice failed on failing*}
+
+test pool-silent {a deck that prints nothing fails} -body {
+    with_stand_in 3 {
+        ::modelparams::launch $pool silent "* nothing"
+        ::modelparams::collect $pool silent
+    }
+} -returnCodes error -match glob -result {*printed nothing on silent*}
+
+test pool-error-line {an error line of the log fails} -body {
+    with_stand_in 3 {
+        ::modelparams::launch $pool erring "print Error: unknown subckt"
+        ::modelparams::collect $pool erring
+    }
+} -returnCodes error -match glob -result {*unknown subckt*erring.log*}
+
+test pool-not-started {a deck that was never started fails} -body {
+    ::modelparams::collect $pool never
+} -returnCodes error -match glob -result {*never was not started*}
+
+test pool-twice {a deck cannot be started twice at once} -body {
+    with_stand_in 1 {
+        ::modelparams::hold
+        ::modelparams::launch $pool twice "print value = 1"
+        catch {::modelparams::launch $pool twice "print value = 1"} message
+        ::modelparams::release
+        ::modelparams::collect $pool twice
+        error $message
+    }
+} -returnCodes error -match glob -result {*twice is already started*}
+
 cleanupTests

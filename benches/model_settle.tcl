@@ -45,7 +45,7 @@ proc start_transition {name fields} {
     ::modelparams::launch $folder $name [::modelparams::deck_text adc_transition $fields]
 }
 
-proc finish_transition {name} {
+proc finish_deck {name} {
     global folder
     return [::modelparams::collect $folder $name]
 }
@@ -55,18 +55,22 @@ proc stamp {name} {
 }
 
 #------------------------------------------------------------------------------
-# model parameters, then the common mode of the transistor sweep
+# model parameters, and the common mode of the transistor sweep beside them
 #------------------------------------------------------------------------------
+# The adc bench takes the input common mode from the rails at the top code.
 stamp "block benches"
+if {[catch {
+    ::modelparams::launch $folder adc_rails [::modelparams::deck_text adc_rails {}]
+} message]} {
+    fail $message
+}
 if {[catch {::modelparams::measure $folder} params_path]} {
     fail $params_path
 }
 if {[catch {::modelparams::read_params $params_path} params]} {
     fail $params
 }
-
-# The adc bench takes the input common mode from the rails at the top code.
-if {[catch {::modelparams::figure [::modelparams::run_deck $folder adc_rails {}] vcm_v} vcm_top]} {
+if {[catch {::modelparams::figure [finish_deck adc_rails] vcm_v} vcm_top]} {
     fail $vcm_top
 }
 
@@ -89,7 +93,7 @@ if {[catch {::modeltransition::errors $params_path $seed $vcm_top $half} model]}
 }
 
 if {[catch {
-    set runs [::transition::collect $parts finish_transition]
+    set runs [::transition::collect $parts finish_deck]
     set result [::transition::errors $runs]
     set transistor [dict get $result errors]
     set sweep [dict get $result sweep]

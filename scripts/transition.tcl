@@ -103,8 +103,11 @@ proc ::transition::fields {runs vcm vdd} {
         SWITCH2     [time_text [expr {$strobe1 + 1.5*$period + $delay - 1e-9}]] \
         WINDOW_END  [time_text [expr {$strobe1 + 2*$period - 0.1e-9}]] \
         RUNS        [join [lmap run $runs {incr count}]]]
+    # compose makes a scalar of a single value, which ngspice cannot index,
+    # so the table of a single run repeats its entry.
+    set table [expr {[llength $runs] == 1 ? [concat $runs $runs] : $runs}]
     foreach column $columns {
-        dict set fields RUN_[string toupper $column] [join [lmap run $runs {
+        dict set fields RUN_[string toupper $column] [join [lmap run $table {
             set value [dict get $run $column]
             expr {[string is integer $value] ? $value : [format %.6e $value]}
         }]]

@@ -7,7 +7,7 @@ source [file join [file dirname [info script]] adcmeas.tcl]
 namespace eval ::modelparams {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable codes 16
-    # runs of the rails deck, each with its share of the codes
+    # runs of the rails deck below the top code, which has its own
     variable rail_runs 2
 
     # The step deck draws the charges of the first two switchings, each in
@@ -791,20 +791,19 @@ proc ::modelparams::measure {folder} {
         dict set fields END$suffix   [format %.6e [expr {$start + $step_width + 0.1e-9}]]
         dict set fields LEVEL$suffix [format %.6e [expr {$charge/$step_width}]]
     }
-    set parts [rail_parts $codes $rail_runs]
+    # The top code runs alone and first, because its vcm sets the input of
+    # the offset deck, the longest of the step.
+    set top [expr {$codes - 1}]
+    set parts [concat [list $top] [rail_parts $top $rail_runs]]
     set index 0
     foreach part $parts {
         incr index
         dict set fields CODES $part
-        dict set fields ADMITTANCE [expr {$index == 1}]
+        dict set fields ADMITTANCE [expr {$index == 2}]
         launch $folder param_rails_$index [deck_text param_rails $fields]
     }
-
-    # The top code's vcm, from the last part, sets the input of the offset
-    # and tone decks, which then run beside the other parts.
-    set top [expr {$codes - 1}]
-    set logs([llength $parts]) [collect $folder param_rails_[llength $parts]]
-    set vcm [figure $logs([llength $parts]) vcm_$top]
+    set logs(1) [collect $folder param_rails_1]
+    set vcm [figure $logs(1) vcm_$top]
     launch $folder param_offset [deck_text param_offset [dict create VCM $vcm]]
     set frequency [expr {$tone_cycles/($tone_count*$tone_period)}]
     set read [expr {$tone_track + 0.25*($tone_period - $tone_track)}]
@@ -820,15 +819,22 @@ proc ::modelparams::measure {folder} {
         STOP      [format %.6e [expr {$tone_count*$tone_period + $read}]] \
         COUNT     $tone_count \
         READ      [format %.6e $read]]]
-    for {set index 1} {$index < [llength $parts]} {incr index} {
-        set logs($index) [collect $folder param_rails_$index]
+    set index 0
+    foreach part $parts {
+        incr index
+        if {$index > 1} {
+            set logs($index) [collect $folder param_rails_$index]
+        }
+        foreach code $part {
+            set rail_log($code) $logs($index)
+        }
     }
 
-    set ron_p [figure $logs(1) ron_p]
-    set ron_n [figure $logs(1) ron_n]
+    set ron_p [figure $logs(2) ron_p]
+    set ron_n [figure $logs(2) ron_n]
     dict set params ron_msb [largest [list $ron_p $ron_n]]
     foreach rail {p n} {
-        set value [figure $logs(1) cdec_$rail]
+        set value [figure $logs(2) cdec_$rail]
         if {$value <= 0} {
             error "modelparams: cdec_$rail is $value F"
         }
@@ -836,25 +842,22 @@ proc ::modelparams::measure {folder} {
     }
     lappend notes [format "charges of the step deck %.4e and %.4e C" {*}$charges]
     lappend notes "rms misfit of the rail fits in uV, code: p n"
-    set index 0
-    foreach part $parts {
-        set log $logs([incr index])
-        foreach code $part {
-            foreach name {vrefp vrefn vcm} {
-                dict set params ${name}_$code [figure $log ${name}_$code]
-            }
-            figure $log table_$code
-            set table [::adcmeas::read_table [file join $folder rails_$code]]
-            set misfits {}
-            foreach rail {p n} errors [step_errors $table] {
-                set fit [fit_rail $errors $packets [dict get $params cdec_$rail] $fit_grid]
-                foreach name {rout lout islew} {
-                    dict set params ${name}_${rail}_$code [dict get $fit $name]
-                }
-                lappend misfits [format %.1f [expr {1e6*[dict get $fit misfit]}]]
-            }
-            lappend notes "  code $code: $misfits"
+    for {set code 0} {$code < $codes} {incr code} {
+        set log $rail_log($code)
+        foreach name {vrefp vrefn vcm} {
+            dict set params ${name}_$code [figure $log ${name}_$code]
         }
+        figure $log table_$code
+        set table [::adcmeas::read_table [file join $folder rails_$code]]
+        set misfits {}
+        foreach rail {p n} errors [step_errors $table] {
+            set fit [fit_rail $errors $packets [dict get $params cdec_$rail] $fit_grid]
+            foreach name {rout lout islew} {
+                dict set params ${name}_${rail}_$code [dict get $fit $name]
+            }
+            lappend misfits [format %.1f [expr {1e6*[dict get $fit misfit]}]]
+        }
+        lappend notes "  code $code: $misfits"
     }
 
     # comparator noise, estimated from .noise

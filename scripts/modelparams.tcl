@@ -123,13 +123,6 @@ proc ::modelparams::deck_text {name fields {extra {}}} {
     return $text
 }
 
-# Runs a deck in folder and returns its log. ngspice runs in the folder, so
-# the tables a deck writes land there.
-proc ::modelparams::run_deck {folder name fields {extra {}}} {
-    launch $folder $name [deck_text $name $fields $extra]
-    return [collect $folder $name]
-}
-
 #------------------------------------------------------------------------------
 # decks in the background
 #------------------------------------------------------------------------------
@@ -146,7 +139,8 @@ namespace eval ::modelparams {
 }
 
 # Writes a filled deck to folder as name.sp and starts it once a slot is
-# free. Its log is name.log.
+# free. ngspice runs in the folder, so the tables a deck writes land there,
+# and its log is name.log.
 proc ::modelparams::launch {folder name text} {
     variable jobs
     variable queue

@@ -44,7 +44,7 @@ C {devices/lab_pin.sym} 1040 -30 0 1 {name=l15 sig_type=std_logic lab=shs}
 C {devices/lab_pin.sym} 1040 30 0 1 {name=l16 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l17 sig_type=std_logic lab=vssa}
 T {1 kOhm: flattens the shunt gm at high codes} 1020 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 1300 0 0 0 {name=RX W=0.35 L=31.25 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1300 0 0 0 {name=RX W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1300 -30 0 1 {name=l18 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 1300 30 0 1 {name=l19 sig_type=std_logic lab=xm}
 C {devices/lab_pin.sym} 1280 0 0 0 {name=l20 sig_type=std_logic lab=vssa}
@@ -131,22 +131,22 @@ C {devices/lab_pin.sym} 1840 630 0 1 {name=l72 sig_type=std_logic lab=d0}
 C {devices/lab_pin.sym} 1800 600 0 0 {name=l73 sig_type=std_logic lab=trim0}
 C {devices/lab_pin.sym} 1840 600 0 1 {name=l74 sig_type=std_logic lab=vssa}
 T {low codes: node X resistor} -20 1140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 0 1200 0 0 {name=RXL W=0.35 L=150 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 1200 0 0 {name=RXL W=0.35 L=780 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1170 0 1 {name=l75 sig_type=std_logic lab=xm}
 C {devices/lab_pin.sym} 0 1230 0 1 {name=l76 sig_type=std_logic lab=xr}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l77 sig_type=std_logic lab=vssa}
-T {about 1.1 MOhm more at codes 0 and 1, where the shunt current is lowest: with 240 kOhm alone the MSB droop was still 1.6 LSB at the next strobe. High-sheet poly keeps its own capacitance from shorting it near crossover.} -20 1245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 1200 0 0 {name=MXS1 L=0.35 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {about 720 kOhm more at codes 0 and 1, where the shunt current is lowest: with 240 kOhm alone the MSB droop was still 1.6 LSB at the next strobe} -20 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 1200 0 0 {name=MXS1 L=0.35 W=4.0 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 280 1170 0 1 {name=l78 sig_type=std_logic lab=xr}
 C {devices/lab_pin.sym} 280 1230 0 1 {name=l79 sig_type=std_logic lab=xm}
 C {devices/lab_pin.sym} 240 1200 0 0 {name=l80 sig_type=std_logic lab=t1b}
 C {devices/lab_pin.sym} 280 1200 0 1 {name=l81 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 1200 0 0 {name=MXS2 L=0.35 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 1200 0 0 {name=MXS2 L=0.35 W=4.0 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 540 1170 0 1 {name=l82 sig_type=std_logic lab=xr}
 C {devices/lab_pin.sym} 540 1230 0 1 {name=l83 sig_type=std_logic lab=xm}
 C {devices/lab_pin.sym} 500 1200 0 0 {name=l84 sig_type=std_logic lab=t2b}
 C {devices/lab_pin.sym} 540 1200 0 1 {name=l85 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 1200 0 0 {name=MXS3 L=0.35 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 1200 0 0 {name=MXS3 L=0.35 W=4.0 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 800 1170 0 1 {name=l86 sig_type=std_logic lab=xr}
 C {devices/lab_pin.sym} 800 1230 0 1 {name=l87 sig_type=std_logic lab=xm}
 C {devices/lab_pin.sym} 760 1200 0 0 {name=l88 sig_type=std_logic lab=t3b}
@@ -183,17 +183,17 @@ C {devices/lab_pin.sym} 2360 1230 0 1 {name=l111 sig_type=std_logic lab=t3b}
 C {devices/lab_pin.sym} 2320 1200 0 0 {name=l112 sig_type=std_logic lab=trim3}
 C {devices/lab_pin.sym} 2360 1200 0 1 {name=l113 sig_type=std_logic lab=vdda}
 T {x sits above 1 V, so the bypass is PMOS, driven by inverted trim bits} 1020 1245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 1500 0 0 {name=MXT1 L=0.35 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 1500 0 0 {name=MXT1 L=0.35 W=4.0 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 280 1470 0 1 {name=l114 sig_type=std_logic lab=xm}
 C {devices/lab_pin.sym} 280 1530 0 1 {name=l115 sig_type=std_logic lab=xr}
 C {devices/lab_pin.sym} 240 1500 0 0 {name=l116 sig_type=std_logic lab=trim1}
 C {devices/lab_pin.sym} 280 1500 0 1 {name=l117 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 1500 0 0 {name=MXT2 L=0.35 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 1500 0 0 {name=MXT2 L=0.35 W=4.0 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 540 1470 0 1 {name=l118 sig_type=std_logic lab=xm}
 C {devices/lab_pin.sym} 540 1530 0 1 {name=l119 sig_type=std_logic lab=xr}
 C {devices/lab_pin.sym} 500 1500 0 0 {name=l120 sig_type=std_logic lab=trim2}
 C {devices/lab_pin.sym} 540 1500 0 1 {name=l121 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 1500 0 0 {name=MXT3 L=0.35 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 1500 0 0 {name=MXT3 L=0.35 W=4.0 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 800 1470 0 1 {name=l122 sig_type=std_logic lab=xm}
 C {devices/lab_pin.sym} 800 1530 0 1 {name=l123 sig_type=std_logic lab=xr}
 C {devices/lab_pin.sym} 760 1500 0 0 {name=l124 sig_type=std_logic lab=trim3}

@@ -39,7 +39,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 780 0 0 0 {name=CVG model=cap_mim_m3_1 W=20 L=
 C {devices/lab_pin.sym} 780 -30 0 1 {name=l13 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} 780 30 0 1 {name=l14 sig_type=std_logic lab=vssa}
 T {0.8 pF holds the follower gate, so the follower acts with its full gm near crossover} 760 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 1040 0 0 0 {name=RX W=0.35 L=32.5 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1040 0 0 0 {name=RX W=0.35 L=260 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1040 -30 0 1 {name=l15 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 1040 30 0 1 {name=l16 sig_type=std_logic lab=xm}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l17 sig_type=std_logic lab=vssa}
@@ -166,22 +166,22 @@ C {devices/lab_pin.sym} 1840 930 0 1 {name=l101 sig_type=std_logic lab=vrefp}
 C {devices/lab_pin.sym} 1800 900 0 0 {name=l102 sig_type=std_logic lab=t0b}
 C {devices/lab_pin.sym} 1840 900 0 1 {name=l103 sig_type=std_logic lab=vdda}
 T {low codes: node X resistor} -20 1140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 0 1200 0 0 {name=RXL W=0.35 L=150 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 1200 0 0 {name=RXL W=0.35 L=780 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1170 0 1 {name=l104 sig_type=std_logic lab=xm}
 C {devices/lab_pin.sym} 0 1230 0 1 {name=l105 sig_type=std_logic lab=xr}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l106 sig_type=std_logic lab=vssa}
-T {about 1.1 MOhm more at codes 0 and 1, where the shunt current is lowest: with 240 kOhm alone the MSB droop was still 1.6 LSB at the next strobe. High-sheet poly keeps its own capacitance from shorting it near crossover.} -20 1245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 1200 0 0 {name=MXS1 L=0.35 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {about 720 kOhm more at codes 0 and 1, where the shunt current is lowest: with 240 kOhm alone the MSB droop was still 1.6 LSB at the next strobe} -20 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 1200 0 0 {name=MXS1 L=0.35 W=4.0 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 280 1170 0 1 {name=l107 sig_type=std_logic lab=xm}
 C {devices/lab_pin.sym} 280 1230 0 1 {name=l108 sig_type=std_logic lab=xr}
 C {devices/lab_pin.sym} 240 1200 0 0 {name=l109 sig_type=std_logic lab=trim1}
 C {devices/lab_pin.sym} 280 1200 0 1 {name=l110 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 1200 0 0 {name=MXS2 L=0.35 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 1200 0 0 {name=MXS2 L=0.35 W=4.0 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 540 1170 0 1 {name=l111 sig_type=std_logic lab=xm}
 C {devices/lab_pin.sym} 540 1230 0 1 {name=l112 sig_type=std_logic lab=xr}
 C {devices/lab_pin.sym} 500 1200 0 0 {name=l113 sig_type=std_logic lab=trim2}
 C {devices/lab_pin.sym} 540 1200 0 1 {name=l114 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 1200 0 0 {name=MXS3 L=0.35 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 1200 0 0 {name=MXS3 L=0.35 W=4.0 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 800 1170 0 1 {name=l115 sig_type=std_logic lab=xm}
 C {devices/lab_pin.sym} 800 1230 0 1 {name=l116 sig_type=std_logic lab=xr}
 C {devices/lab_pin.sym} 760 1200 0 0 {name=l117 sig_type=std_logic lab=trim3}

@@ -323,6 +323,109 @@ the sweep's lowest code. The capacitor was set for phase margin after the
 estimated rail wiring was removed, and no size of it met both the margin on
 the extracted cell and the code-change aim in the time left. This is open.
 
+6.9 Node X resistor at the lowest codes
+---------------------------------------
+
+At the calibrated code 1 the second decision kept 1.5 to 1.9 LSB at tt
+(``adc`` in the CI run at commit 36d4c59), which made the point above the
+code 256 edge convert one code low and left codes 192, 256, 767 and 831
+narrow in the model. The loop was too slow at the low shunt current of that
+code. Scratch transition decks on the extracted network, with an ideal
+resistor added between node X and its resistor at every code, gave the
+following second-decision errors in LSB at code 1 (paths 10 and 01).
+
+========== ================ ================ ================
+R at X     tt               ss_cold          ff_hot
+========== ================ ================ ================
+240 kOhm   1.60, 1.91       1.15, 1.48       2.45, 2.71
+480 kOhm   0.73, 1.19       0.41, 0.77       1.82, 2.22
+720 kOhm   0.28, 0.76       -0.01, 0.37      1.51, 1.94
+960 kOhm   0.01, 0.51       -0.25, 0.14      1.32, 1.75
+========== ================ ================ ================
+
+At 960 kOhm the margin at codes 7 and 15 fell to 25 to 31 degrees and
+code 2 overshot by up to -2.1 LSB, so the added resistor is switched in at
+codes 0 and 1 only. It sits between the 240 kOhm resistor and the
+capacitor, away from node X, and one switch on each of trim1 to trim3
+bypasses it. The bypass needed three tries, with the worst margin of
+``signoff run signoff/refnet.toml`` at ss_cold:
+
+========================================== ==================================
+Bypass switch                              Worst margin
+========================================== ==================================
+W 0.42 um, L 0.15 um                       28.4 degrees (refbuf_n, code 15)
+W 4 um, L 0.15 um                          29.8 degrees (refbuf_n, code 15)
+W 4 um, L 0.35 um, low threshold           41.0 degrees (refbuf_n, code 15)
+as above, with an NMOS half in refbuf_n    47.9 degrees (refbuf_n, code 15)
+========================================== ==================================
+
+Node X of refbuf_n falls to about 0.9 V at code 15 at ss_cold, where a PMOS
+bypass alone is barely on.
+
+Drawn this way, 720 kOhm of the kit's high-resistance poly (780 um) gave
+0.62 and 1.09 LSB at tt (``model_settle`` at tt, transistor sweep), against
+0.01 and 0.51 LSB with the ideal resistor. The 240 kOhm resistor next to
+node X, 260 um of the same poly, carries enough capacitance of its own to
+bypass the added resistor near crossover. Both resistors were then drawn
+in the high-sheet poly, about 7.4 kOhm/um against 1 kOhm/um, so eight times
+shorter. Scratch transition decks on each extracted variant gave the
+following errors at the second decision in LSB (paths 10 and 01), at code 1
+for tt and ss_cold and at code 2, where ff_hot calibrates, for ff_hot.
+
+=============================== ================ ================ ================
+Added resistor                  tt, code 1       ss_cold, code 1  ff_hot, code 2
+=============================== ================ ================ ================
+none (commit 36d4c59)           1.60, 1.91       1.15, 1.48       0.57, 1.14
+720 kOhm, high-sheet, 240 kOhm  0.63, 1.11       0.33, 0.72       0.67, 1.24
+of high-resistance poly
+720 kOhm, both high-sheet       0.41, 0.89       0.04, 0.42       0.86, 1.41
+1.1 MOhm, both high-sheet       0.27, 0.77       -0.07, 0.33      0.86, 1.41
+=============================== ================ ================ ================
+
+The high-sheet versions could not be kept. With them the convert deck of
+``adc`` needed 46,400 Newton iterations in its first 2 us against 2,400
+(2,100 time points against 808), and had not reached its pause after 35
+minutes. The count stayed the same with 20 fF added at the node between
+the two resistors, with 4 um bypass switches instead of 1 um, and with the
+high-sheet resistors replaced by ideal ones of the same value, so the cause
+lies in the short network and was not found. The kept network is drawn in
+the high-resistance poly, with 240 kOhm (260 um) next to node X, 720 kOhm
+(780 um) toward the capacitor, and low-threshold bypass switches of
+W 4 um, L 0.35 um with an NMOS half in refbuf_n. Its worst margin on the extracted cell is 47.9
+degrees (refbuf_n, code 15, ss_cold), and refbuf_p at code 0 rose from 46
+to 57 degrees to 71 to 75 degrees.
+
+6.10 Trim changes before a calibration conversion
+-------------------------------------------------
+
+The calibration at ff_hot failed code 4 after the step from code 8 and
+chose code 6 (section 6.8). Scratch transition decks on the extracted
+network gave the following errors at the second, third and fourth
+decisions at tt, in LSB, for a step 1.5 clocks before sampling, against the
+steady run of the same code.
+
+================================= ======================= =======================
+Variant                           8 to 4 (steady)         15 to 1 (steady)
+================================= ======================= =======================
+as drawn                          -3.64, -1.02, -0.34     57.8, 20.9, 5.78
+                                  (-1.02, -0.34, -0.17)   (1.60, 0.30, -0.20)
+shunt split with the trim banks   -3.14, -0.84, -0.32     6.13, -1.55, -2.19
+                                  (-0.41, -0.15, -0.13)   (2.98, 0.99, -0.21)
+as above, 100 pF on the Ia lines  -1.84, -0.45, -0.21     -0.19, -0.18, -0.44
+                                  (-0.36, -0.13, -0.14)   (3.00, 1.00, -0.21)
+================================= ======================= =======================
+
+Two causes add. Node X holds the old shunt gate voltage through its
+capacitor, and the drain switch of an Ia bank kicks the local Ia line
+through the bank's gate-drain capacitance. A shunt split into slices that
+switch with the banks keeps node X still, but its narrow slice at code 1
+raised the second decision's error to 2.98 LSB, so it was not kept. With
+the step 3.5 clocks before sampling, the network as drawn left the fourth
+decision within 0.06 LSB of its steady value at every step of the search
+(8 to 4, 4 to 2, 2 to 1, 4 to 6, 6 to 5 and 15 to 8) at tt and ff_hot. A
+normal calibration conversion of ``sar_ctrl`` now samples two clocks later
+within its 16 clocks, which adds no cycle.
+
 7. Runs outside CI
 ==================
 
@@ -430,15 +533,44 @@ codes, which is what the review asked of it (C2). The fix belongs to the
 reference network (a step of the net class-A current that completes the
 MSB recovery, and no overshoot), and is open.
 
+Three attempts on the reference network followed, each measured with
+scratch transition decks on the extracted network:
+
+1. Decoupling of 30 and 40 pF a rail instead of 20 pF left the second
+   decision at code 1 at 1.73 and 2.04 LSB and at 1.65 and 1.91 LSB at tt
+   (paths 10 and 01), raised the third decision to 0.51 to 0.66 LSB, and
+   lowered the fourth decision's error at code 0 to 1.26 and 1.06 LSB, so
+   the calibration would pass code 0 at more corners. Not kept.
+2. The low-code resistor at node X (section 6.9) lowered the second
+   decision at code 1 to 0.62 and 1.09 LSB at tt. It was kept.
+   ``model_dnl`` at tt then gave 0.37 to 1.21 LSB with one missing code in
+   one of its five samples, the one that calibrated to code 2.
+3. The same resistor held through code 3 (bypassed from code 4 up) gave
+   -0.98 and -0.23 LSB at code 2 at ff_hot, but -1.87 and -1.18 LSB at tt
+   and -2.36 and -1.84 LSB at ss_cold, where it overshoots. Not kept.
+
+The corners want different node X resistance at code 2, because the loop
+is slower at ff_hot (85 C) than at tt and ss_cold for the same code, while
+a resistance that suits every corner at code 1 exists. The rows ``dnl`` and
+``missing_codes`` stay open with their figures from the CI run.
+
 8.5 Calibration flag with rails that settle at no code
 ------------------------------------------------------
 
-``logic_tb`` runs ``sar_ctrl`` around the model on a parameter set whose
-rails slew at 0.65 uA at every code. The calibration chooses code 1 with
-the flag clear, where the flag is expected. The placement of the internal
-input is made at code 15 and takes on that code's settling error, and from
-there the normal and slow conversions of lower codes were not found to
-differ by more than 1 LSB. The case stays in the bench as a listed miss.
+``logic_tb`` runs ``sar_ctrl`` around the model on rails that slew at
+0.65 uA at every code. The calibration chose code 1 with the flag clear. In
+that set the fourth decision of a normal conversion carries 2.68 LSB of
+settling error and the slow conversion settles fully, so the search could
+tell the two apart. The placement trials strobed the fourth decision half a
+clock after the third switching, on rails that had not recovered at code
+15. They found the threshold at 62.5 LSB instead of 64.5 LSB, and the input
+was placed 4 LSB below the settled threshold. Both conversions then gave
+code 571 at every code. The fourth decision of a trial is now strobed two
+clocks later, where the error is 0.25 LSB. The threshold is found at
+64.5 LSB, every code fails (normal 576, slow 573), and the calibration ends
+after 214 clocks with code 15 and the flag raised. Trials take 10 clocks,
+and ``model_cal`` reports 254 cycles at tt, ss_cold and ff_hot (244
+before).
 
 8.6 Runs without a seed
 -----------------------
@@ -466,3 +598,23 @@ printed "VVP ERROR" at run time while ``vvp`` still exited with 0, so
 ``scripts/modelsim.tcl`` scans the log for such lines; a function that
 returns ``cond ? $sformatf(...) : $sformatf(...)`` returned an empty
 string; and functions cannot have ``inout`` arguments.
+
+8.9 Sign-off run time
+---------------------
+
+The clean-clone CI run at commit 36d4c59 took 59 minutes on 8 cores, over
+its 45-minute limit. ``adc`` set the spec phase at 38 to 40 minutes beside
+the other benches, with its convert deck and its 67 transition runs one
+after the other, and the planted fault of the cdac reran ``model_sndr`` 15
+times on two workers at about 130 s each. The benches now run independent
+decks side by side, at most three ngspice processes a bench. The 64 sweep
+runs of ``adc`` go to two processes beside the convert deck, and the three
+runs at the chosen code to three processes once the code is known. The
+parameter step runs the rails deck in three parts and the offset and
+sampling decks beside it, and ``model_settle`` splits its transistor sweep
+in three. On the circuit of commit 8134e14, run by ``signoff sim`` at tt
+with other runs on the machine, ``adc`` fell from 1185 s to 896 s, the
+parameter step from 86 s to about 40 s and ``model_settle`` from 1058 s
+(in the CI run) to 217 s, with every printed figure unchanged.
+``.option klu`` saved only 10 to 15 percent in the parameter decks and
+moved the comparator offsets by up to 0.4 uV, so it was not adopted.

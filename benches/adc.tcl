@@ -32,10 +32,11 @@ set nominal    [expr {$full_scale/1024}]
 # measures. Reset is released once the buffers have moved to the top code.
 set release    1.5e-6
 # sar_ctrl finishes calibrating within 256 clocks of reset release, and
-# takes 254 along its longest search. The input windows start eight clocks
+# takes 254 along its longest search. The input windows start twelve clocks
 # after that limit, so that each window of one conversion holds exactly one
-# sampling instant, 0.82 us after the window opens.
-set calibrated [expr {$release + 264*$period}]
+# sampling instant, 0.32 us after the window opens, or 1.32 us in the windows
+# of the edge points, which follow a pause of eight clocks.
+set calibrated [expr {$release + 268*$period}]
 set window     2e-6
 set fractions  {-0.75 -0.5 -0.25 0.03 0.25 0.5 0.75}
 set guard      0.25e-6

@@ -94,11 +94,12 @@ Phase                           Clocks        Note
 Tracking                        0 to 2        ``smp`` high
 Bit cycles                      3 to 12       one decision a clock
 Result                          13 to 15      ``data`` and ``valid``
-Placement trial                 8             stops after the fourth decision
-Calibration conversion, normal  16
+Placement trial                 10            fourth decision two clocks late
+Calibration conversion, normal  16            sampled 3.5 clocks after a trim
+                                              change, bit cycles 5 to 14
 Calibration conversion, slow    24            187.5 ns of settling a bit
 Search step                     40            one normal and one slow
-Calibration in all              at most 248   placement at most 48, five steps
+Calibration in all              at most 254   placement 50, five steps
 =============================== ============= ================================
 
 Enable must precede reset release by at least 50 us, during which the
@@ -114,9 +115,13 @@ tracking Vcm, the logic holds small units at the references and releases
 them to make an internal input near +63 LSB, whose first two decisions are
 1 then 0 (the critical transition). At the top code it first finds the
 threshold of the fourth decision in half-LSB steps and places the input 1.5
-to 2 LSB below it. A binary search then converts the internal input at
-normal and at double bit time for each candidate code and passes a code
-when the two results agree within 1 LSB. The chosen code is the lowest
+to 2 LSB below it. Each placement trial strobes its fourth decision two
+clocks late, so that the threshold is found on settled rails. A binary
+search then converts the internal input at normal and at double bit time
+for each candidate code and passes a code when the two results agree
+within 1 LSB. The normal conversion samples two clocks later than a
+conversion of the external input, because the Ia bias lines and node X of
+the buffers take about 0.4 us to settle after a trim change. The chosen code is the lowest
 passing code plus one, held at 15, and ``cal_flag`` is raised when no code
 passes.
 

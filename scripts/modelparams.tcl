@@ -129,7 +129,10 @@ proc ::modelparams::deck_text {name fields {extra {}}} {
 namespace eval ::modelparams {
     # ngspice processes of one bench at a time, each on one thread
     variable slots     3
-    variable simulator {ngspice -b}
+    # Pooled decks run below the priority of a deck that a bench drives
+    # itself, the convert deck of adc, which is the longest single process
+    # of a sign-off run and would otherwise finish alone at its end.
+    variable simulator {nice -n 10 ngspice -b}
     variable busy      0
     variable peak      0
     variable queue     {}

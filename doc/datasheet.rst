@@ -129,7 +129,7 @@ passes.
 ==================
 
 The figures below were made by ``.ci/run`` on a clean clone of commit
-36d4c59 (``signoff run signoff/tsar.toml``, 59 minutes on 8 cores).
+3c3e3f6 (``signoff run signoff/tsar.toml``, 44 minutes on 8 cores).
 The source column says what each figure was simulated on. Transistor
 figures use the extraction of the drawn ``refnet`` (extracted) with the
 other blocks as schematics with estimated wire loads. Model figures come
@@ -140,37 +140,37 @@ least and the greatest of five mismatch samples.
 =============================================== =========== ========= ========== ========== ==========
 Characteristic                                  Limit       Source    tt         ss_cold    ff_hot
 =============================================== =========== ========= ========== ========== ==========
-DC code error against the ideal code (LSB)      at most 2   extracted 2.098      0.430      (0.372)
-Critical-transition settling error (LSB)        at most 0.5 extracted 0.268      0.237      (0.320)
-Second-decision settling error (LSB)                        extracted 1.907      1.483      (1.024)
-Calibrated trim code, transistors                           extracted 1          1          (6)
+DC code error against the ideal code (LSB)      at most 2   extracted 0.542      0.438      0.329
+Critical-transition settling error (LSB)        at most 0.5 extracted 0.280      0.230      0.100
+Second-decision settling error (LSB)                        extracted 1.092      0.700      1.200
+Calibrated trim code, transistors                           extracted 1          1          2
 Lowest passing code of the transistor sweep     at most 12  extracted 1          1          1
-Analog power after calibration (uW)             at most 40  extracted 34.39      33.80      (136.9)
-Buffer loop phase margin, worst code (deg)      at least 45 extracted 48.9       47.5       46.2
-Start-up span error at 50 us (LSB)              at most 0.5 extracted 6.9e-8     1.6e-6     4.8e-9
+Analog power after calibration (uW)             at most 40  extracted 34.39      33.80      57.61
+Buffer loop phase margin, worst code (deg)      at least 45 extracted 49.7       47.9       52.6
+Start-up span error at 50 us (LSB)              at most 0.5 extracted 1.9e-8     1.5e-6     1.8e-9
 Comparator noise, estimate from .noise (mV rms) at most 0.5 schematic 0.230      0.166      0.302
 Comparator offset sigma, 10 samples (mV)        reported    schematic 1.99
-Gain error, untrimmed (%)                       reported    extracted 6.50       4.69       (8.98)
-Model against transistors, third decision (LSB) max 0.25    model     0.149      0.128      0.201
-Calibration cycles after reset release          at most 256 model     244        244        244
+Gain error, untrimmed (%)                       reported    extracted 6.50       4.69       9.09
+Model against transistors, third decision (LSB) max 0.25    model     0.143      0.131      0.367
+Calibration cycles after reset release          at most 256 model     254        254        254
 Calibration flag                                0           model     0          0          0
-DNL, five mismatch samples (LSB)                at most 0.9 model     0.48-2.37  0.67-0.98  0.77-2.59
-Missing codes, five mismatch samples            0           model     0-12       0          0-11
-SNDR, -1 dBFS near 100 kHz (dB)                 at least 55 model     57.9-59.7  60.0-60.4  57.5-58.3
-Logic bench failures                            0           model     2
+DNL, five mismatch samples (LSB)                at most 0.9 model     0.37-1.21  0.36-0.88  1.04-1.79
+Missing codes, five mismatch samples            0           model     0-1        0          0-5
+SNDR, -1 dBFS near 100 kHz (dB)                 at least 55 model     58.9-59.7  59.9-60.4  57.9-58.6
+Logic bench failures                            0           model     0
 Reset test, unknown outputs                     0           logic     0
-Setup slack, slow and fast, 5 % derate (ns)     at least 0  routed    4.44
-Hold slack, slow and fast, 5 % derate (ns)      at least 0  routed    0.10
+Setup slack, slow and fast, 5 % derate (ns)     at least 0  routed    4.43
+Hold slack, slow and fast, 5 % derate (ns)      at least 0  routed    0.16
 Detailed-route violations                       0           routed    0
 =============================================== =========== ========= ========== ========== ==========
 
-At ff_hot the converter bench stops on its own check, because the
-calibration picks code 6 while the transistor sweep passes code 1, so its
-figures there (in parentheses) are not counted. At tt the point above the
-code 256 edge converts to 255, because the second decision still carries
-1.9 LSB at the calibrated code. The same second-decision error makes the
-model lose codes 192, 256, 767 and 831 in some mismatch samples at tt and
-ff_hot. Each of these is listed as open in ``signoff/pending``.
+The calibration picks code 1 at tt and ss_cold and code 2 at ff_hot, one
+above the lowest code that the logic passes. The second decision keeps
+0.6 to 1.1 LSB at code 1 at tt (paths 10 and 01) and up to 1.2 LSB at code
+2 at ff_hot, so the model loses codes at the edges set by that decision in
+some mismatch samples at tt and ff_hot. At ff_hot the model also differs
+from transistors by 0.37 LSB at code 0, a failing code. These rows are
+listed as open in ``signoff/pending``.
 
 7. Model
 ========
@@ -184,17 +184,17 @@ sample's array. The table gives the model's own figures from the same run.
 =============================================== ========== ========== ==========
 Figure                                          tt         ss_cold    ff_hot
 =============================================== ========== ========== ==========
-Trim code chosen by the model's calibration      1          2          2
-Codes chosen over 50 comparator-noise seeds     1 (9), 2   2 (50)     1 (7), 2
-                                                (41)                  (43)
-Seeds whose code keeps over 0.5 LSB             0          0          7
-Worst third-decision error at a chosen code     0.230      0.316      0.610
-Model against transistors, second decision      0.725      0.572      0.827
-ENOB, nominal run                               9.35       9.73       9.38
+Trim code chosen by the model's calibration      1          2          1
+Codes chosen over 50 comparator-noise seeds     1 (15), 2  2 (50)     1 (8), 2
+                                                (35)                  (42)
+Seeds whose code keeps over 0.5 LSB             0          0          8
+Worst third-decision error at a chosen code     0.229      0.295      0.558
+Model against transistors, second decision      0.703      0.657      0.861
+ENOB, nominal run                               9.60       9.72       9.45
 =============================================== ========== ========== ==========
 
-At ff_hot, 7 of the 50 noise seeds chose code 1, whose third decision
-keeps 0.61 LSB on the model, so comparator noise can pass an unsettled code
+At ff_hot, 8 of the 50 noise seeds chose code 1, whose third decision
+keeps 0.56 LSB on the model, so comparator noise can pass an unsettled code
 there. The second decision differs from transistors by up to 0.83 LSB,
 because the transistor sweep differs between its two paths by up to 0.5 LSB
 there and the model is symmetric (design notes, section 8.2).
@@ -206,19 +206,19 @@ The area of the macro is made up as follows. Only ``refnet`` is drawn, and
 the logic is placed and routed by the stock OpenROAD flow. The rest is an
 estimate from the unit counts and device sizes of the schematics.
 
-=============================== ============== ===============================
+=============================== ============== =================================================
 Block                           Area (um2)     Source
-=============================== ============== ===============================
-refnet                          75916  drawn cell (``signoff run signoff/refnet.toml``)
-sar_ctrl                        6640   cell area after routing (``logic_flow``)
+=============================== ============== =================================================
+refnet                          93709          drawn cell (``signoff run signoff/refnet.toml``)
+sar_ctrl                        6819           cell area after routing (``logic_flow``)
 cdac, both sides                about 5000     estimate: 1024 MIM units at 2 um pitch with straps
 comparator, sampling switches,  about 4000     estimate
 bias_gen, vcm_div and switches
-Total                           about 91500  estimate
-=============================== ============== ===============================
+Total                           about 109500   estimate
+=============================== ============== =================================================
 
 The analog power is 34.4 uW at tt after calibration (section 6). The
-logic draws 65.7 uW at tt in OpenSTA on the routed netlist with the activity
+logic draws 64.0 uW at tt in OpenSTA on the routed netlist with the activity
 of ``logic_tb``. Only the 42 port pins of that activity match the routed
 netlist, so OpenSTA estimates the activity of the internal pins.
 
@@ -247,8 +247,10 @@ switches, which sit at the edge nearest the array. The follower and replica
 are interdigitated with dummies, and the Ia units of each buffer form a
 common-centroid array with their local diode. ``signoff run
 signoff/refnet.toml`` reports zero DRC errors and an LVS match, and the
-loop margin on the extraction is 46.2 degrees at the worst code and
-corner (commit 36d4c59). The picture below is written by ``make
+loop margin on the extraction is 47.9 degrees at the worst code and
+corner (commit 3c3e3f6). The resistor of node X of each buffer has a
+720 kOhm part toward its capacitor that low-threshold switches bypass from
+code 2 up. The picture below is written by ``make
 plots-layout``.
 
 .. image:: refnet_layout.png
@@ -258,7 +260,7 @@ plots-layout``.
 
 Every row that is not met is listed in ``signoff/pending`` with its best
 figure and its cause, and the continuous integration prints the list. The
-open rows are the DC code error at tt and at ff_hot, the settling error at
-ff_hot (not measured there), DNL and missing codes of the model, and the
-logic bench's case of rails that settle at no code. The mismatch and
-crossing runs outside CI were only partly run (design notes, section 7).
+open rows are DNL and missing codes of the model at tt and ff_hot, and the
+model's agreement with transistors at ff_hot. The mismatch and crossing
+runs outside CI were only partly run, on an earlier circuit (design notes,
+section 7).

@@ -424,7 +424,11 @@ the step 3.5 clocks before sampling, the network as drawn left the fourth
 decision within 0.06 LSB of its steady value at every step of the search
 (8 to 4, 4 to 2, 2 to 1, 4 to 6, 6 to 5 and 15 to 8) at tt and ff_hot. A
 normal calibration conversion of ``sar_ctrl`` now samples two clocks later
-within its 16 clocks, which adds no cycle.
+within its 16 clocks, which adds no cycle. In the CI run at commit 3c3e3f6
+the calibration picked code 2 at ff_hot, and the step from code 15 to the
+calibrated code, which the search never takes, still moved the third
+decision by 0.47 LSB at tt, 1.9 LSB at ss_cold and 5.9 LSB at ff_hot
+(``trim_step_lsb`` of ``adc``).
 
 7. Runs outside CI
 ==================
@@ -551,8 +555,11 @@ scratch transition decks on the extracted network:
 
 The corners want different node X resistance at code 2, because the loop
 is slower at ff_hot (85 C) than at tt and ss_cold for the same code, while
-a resistance that suits every corner at code 1 exists. The rows ``dnl`` and
-``missing_codes`` stay open with their figures from the CI run.
+a resistance that suits every corner at code 1 exists. In the CI run at
+commit 3c3e3f6 ``model_dnl`` gave 0.37 to 1.21 LSB at tt with one missing
+code in one sample, 0.36 to 0.88 LSB at ss_cold with none, and 1.04 to
+1.79 LSB at ff_hot with up to 5 missing codes. The rows ``dnl`` and
+``missing_codes`` stay open.
 
 8.5 Calibration flag with rails that settle at no code
 ------------------------------------------------------
@@ -615,6 +622,9 @@ sampling decks beside it, and ``model_settle`` splits its transistor sweep
 in three. On the circuit of commit 8134e14, run by ``signoff sim`` at tt
 with other runs on the machine, ``adc`` fell from 1185 s to 896 s, the
 parameter step from 86 s to about 40 s and ``model_settle`` from 1058 s
-(in the CI run) to 217 s, with every printed figure unchanged.
+(in the CI run) to 217 s, with every printed figure unchanged. The
+pooled decks also run at a lower priority than the convert deck of
+``adc``, which would otherwise be left to finish alone at the end of the
+spec phase. The clean-clone CI run at commit 3c3e3f6 took 44 minutes.
 ``.option klu`` saved only 10 to 15 percent in the parameter decks and
 moved the comparator offsets by up to 0.4 uV, so it was not adopted.

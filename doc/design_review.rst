@@ -178,10 +178,13 @@ still open.
      - The code scales the net class-A current alone, in steps of seven Ia
        units (about 4 uA at ``tt``), with a base that leaves about 0.3 uA
        of net current at code 0.
-     - ``adc`` at every corner prints ``cal_code`` and ``lowest_code``. The
-       logic still passes code 0 at ``tt`` and ``ss_cold`` and picks code 1
-       there (see section 5, F7), and picks code 6 at ``ff_hot`` for the
-       reason given under C4. Open.
+     - ``adc`` at every corner prints ``cal_code`` and ``lowest_code``. In
+       the CI run at commit 3c3e3f6 the logic picks code 1 at ``tt`` and
+       ``ss_cold``, where it still passes code 0 (see section 5, F7), and
+       code 2 at ``ff_hot``, where it fails code 0. The sweep's lowest
+       passing code is 1 at every corner. Code 0 passing at ``tt`` stays
+       open, because a higher base would take the calibrated code past the
+       power limit.
    * - C2
      - The second decision saw more error than the third and was not
        measured.
@@ -189,12 +192,13 @@ still open.
      - The transition deck records the signed error at the second, third
        and fourth decisions on both paths.
      - ``adc`` prints ``first_settle_lsb`` and the signed table, and
-       converts points on both sides of codes 256 and 768. At ``tt`` the
-       second decision keeps 1.9 LSB at the calibrated code and the point
-       above code 256 converts to 255, so ``convert_tt`` is missed and
-       listed. ``model_dnl`` carries the error of every decision into its
-       codes and loses codes 192, 256, 767 and 831 at ``tt``, so rows
-       ``dnl`` and ``missing_codes`` are listed too. Open.
+       converts points on both sides of codes 256 and 768. A resistor
+       switched into node X at codes 0 and 1 lowered the second decision at
+       the calibrated code at ``tt`` from 1.9 to 1.09 LSB, and every edge
+       point now lands on its side (``convert_tt`` 0.542 LSB). ``model_dnl``
+       carries the error of every decision into its codes and still loses
+       up to 1 code at ``tt`` and 5 at ``ff_hot`` in its mismatch samples,
+       so rows ``dnl`` and ``missing_codes`` stay listed. Open.
    * - C3
      - The error turned negative from code 2 (overshoot), so pass and fail
        were not monotonic in code.
@@ -209,13 +213,16 @@ still open.
      - serious
      - Each buffer has its own short Ia bias line, and the banks are
        switched at their drains, so no gate charge moves on a code change.
-     - ``adc`` prints ``trim_step_lsb`` from a code change 1.5 clocks
-       before sampling, from above and from below. On the extracted network
-       it is 19.5 LSB at ``tt``, 12.0 at ``ss_cold`` and 1.1 at ``ff_hot``
-       against the 0.1 LSB aim, so the fix is not complete: node X must move
-       to the shunt's new gate voltage and the capacitor at X holds it. At
-       ``ff_hot`` the calibration then fails codes 1 to 5 and picks code 6.
-       Open.
+     - A normal calibration conversion now samples 3.5 clocks after the
+       trim change instead of 1.5, within its 16 clocks. ``adc`` prints
+       ``trim_step_lsb`` from a code change 3.5 clocks before sampling, from
+       code 15 and from code 0. In the CI run at commit 3c3e3f6 it is 0.47
+       LSB at ``tt``, 1.9 at ``ss_cold`` and 5.9 at ``ff_hot`` against the
+       0.1 LSB aim, all from the step down from code 15, which the search
+       never takes to a low code. The steps that the search does take keep
+       the fourth decision within 0.06 LSB of steady (design notes 6.10),
+       and the calibration picks code 2 at ``ff_hot``. The step from code
+       15 stays open.
    * - C5
      - Power was met only because the calibration was stuck, and the bias
        gave the least current at ``ss_cold``.

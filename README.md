@@ -23,34 +23,32 @@ so reference power is spent only where the corner needs it.
 
 ## 2. Results
 
-The figures below come from `.ci/run` on a clean clone at commit 36d4c59
-(59 minutes on 8 cores; `signoff run signoff/tsar.toml`, verdict SIGNOFF
+The figures below come from `.ci/run` on a clean clone at commit 3c3e3f6
+(44 minutes on 8 cores; `signoff run signoff/tsar.toml`, verdict SIGNOFF
 OPEN, and `signoff run signoff/refnet.toml`, verdict SIGNOFF PASS). Transistor
 figures use the extraction of the drawn `refnet` (extracted) with the other
 blocks as schematics. Model figures come from `tsar_model` with parameters
-measured at the same corner. At ff_hot the converter bench stops on its own
-calibration check, so its figures there are not counted. Every open row is
-listed in `signoff/pending`, and the datasheet (doc/datasheet.rst) gives
-the rest.
+measured at the same corner. Every open row is listed in `signoff/pending`,
+and the datasheet (doc/datasheet.rst) gives the rest.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| DC code error (LSB), extracted | at most 2 | 2.098 | 0.430 | not counted | open |
-| Critical-transition settling (LSB), extracted | at most 0.5 | 0.268 | 0.237 | not counted | open at ff_hot |
+| DC code error (LSB), extracted | at most 2 | 0.542 | 0.438 | 0.329 | met |
+| Critical-transition settling (LSB), extracted | at most 0.5 | 0.280 | 0.230 | 0.100 | met |
 | Lowest passing code, transistor sweep, extracted | at most 12 at ss_cold | 1 | 1 | 1 | met |
 | Analog power after calibration (uW), extracted | at most 40 at tt | 34.39 | | | met |
-| Buffer loop phase margin (deg), extracted | at least 45 | 48.9 | 47.5 | 46.2 | met |
-| refnet_pm, refnet configuration (deg), extracted | at least 45 | | | 46.2 worst | met |
-| Start-up span error at 50 us (LSB), extracted | at most 0.5 | 6.9e-8 | 1.6e-6 | 4.8e-9 | met |
+| Buffer loop phase margin, worst code (deg), extracted | at least 45 | 49.7 | 47.9 | 52.6 | met |
+| refnet_pm, refnet configuration (deg), extracted | at least 45 | | 47.9 worst | | met |
+| Start-up span error at 50 us (LSB), extracted | at most 0.5 | 1.9e-8 | 1.5e-6 | 1.8e-9 | met |
 | Comparator noise, estimate from .noise (mV rms), schematic | at most 0.5 | 0.230 | 0.166 | 0.302 | met |
-| Model against transistors (LSB), model | at most 0.25 | 0.149 | 0.128 | 0.201 | met |
-| Calibration cycles and flag, model | at most 256, 0 | 244, 0 | 244, 0 | 244, 0 | met |
-| DNL, 5 samples (LSB), model | at most 0.9 | 0.48 to 2.37 | 0.67 to 0.98 | 0.77 to 2.59 | open |
-| Missing codes, 5 samples, model | 0 | 0 to 12 | 0 | 0 to 11 | open |
-| SNDR, 5 samples (dB), model | at least 55 | 57.9 to 59.7 | 60.0 to 60.4 | 57.5 to 58.3 | met |
-| Logic bench failures | 0 | 2 | | | open |
+| Model against transistors (LSB), model | at most 0.25 | 0.143 | 0.131 | 0.367 | open at ff_hot |
+| Calibration cycles and flag, model | at most 256, 0 | 254, 0 | 254, 0 | 254, 0 | met |
+| DNL, 5 samples (LSB), model | at most 0.9 | 0.37 to 1.21 | 0.36 to 0.88 | 1.04 to 1.79 | open |
+| Missing codes, 5 samples, model | 0 | 0 to 1 | 0 | 0 to 5 | open |
+| SNDR, 5 samples (dB), model | at least 55 | 58.9 to 59.7 | 59.9 to 60.4 | 57.9 to 58.6 | met |
+| Logic bench failures | 0 | 0 | | | met |
 | Reset test, unknown outputs | 0 | 0 | | | met |
-| Setup and hold slack (ns), routed | at least 0 | 4.44, 0.10 | | | met |
+| Setup and hold slack (ns), routed | at least 0 | 4.43, 0.16 | | | met |
 | Detailed-route violations, routed | 0 | 0 | | | met |
 
 ## 3. Use

@@ -3,6 +3,7 @@
 #------------------------------------------------------------------------------
 package provide modelparams 1.0
 source [file join [file dirname [info script]] adcmeas.tcl]
+source [file join [file dirname [info script]] transition.tcl]
 
 namespace eval ::modelparams {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -699,18 +700,11 @@ proc ::modelparams::rail_parts {count parts} {
             || $parts < 1 || $count < $parts} {
         error "modelparams: cannot split $count codes into $parts parts"
     }
-    set result {}
-    set code 0
-    for {set part 0} {$part < $parts} {incr part} {
-        set size [expr {($count - $code + $parts - $part - 1)/($parts - $part)}]
-        set codes {}
-        for {set index 0} {$index < $size} {incr index} {
-            lappend codes $code
-            incr code
-        }
-        lappend result $codes
+    set codes {}
+    for {set code 0} {$code < $count} {incr code} {
+        lappend codes $code
     }
-    return $result
+    return [::transition::parts $codes $parts]
 }
 
 proc ::modelparams::measure {folder} {

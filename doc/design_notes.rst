@@ -579,6 +579,13 @@ after 214 clocks with code 15 and the flag raised. Trials take 10 clocks,
 and ``model_cal`` reports 254 cycles at tt, ss_cold and ff_hot (244
 before).
 
+The ten extra clocks moved every sampling instant of the converter bench
+by 1.25 us, and ``adc`` stopped with no conversion sampled inside an input
+window, first in the seven DC windows and then, with the windows eight
+clocks later, in the windows of the edge points, which follow an eight-clock
+pause. The windows now start 268 clocks after reset release, which puts the
+instant 0.32 us into each DC window and 1.32 us into each edge window.
+
 8.6 Runs without a seed
 -----------------------
 

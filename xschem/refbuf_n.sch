@@ -131,11 +131,11 @@ C {devices/lab_pin.sym} 1840 630 0 1 {name=l72 sig_type=std_logic lab=d0}
 C {devices/lab_pin.sym} 1800 600 0 0 {name=l73 sig_type=std_logic lab=trim0}
 C {devices/lab_pin.sym} 1840 600 0 1 {name=l74 sig_type=std_logic lab=vssa}
 T {low codes: node X resistor} -20 1140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1200 0 0 {name=RXL W=0.35 L=390 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 1200 0 0 {name=RXL W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1170 0 1 {name=l75 sig_type=std_logic lab=xm}
 C {devices/lab_pin.sym} 0 1230 0 1 {name=l76 sig_type=std_logic lab=xr}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l77 sig_type=std_logic lab=vssa}
-T {about 360 kOhm more at codes 0 and 1, where the shunt current is lowest. At 720 kOhm the loop rang at code 1 and the second decision read 0.63 LSB at ss_cold, extracted.} -20 1245 0 0 0.2 0.2 {}
+T {about 185 kOhm more at codes 0 and 1, where the shunt current is lowest. At 720 kOhm code 1 rang into the second decision (0.63 LSB at ss_cold, extracted) with 43 degrees of margin.} -20 1245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 1200 0 0 {name=MXS1 L=0.35 W=4.0 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 280 1170 0 1 {name=l78 sig_type=std_logic lab=xr}
 C {devices/lab_pin.sym} 280 1230 0 1 {name=l79 sig_type=std_logic lab=xm}

@@ -22,46 +22,36 @@ module sar_ctrl (
     // Modes
     //--------------------------------------------------------------------------
     // BOOT    one clock after reset release, starts the first tracking
-    // PLACE   10-clock trials that stop after the fourth decision (data[6])
-    // NORMAL  calibration conversion at normal bit time, 16 clocks, sampled
-    //         two clocks late
-    // SLOW    calibration conversion at double bit time, 24 clocks
+    // PLACE   11-clock trials that stop after the fourth decision (data[6])
+    // NORMAL  calibration conversion with the strobes of RUN, 16 clocks
+    // SLOW    calibration conversion with two clocks a decision, 23 clocks
     // RUN     conversion of the external input, 16 clocks
     typedef enum logic [2:0] {BOOT, PLACE, NORMAL, SLOW, RUN} mode_t;
 
     // Placement trials cover internal inputs of 56 to 71.5 LSB in half-LSB
     // steps (112 to 143 half steps), so the fourth decision's threshold is
     // found for a comparator offset from -8 to +7.5 LSB.
-    //
-    // The fourth decision of a trial waits until count 8, two clocks later
-    // than in a conversion, so that the threshold is found on recovered
-    // rails at code 15. A threshold found on rails that are still moving
-    // puts the input too far below the settled threshold for a normal
-    // conversion to decide wrong, and every code then passes.
-    localparam logic [4:0] PLACE_FOURTH = 5'd8;
-
-    // A normal conversion follows a trim change and samples two clocks
-    // later than a conversion of the external input. The bias lines and
-    // node X of the buffers need about 0.4 us to settle after a change,
-    // and a conversion 1.5 clocks after it failed codes that pass when
-    // settled. The two clocks come out of the three idle clocks at the end.
-    localparam logic [4:0] NORMAL_DELAY = 5'd2;
     localparam logic [7:0] PLACE_BASE   = 8'd112;
     localparam logic [4:0] PLACE_TOP    = 5'd31;
     localparam logic [7:0] PLACE_MARGIN = 8'd4;
     localparam logic [4:0] CODE_NONE    = 5'd16;
+    localparam logic [3:0] NO_DECISION  = 4'd15;
+
+    // The placed input lies 1.5 to 2 LSB below the edge of codes 575 and
+    // 576, so settled rails convert it to 573 or 574. Rails that slew read
+    // its fourth decision as 1 in both conversions, which then agree on 576
+    // or more, so the slow code must also lie near this code.
+    localparam logic [9:0] SETTLED_CODE = 10'd574;
 
     mode_t       mode;
     mode_t       next_mode;
     logic [4:0]  count;
-    logic [4:0]  last_count;
     logic [4:0]  place_lo, place_hi;
     logic [4:0]  search_lo, search_hi;
     logic [9:0]  code_normal;
     logic [9:0]  result;
     logic        clk_en;
     logic        calibrating;
-    logic [4:0]  sample_count;
 
     //--------------------------------------------------------------------------
     // Reset synchronizer
@@ -77,50 +67,69 @@ module sar_ctrl (
     assign reset_n = reset_sync[1];
 
     //--------------------------------------------------------------------------
+    // Strobe schedule
+    //--------------------------------------------------------------------------
+    // Result bit decided in each count, NO_DECISION when the comparator
+    // rests. RUN and NORMAL give two clocks to the first two switchings and
+    // one to the rest. SLOW gives two clocks to every switching, and a
+    // placement trial is the start of a slow conversion up to data[6].
+    //
+    //   count   3  5  7  8  9 10 11 12 13 14 15 17 19 21
+    //   RUN     9  8  7  6  5  4  3  2  1  0
+    //   NORMAL  9  8  7  6  5  4  3  2  1  0
+    //   SLOW    9  8  7     6     5     4     3  2  1  0
+    //   PLACE   9  8  7     6
+    function automatic logic [3:0] decision(input mode_t m, input logic [4:0] c);
+        decision = NO_DECISION;
+        case (m)
+            RUN, NORMAL:
+                if (c == 5'd3)                     decision = 4'd9;
+                else if (c == 5'd5)                decision = 4'd8;
+                else if (c >= 5'd7 && c <= 5'd14)  decision = 4'(5'd14 - c);
+            SLOW, PLACE:
+                if (c >= 5'd3 && c <= 5'd21 && (c & 5'd1) != 5'd0)
+                                                   decision = 4'((5'd21 - c) >> 1);
+            default: ;
+        endcase
+        if (m == PLACE && decision < 4'd6) decision = NO_DECISION;
+    endfunction
+
+    //--------------------------------------------------------------------------
     // Sequence decode
     //--------------------------------------------------------------------------
     logic       strobe, strobe_next;
+    logic       final_decision, closing;
+    logic       msb_next, msb_after_next;
     logic [3:0] bit_index;
     logic [3:0] last_bit;
     logic [5:0] place_sum;
     logic [4:0] place_mid;
+    logic [4:0] place_next_lo, place_next_hi;
     logic [5:0] search_sum;
     logic [4:0] search_mid;
+    logic [4:0] search_next_lo, search_next_hi;
+    logic [5:0] search_next_sum;
     logic [7:0] cal_input;
     logic       codes_agree;
+    logic       slow_settled;
+    logic       code_passes;
 
     assign place_sum  = {1'b0, place_lo} + {1'b0, place_hi};
     assign place_mid  = place_sum[5:1];
     assign search_sum = {1'b0, search_lo} + {1'b0, search_hi};
     assign search_mid = search_sum[5:1];
 
-    function automatic logic is_strobe(input mode_t m, input logic [4:0] c);
-        case (m)
-            PLACE:       is_strobe = ((c >= 5'd3) && (c <= 5'd5)) || (c == PLACE_FOURTH);
-            NORMAL:      is_strobe = (c >= 5'd3 + NORMAL_DELAY) && (c <= 5'd12 + NORMAL_DELAY);
-            RUN:         is_strobe = (c >= 5'd3) && (c <= 5'd12);
-            SLOW:        is_strobe = (c >= 5'd4) && (c <= 5'd22) && ((c & 5'd1) == 5'd0);
-            default:     is_strobe = 1'b0;
-        endcase
-    endfunction
-
     always_comb begin
-        case (mode)
-            BOOT:    last_count = 5'd0;
-            PLACE:   last_count = PLACE_FOURTH + 5'd1;
-            SLOW:    last_count = 5'd23;
-            default: last_count = 5'd15;
-        endcase
+        bit_index      = decision(mode, count);
+        last_bit       = (mode == PLACE) ? 4'd6 : 4'd0;
+        strobe         = (bit_index != NO_DECISION);
+        strobe_next    = (decision(mode, count + 5'd1) != NO_DECISION);
+        msb_next       = (decision(mode, count + 5'd1) == 4'd9);
+        msb_after_next = (decision(mode, count + 5'd2) == 4'd9);
 
-        strobe      = is_strobe(mode, count);
-        strobe_next = is_strobe(mode, count + 5'd1);
-
-        // decision index k: data[k] is decided in this clock
-        if (mode == SLOW)                                bit_index = 4'((5'd22 - count) >> 1);
-        else if (mode == PLACE && count == PLACE_FOURTH) bit_index = 4'd6;
-        else if (mode == NORMAL)                         bit_index = 4'(5'd12 + NORMAL_DELAY - count);
-        else                                             bit_index = 4'(5'd12 - count);
-        last_bit = (mode == PLACE) ? 4'd6 : 4'd0;
+        // A conversion ends one count after its last decision.
+        final_decision = strobe && (bit_index == last_bit);
+        closing        = (mode == BOOT) || (decision(mode, count - 5'd1) == last_bit);
 
         case (mode)
             BOOT:    next_mode = PLACE;
@@ -133,16 +142,27 @@ module sar_ctrl (
         endcase
 
         calibrating = (mode == PLACE) || (mode == NORMAL) || (mode == SLOW);
-        sample_count = (mode == NORMAL) ? 5'd1 + NORMAL_DELAY : 5'd1;
 
         // Internal input in half LSB. Once the threshold is found the input
         // sits PLACE_MARGIN half steps (1.5 to 2 LSB) below it.
         if (place_lo == place_hi) cal_input = PLACE_BASE + {3'b0, place_lo} - PLACE_MARGIN;
         else                      cal_input = PLACE_BASE + {3'b0, place_mid};
 
-        codes_agree = (result >= code_normal) ? (result - code_normal <= 10'd1)
-                                              : (code_normal - result <= 10'd1);
+        // pass rule of a search step
+        codes_agree  = (result >= code_normal) ? (result - code_normal <= 10'd1)
+                                               : (code_normal - result <= 10'd1);
+        slow_settled = (result >= SETTLED_CODE) ? (result - SETTLED_CODE <= 10'd1)
+                                                : (SETTLED_CODE - result <= 10'd1);
+        code_passes  = codes_agree && slow_settled;
+
     end
+
+    // bounds after the present trial or step
+    assign place_next_lo   = result[6]   ? place_lo   : place_mid + 5'd1;
+    assign place_next_hi   = result[6]   ? place_mid  : place_hi;
+    assign search_next_lo  = code_passes ? search_lo  : search_mid + 5'd1;
+    assign search_next_hi  = code_passes ? search_mid : search_hi;
+    assign search_next_sum = {1'b0, search_next_lo} + {1'b0, search_next_hi};
 
     //--------------------------------------------------------------------------
     // Sequencer, rising edge
@@ -165,10 +185,9 @@ module sar_ctrl (
             valid <= 1'b0;
 
             // next conversion
-            if (count == last_count) begin
+            if (closing) begin
                 count <= 5'd0;
                 mode  <= next_mode;
-                if (next_mode == NORMAL) trim <= search_mid[3:0];
                 if (mode == SLOW && next_mode == RUN) begin
                     cal_done <= 1'b1;
                     cal_flag <= (search_lo == CODE_NONE);
@@ -178,23 +197,28 @@ module sar_ctrl (
                 count <= count + 5'd1;
             end
 
-            // threshold search of the fourth decision
-            if (mode == PLACE && count == PLACE_FOURTH) begin
-                if (result[6]) place_hi <= place_mid;
-                else           place_lo <= place_mid + 5'd1;
-            end
-
-            // lowest passing code
-            if (mode == NORMAL && count == 5'd12 + NORMAL_DELAY) code_normal <= result;
-            if (mode == SLOW && count == 5'd22) begin
-                if (codes_agree) search_hi <= search_mid;
-                else             search_lo <= search_mid + 5'd1;
-            end
-
-            // conversion result
-            if (mode == RUN && count == 5'd12) begin
-                data  <= result;
-                valid <= 1'b1;
+            // The next search code is set as soon as the last decision of a
+            // trial or step is known, which gives the bias lines and node X
+            // 4.5 clocks before the next normal conversion switches its MSB.
+            if (final_decision) begin
+                case (mode)
+                    PLACE: begin
+                        place_lo <= place_next_lo;
+                        place_hi <= place_next_hi;
+                        if (place_next_lo == place_next_hi) trim <= search_mid[3:0];
+                    end
+                    NORMAL: code_normal <= result;
+                    SLOW: begin
+                        search_lo <= search_next_lo;
+                        search_hi <= search_next_hi;
+                        if (search_next_lo != search_next_hi) trim <= search_next_sum[4:1];
+                    end
+                    RUN: begin
+                        data  <= result;
+                        valid <= 1'b1;
+                    end
+                    default: ;
+                endcase
             end
         end
     end
@@ -234,21 +258,21 @@ module sar_ctrl (
             end
 
             // tracking of the next conversion
-            if (count == last_count) begin
+            if (closing) begin
                 smp     <= (next_mode == RUN);
                 smp_cal <= (next_mode != RUN);
                 if (next_mode != RUN) swn[6:0] <= cal_input[7:1];
             end
 
-            // A calibration conversion samples a clock before its strobes
-            // begin, so that the held units can return to vcm half a clock
-            // before the first strobe.
-            if (calibrating && count == sample_count) smp_cal <= 1'b0;
-            if (calibrating && count == sample_count + 5'd1) begin
+            // A calibration conversion samples a clock before its first
+            // strobe, so that the held units can return to vcm half a clock
+            // before it.
+            if (calibrating && msb_after_next) smp_cal <= 1'b0;
+            if (calibrating && msb_next) begin
                 swn[6:0] <= 7'd0;
                 swh      <= cal_input[0];
             end
-            if (mode == RUN && count == 5'd2) smp <= 1'b0;
+            if (mode == RUN && msb_next) smp <= 1'b0;
         end
     end
 

@@ -50,7 +50,7 @@ foreach source {rtl/sar_ctrl.sv rtl/tsar_model.sv tests/logic_tb.sv} {
     }
     lappend sources $path
 }
-foreach name {clean typical slow fast stuck} {
+foreach name {clean typical slow fast stuck slewing lagging lagging_long} {
     if {![file readable [file join $cases model_$name.params]]} {
         fail "missing [file join $cases model_$name.params]"
     }

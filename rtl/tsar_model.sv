@@ -401,23 +401,23 @@ module tsar_model (
     endtask
 
     task automatic advance();
-        real span;
+        real span, slew_p, slew_n;
         span = now() - last_time;
+        slew_p = class_a(1'b1, last_time, now());
+        slew_n = class_a(1'b0, last_time, now());
         last_time = now();
         if (span <= 0.0) return;
         if (lout_p[code] > 0.0)
-            second_order(err_p, cur_p, rout_p[code], lout_p[code], cdec_p, islew_p[code], span);
+            second_order(err_p, cur_p, rout_p[code], lout_p[code], cdec_p, slew_p, span);
         else begin
-            err_p = first_order(err_p, rout_p[code], cdec_p, islew_p[code], span);
-            cur_p = (err_p > islew_p[code] * rout_p[code]) ? islew_p[code]
-                                                              : err_p / rout_p[code];
+            err_p = first_order(err_p, rout_p[code], cdec_p, slew_p, span);
+            cur_p = (err_p > slew_p * rout_p[code]) ? slew_p : err_p / rout_p[code];
         end
         if (lout_n[code] > 0.0)
-            second_order(err_n, cur_n, rout_n[code], lout_n[code], cdec_n, islew_n[code], span);
+            second_order(err_n, cur_n, rout_n[code], lout_n[code], cdec_n, slew_n, span);
         else begin
-            err_n = first_order(err_n, rout_n[code], cdec_n, islew_n[code], span);
-            cur_n = (err_n > islew_n[code] * rout_n[code]) ? islew_n[code]
-                                                              : err_n / rout_n[code];
+            err_n = first_order(err_n, rout_n[code], cdec_n, slew_n, span);
+            cur_n = (err_n > slew_n * rout_n[code]) ? slew_n : err_n / rout_n[code];
         end
     endtask
 
@@ -444,6 +444,7 @@ module tsar_model (
 
         code = (^trim === 1'bx) ? CODES - 1 : int'(trim);
         vcm_rail = vcm_code[code];
+        read_lag(path);
         for (int i = 0; i < UNITS; i++) begin
             level_p[i] = level_of(1'b1, i);
             level_n[i] = level_of(1'b0, i);
@@ -478,6 +479,75 @@ module tsar_model (
         advance();
         code = (^trim === 1'bx) ? CODES - 1 : int'(trim);
         vcm_rail = vcm_code[code];
+    end
+
+    //--------------------------------------------------------------------------
+    // Bias lag
+    //--------------------------------------------------------------------------
+    // With the optional key trim_lag (s) the class-A current of each rail
+    // follows a trim change with that time constant. Without the key it
+    // follows the code at once, as it always did.
+    real lag_tau    = 0.0;
+    real lag_start  = 0.0;
+    real lag_from_p = 0.0;
+    real lag_from_n = 0.0;
+    int  lag_code   = CODES - 1;
+
+    task automatic read_lag(input string path);
+        int    file, count;
+        string line, name;
+        real   number;
+        lag_tau = 0.0;
+        file = $fopen(path, "r");
+        if (file == 0) $fatal(1, "tsar_model: cannot open parameter file %s", path);
+        while ($fgets(line, file)) begin
+            name  = "";
+            count = $sscanf(line, "%s %f", name, number);
+            if (name == "trim_lag") begin
+                if (count != 2 || number < 0.0)
+                    $fatal(1, "tsar_model: trim_lag in %s must be a number of at least 0", path);
+                lag_tau = number;
+            end
+        end
+        $fclose(file);
+        lag_code   = code;
+        lag_from_p = islew_p[code];
+        lag_from_n = islew_n[code];
+        lag_start  = now();
+    endtask
+
+    // current of one rail at time t (s)
+    function automatic real lagged(input bit positive, input real t);
+        real target, from;
+        target = positive ? islew_p[lag_code] : islew_n[lag_code];
+        from   = positive ? lag_from_p : lag_from_n;
+        if (t <= lag_start) return from;
+        return target + (from - target) * $exp(-(t - lag_start) / lag_tau);
+    endfunction
+
+    // mean current of one rail from t0 to t1, for advance()
+    function automatic real class_a(input bit positive, input real t0, input real t1);
+        real target, from, a, b, held;
+        if (lag_tau <= 0.0) return positive ? islew_p[code] : islew_n[code];
+        if (t1 <= t0) return lagged(positive, t1);
+        target = positive ? islew_p[lag_code] : islew_n[lag_code];
+        from   = positive ? lag_from_p : lag_from_n;
+        held   = (t0 < lag_start) ? ((t1 < lag_start ? t1 : lag_start) - t0) * from : 0.0;
+        if (t1 <= lag_start) return from;
+        a = (t0 > lag_start) ? t0 - lag_start : 0.0;
+        b = t1 - lag_start;
+        return (held + target * (b - a)
+                + (from - target) * lag_tau * ($exp(-a / lag_tau) - $exp(-b / lag_tau))) / (t1 - t0);
+    endfunction
+
+    // The #0 lets the trim block above advance the rails on the current
+    // before the change first.
+    always @(trim) if (loaded && lag_tau > 0.0) begin
+        #0;
+        lag_from_p = lagged(1'b1, now());
+        lag_from_n = lagged(1'b0, now());
+        lag_code   = code;
+        lag_start  = now();
     end
 
     //--------------------------------------------------------------------------

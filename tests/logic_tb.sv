@@ -71,22 +71,28 @@ module logic_tb;
         #0.9 probe_clkc = 1'b0;
     endtask
 
-    // path 10 switches swn8, swp7, swp6 and path 01 the reverse
+    // Path 10 switches swn8, swp7, swp6 and path 01 the reverse, with the
+    // strobes of decisions 1 to 4 of a conversion and each switching at the
+    // falling edge after its strobe.
+    real strobe_clocks[4] = '{0.0, 2.0, 4.0, 5.0};
+
     task automatic transition_error(input int code, input bit path_10, output real error);
-        real diff, settled, lsb;
+        real diff, settled, lsb, first;
         probe_trim = 4'(code);
         probe_swp  = 9'd0;
         probe_swn  = 9'd0;
         probe_cal  = 1'b1;
         #(HOLD);
         probe_cal = 1'b0;
-        for (int k = 0; k < 3; k++) begin
-            #(HALF_PERIOD - 1.0) probe_strobe(diff);
-            #(HALF_PERIOD);
-            if (path_10 == (k == 0)) probe_swn[8 - k] = 1'b1;
-            else                     probe_swp[8 - k] = 1'b1;
+        first = $realtime + 3.0 * HALF_PERIOD;
+        for (int k = 0; k < 4; k++) begin
+            #(first + 2.0 * HALF_PERIOD * strobe_clocks[k] - $realtime) probe_strobe(diff);
+            if (k < 3) begin
+                #(first + 2.0 * HALF_PERIOD * strobe_clocks[k] + HALF_PERIOD - $realtime);
+                if (path_10 == (k == 0)) probe_swn[8 - k] = 1'b1;
+                else                     probe_swp[8 - k] = 1'b1;
+            end
         end
-        #(HALF_PERIOD - 1.0) probe_strobe(diff);
         #(HOLD) probe_strobe(settled);
         lsb   = 2.0 * (probe.vrefp_code[code] - probe.vrefn_code[code]) / 1024.0;
         error = (diff - settled) / lsb;
@@ -114,12 +120,12 @@ module logic_tb;
     bit trace = 1'b0;
 
     always @(posedge clk) if (trace && dut.reset_n) begin
-        if (dut.mode == dut.PLACE && dut.count == dut.last_count && dut.place_lo == dut.place_hi)
+        if (dut.mode == dut.PLACE && dut.closing && dut.place_lo == dut.place_hi)
             $display("  placement: threshold %.1f LSB, internal input %.1f LSB",
                      (dut.PLACE_BASE + dut.place_lo) / 2.0, dut.cal_input / 2.0);
-        if (dut.mode == dut.SLOW && dut.count == 5'd22)
+        if (dut.mode == dut.SLOW && dut.final_decision)
             $display("  search code %2d: normal %4d, slow %4d, %s",
-                     dut.trim, dut.code_normal, dut.result, dut.codes_agree ? "pass" : "fail");
+                     dut.trim, dut.code_normal, dut.result, dut.code_passes ? "pass" : "fail");
     end
 
     //--------------------------------------------------------------------------
@@ -174,7 +180,9 @@ module logic_tb;
         #1;
     endtask
 
-    task automatic calibration_case(input string name);
+    // With exact clear, any code at or above the expected one is accepted,
+    // so only a false pass fails.
+    task automatic calibration_case(input string name, input bit exact = 1'b1);
         int cycles, lowest, expected;
         bit expected_flag;
         use_set(name);
@@ -191,7 +199,8 @@ module logic_tb;
                  lowest, cycles, trim, cal_flag);
         check({"calibration ", name, ": done within 256 clocks"}, cal_done === 1'b1 && cycles <= CAL_BUDGET);
         check({"calibration ", name, ": flag"}, cal_flag === expected_flag);
-        check({"calibration ", name, ": chosen code"}, trim === 4'(expected));
+        if (exact) check({"calibration ", name, ": chosen code"}, trim === 4'(expected));
+        else       check({"calibration ", name, ": no false pass"}, trim >= 4'(expected));
     endtask
 
     // convert one input on the second conversion after it is applied
@@ -229,6 +238,22 @@ module logic_tb;
         calibration_case("slow");
         calibration_case("fast");
         calibration_case("stuck");
+
+        // Rails that slew at every code. Below code 15 both conversions read
+        // the fourth decision wrong and agree, so only the slow code's
+        // distance from the settled code fails them, and the flag must rise.
+        calibration_case("slewing");
+
+        // Typical rails whose class-A current follows each trim change with
+        // a lag of 1 us and of 2 us, longer than the 4.5 clocks before the
+        // next normal conversion switches its MSB. A code reached from a
+        // higher one then converts on more current than its own. The right
+        // outcome is no false pass: the chosen code is at least the lowest
+        // settling code of the steady rails plus one, with the flag clear. A
+        // higher code is accepted, because a code reached from below converts
+        // on less current and may fail although it settles when steady.
+        calibration_case("lagging", 1'b0);
+        calibration_case("lagging_long", 1'b0);
 
         // reset during calibration
         use_set("typical");

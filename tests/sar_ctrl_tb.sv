@@ -112,6 +112,102 @@ module sar_ctrl_tb;
     end
 
     //--------------------------------------------------------------------------
+    // Strobe schedule
+    //--------------------------------------------------------------------------
+    // The counts of every conversion that runs to its end are read from the
+    // sequencer a nanosecond after each rising edge and compared with the
+    // schedule of its mode.
+    string  strobe_list   = "";
+    integer clocks_in     = 0;
+    integer mode_now      = -1;
+    integer conversions_checked = 0;
+    integer schedule_errors     = 0;
+
+    function automatic string expected_strobes(input integer mode);
+        case (mode)
+            1:       return " 3 5 7 9";
+            2, 4:    return " 3 5 7 8 9 10 11 12 13 14";
+            3:       return " 3 5 7 9 11 13 15 17 19 21";
+            default: return "";
+        endcase
+    endfunction
+
+    function automatic integer expected_clocks(input integer mode);
+        case (mode)
+            1:       return 11;
+            2, 4:    return 16;
+            3:       return 23;
+            default: return 1;
+        endcase
+    endfunction
+
+    always @(posedge clk) begin
+        #1;
+        if (dut.reset_n !== 1'b1) begin
+            mode_now = -1;
+        end else begin
+            if (dut.count == 5'd0) begin
+                if (mode_now >= 0) begin
+                    conversions_checked++;
+                    if (strobe_list != expected_strobes(mode_now) ||
+                        clocks_in != expected_clocks(mode_now)) begin
+                        schedule_errors++;
+                        $display("mode %0d: strobes at%s in %0d clocks", mode_now, strobe_list, clocks_in);
+                    end
+                end
+                strobe_list = "";
+                clocks_in   = 0;
+                mode_now    = dut.mode;
+            end
+            clocks_in++;
+            if (clkc === 1'b1) strobe_list = {strobe_list, $sformatf(" %0d", dut.count)};
+        end
+    end
+
+    // clkc only inside the high phase of clk
+    always @(negedge clk) begin
+        #1;
+        if (clkc !== 1'b0) schedule_errors++;
+    end
+
+    // sampling and release of the held units
+    always @(negedge smp) if (dut.reset_n === 1'b1)
+        if (dut.mode != dut.RUN || dut.count != 5'd2) schedule_errors++;
+
+    always @(negedge smp_cal) if (dut.reset_n === 1'b1)
+        if (dut.mode == dut.RUN || dut.count != 5'd1) schedule_errors++;
+
+    always @(posedge clkc) if (dut.mode != dut.RUN && dut.count == 5'd3)
+        if (swp !== 9'd0 || swn !== 9'd0) schedule_errors++;
+
+    // data and valid during count 15
+    always @(posedge valid) begin
+        #1;
+        if (dut.mode != dut.RUN || dut.count != 5'd15) schedule_errors++;
+    end
+
+    // Every trim change of the search comes 4.5 clocks before the MSB
+    // switching of the next normal conversion, and the slow conversion runs
+    // at the normal conversion's code.
+    real        trim_changed = 0.0;
+    logic [3:0] trim_normal  = 4'd0;
+    integer     trim_errors  = 0;
+    integer     trim_checked = 0;
+
+    always @(trim) if (dut.reset_n === 1'b1) trim_changed = $realtime;
+
+    always @(negedge clk) if (dut.reset_n === 1'b1 && dut.mode == dut.NORMAL && dut.count == 5'd3) begin
+        trim_checked++;
+        trim_normal = trim;
+        if ($realtime - trim_changed != 562.5) begin
+            trim_errors++;
+            $display("trim changed %.1f ns before the MSB switching", $realtime - trim_changed);
+        end
+    end
+
+    always @(posedge clkc) if (dut.mode == dut.SLOW && trim !== trim_normal) trim_errors++;
+
+    //--------------------------------------------------------------------------
     // Checks
     //--------------------------------------------------------------------------
     integer passed = 0;
@@ -227,6 +323,11 @@ module sar_ctrl_tb;
         calibrate("no code passes", 0.0, 15, 1'b1, 1'b0);
 
         check("bottom plates at vcm when tracking starts", idle_errors == 0);
+        $display("%0d conversions against the strobe schedule, %0d normal conversions against the trim change",
+                 conversions_checked, trim_checked);
+        check("strobe schedule of every mode", conversions_checked > 100 && schedule_errors == 0);
+        check("trim change 4.5 clocks before each normal conversion's MSB switching",
+              trim_checked > 20 && trim_errors == 0);
 
         // $finish_and_return is the Icarus task that sets the exit status
         // without printing after the summary line.

@@ -36,8 +36,9 @@ module logic_reset_tb;
     initial begin
         rst_n = 1'b0;
         repeat (20) @(posedge clk);
+        // through the longest calibration and two conversions
         @(negedge clk) rst_n = 1'b1;
-        repeat (64) @(posedge clk);
+        repeat (300) @(posedge clk);
 
         for (int i = 0; i < 39; i++)
             if (unknown[i]) $display("unknown output bit %0d", i);

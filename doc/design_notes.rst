@@ -635,3 +635,40 @@ pooled decks also run at a lower priority than the convert deck of
 spec phase. The clean-clone CI run at commit 3c3e3f6 took 44 minutes.
 ``.option klu`` saved only 10 to 15 percent in the parameter decks and
 moved the comparator offsets by up to 0.4 uV, so it was not adopted.
+
+8.10 Logic bench sets at the new strobe timing
+----------------------------------------------
+
+With two clocks on the second and third decisions, the fourth decision
+follows one clock of extra recovery, and the logic bench's parameter sets
+no longer told codes apart. Run with ``tclsh benches/logic_tb.tcl`` on the
+logic of commit 9445704 and the earlier sets, the fourth decision read 0.58
+to 0.60 LSB at the low-current codes of every set, below the 1.5 LSB
+margin. Every set, the stuck one included, calibrated to code 1, and the
+bench reported no failure although no set had a failing code. The sets
+now use 0.2 uA at the failing codes with 10 pF of decoupling, where both
+calibration conversions read the fourth decision wrong (typical, fast), or
+0.55 uA with 3 pF, where only the normal conversion does (slow, stuck). A
+run of the same bench with the pass rule cut back to the agreement of the
+two codes chose code 1 on the typical set, code 1 on the fast set and
+code 1 with the flag clear on the set that slews at every code, so the
+settled code is what fails those codes.
+
+8.11 Bias lag longer than the search leaves
+-------------------------------------------
+
+``logic_tb`` gives the typical rails a first-order lag of the class-A
+current after each trim change (model key ``trim_lag``). With 1 us the
+calibration chooses code 4, as on steady rails, because the slow
+conversion of a step comes 2 us after the normal one and reads code 2
+wrong (normal 574, slow 576). With 2 us, code 2 passes in both
+conversions on the current left from code 4, and the calibration chooses
+code 3 with code 3 as the steady rails' lowest settling code, a false pass
+(``signoff sim signoff/tsar.toml logic_tb --corner tt`` at commit
+3313e5c, 1 failure). Scratch runs of the same set passed with lags up to
+1.6 us and failed from 1.8 us. The schedule leaves 4.5 clocks between a
+trim change and the next normal conversion's MSB switching and cannot wait
+longer, so the case stays open. On the drawn network a step 4 clocks
+before the first strobe, which the schedule keeps, left the fourth decision
+within 0.06 LSB of its steady value at every step of the search (section
+6.10).

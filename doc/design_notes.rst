@@ -430,6 +430,60 @@ calibrated code, which the search never takes, still moved the third
 decision by 0.47 LSB at tt, 1.9 LSB at ss_cold and 5.9 LSB at ff_hot
 (``trim_step_lsb`` of ``adc``).
 
+6.11 Ring at code 1 with two clocks on the second decision
+---------------------------------------------------------
+
+With the second and third decisions strobed two clocks after their
+switchings, the extracted network of commit 88807a0 read 0.63 and 0.44 LSB
+at the second decision at code 1 at ss_cold (paths 10 and 01), the code
+that corner calibrates to. An MSB-only transient of the same network showed
+why: code 1 rang with a period near 130 ns (-2.0 LSB at 100 ns, +0.6 LSB at
+185 ns), against a smaller and shorter ring on the schematic. At codes 0 and
+1 node X carries 960 kOhm, and its parasitic pole (about 60 fF, the
+resistor's own capacitance included) takes most of the margin.
+
+The low-code resistor (RXL) and the node X capacitor (Cx) were sized
+together, because a smaller resistance lowers the phase lag of the X pole
+but enlarges the slow tail that Cx leaves after a charge, roughly as
+1/(Rx^2 Cx). Each variant was run through scratch transition decks at the
+new timing on its extracted layout, except the row marked est., which
+placed an ideal resistor across the drawn 780 um. The table gives the worst
+second decision at code 1 over both paths in LSB of 2(Vrefp - Vrefn)/1024,
+the margin at code 1 from ``refbuf_loop`` at tt and ss_cold, and the fourth
+decision at code 0 reached from code 1 at tt, as the search reaches it
+(fail at 1.5 LSB).
+
+============================ ======================= ============ ===========
+RXL, Cx (refbuf_p, refbuf_n) Code 1, tt / ss / ff    Margin       Code 0
+                             (LSB)                   (degrees)    from 1
+============================ ======================= ============ ===========
+780 um, 16 / 14 um           not run / 0.63 / -0.26  not run      not run
+390 um, 16 / 14 um (est.)    -0.16 / 0.23 / -0.39    not run      0.96
+390 um, 20 / 18 um           0.20 / 0.35 / -0.28     44.7 / 42.9  1.08 (est.)
+200 um, 24 / 21 um           -0.19 / 0.11 / -0.26    53.8 / 50.5  1.24
+200 um, 20 / 18 um (kept)    -0.27 / 0.07 / -0.36    53.4 / 50.4  1.11
+============================ ======================= ============ ===========
+
+``refbuf_loop`` measured code 1 for the first time with the third variant,
+and found it under 45 degrees (refbuf_n) while every other code kept 48
+degrees or more. A larger Cx slows node X after a trim change, so code 0
+reached from code 1 reads more error at the fourth decision than when
+steady (0.79 LSB at tt). That direction fails codes rather than passing
+them falsely, but at 24 um it left only 0.26 LSB before code 0 would fail at
+tt, where the calibration would then choose code 2 and miss the power
+limit. The kept variant has 200 um (about 185 kOhm) and Cx of 20 and 18 um.
+Its worst margin over all 16 codes is 50.0 degrees at tt and 47.8 degrees
+at ss_cold (high codes, which it does not change), and code 2 reads
+-0.45 LSB at ff_hot (path 01).
+
+The load step (``refnet_step``) still overshoots. The capacitor at node X
+makes the loop integrate, so the rail must give back the area of its droop
+as overshoot, and the tail is about Q/(gm_sh gm_fol Rx^2 Cx). Raising Rx
+toward the X pole (390 and 520 um at codes 2 and up, schematic) or Cx
+beyond 24 um trades the tail for ringing or for a slow trim change, and no
+size of the present topology came near 0.25 LSB on the 1 ns step. The row
+is listed in signoff/pending.
+
 7. Runs outside CI
 ==================
 

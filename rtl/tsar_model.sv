@@ -183,6 +183,10 @@ module tsar_model (
     real vcm_rail;
     int  conflicts = 0;
 
+    // A quiet model keeps drawing comparator noise and kT/C but adds none,
+    // so its offset and every later draw stay those of the seed.
+    bit noise_on = 1'b1;
+
     integer seed        = 1;
     integer seed_ktc    = 1;
     integer seed_strobe = 1;
@@ -463,13 +467,22 @@ module tsar_model (
     endtask
 
     initial begin
-        string path;
+        string  path;
+        integer enable;
         cmp = 1'b0;
         if (!$value$plusargs("params=%s", path))
             $fatal(1, "tsar_model: +params=FILE is required");
         void'($value$plusargs("seed=%d", seed));
+        if ($value$plusargs("noise=%d", enable)) begin
+            if (enable != 0 && enable != 1) $fatal(1, "tsar_model: +noise must be 0 or 1");
+            noise_on = (enable == 1);
+        end
         restart(path);
     end
+
+    task automatic set_noise(input bit on);
+        noise_on = on;
+    endtask
 
     //--------------------------------------------------------------------------
     // Trim code
@@ -492,8 +505,8 @@ module tsar_model (
             on_input = (smp === 1'b1);
         end else if (tracking) begin
             advance();
-            sampled_p = track_p() + $sqrt(BOLTZMANN * temp_k / total_p()) * gauss(KTC);
-            sampled_n = track_n() + $sqrt(BOLTZMANN * temp_k / total_n()) * gauss(KTC);
+            sampled_p = track_p() + noise_on * $sqrt(BOLTZMANN * temp_k / total_p()) * gauss(KTC);
+            sampled_n = track_n() + noise_on * $sqrt(BOLTZMANN * temp_k / total_n()) * gauss(KTC);
             tracking  = 1'b0;
             q_top_p   = total_p() * sampled_p - bottom_p();
             q_top_n   = total_n() * sampled_n - bottom_n();
@@ -587,7 +600,7 @@ module tsar_model (
             top_p -= step_p * $exp(-(now() - switch_time) / tau);
             top_n -= step_n * $exp(-(now() - switch_time) / tau);
         end
-        noise = comp_noise * gauss(STROBE);
+        noise = noise_on * comp_noise * gauss(STROBE);
         cmp <= (top_p > top_n + offset + noise);
     end
 

@@ -121,6 +121,83 @@ proc ::modelmeas::dnl {codes} {
 }
 
 #------------------------------------------------------------------------------
+# transition levels
+#------------------------------------------------------------------------------
+# Midpoint of each bracket {low high} of a transition level, and the widest
+# bracket.
+proc ::modelmeas::midpoints {brackets} {
+    variable bits
+    set count [expr {(1 << $bits) - 1}]
+    if {[llength $brackets] != $count} {
+        error "modelmeas: [llength $brackets] transition brackets, $count expected"
+    }
+    set levels {}
+    set widest 0.0
+    set index 1
+    foreach bracket $brackets {
+        if {[llength $bracket] != 2} {
+            error "modelmeas: bracket of level $index is '$bracket', not a low and a high"
+        }
+        lassign $bracket low high
+        foreach value $bracket {
+            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+                error "modelmeas: bracket of level $index holds '$value'"
+            }
+        }
+        if {$high <= $low} {
+            error "modelmeas: bracket of level $index runs from $low to $high"
+        }
+        lappend levels [expr {0.5*($low + $high)}]
+        set widest [expr {max($widest, $high - $low)}]
+        incr index
+    }
+    return [list $levels $widest]
+}
+
+# DNL of codes 1 to 1022 from the levels T1 to T1023 of the transitions into
+# each code, in LSB of the end-point fit. A code narrower than resolution
+# (in LSB) is missing.
+proc ::modelmeas::transition_dnl {levels resolution} {
+    variable bits
+    set count [expr {(1 << $bits) - 1}]
+    check_positive "resolution" $resolution
+    if {[llength $levels] != $count} {
+        error "modelmeas: [llength $levels] transition levels, $count expected"
+    }
+    set index 1
+    foreach level $levels {
+        if {![string is double -strict $level] || [regexp -nocase {nan|inf} $level]} {
+            error "modelmeas: transition level $index is '$level'"
+        }
+        incr index
+    }
+    set lsb [expr {([lindex $levels end] - [lindex $levels 0])/double($count - 1)}]
+    if {$lsb <= 0} {
+        error "modelmeas: the last transition level is not above the first"
+    }
+
+    set worst 0.0
+    set missing 0
+    set values {}
+    for {set code 1} {$code < $count} {incr code} {
+        set width [expr {([lindex $levels $code] - [lindex $levels $code-1])/$lsb}]
+        if {$width < -$resolution} {
+            error [format "modelmeas: level %d lies %.4f LSB below level %d" \
+                [expr {$code + 1}] [expr {-$width}] $code]
+        }
+        set value [expr {$width - 1.0}]
+        lappend values $value
+        if {abs($value) > $worst} {
+            set worst [expr {abs($value)}]
+        }
+        if {$width < $resolution} {
+            incr missing
+        }
+    }
+    return [dict create worst $worst dnl $values missing $missing lsb $lsb]
+}
+
+#------------------------------------------------------------------------------
 # FFT
 #------------------------------------------------------------------------------
 proc ::modelmeas::is_power_of_two {count} {

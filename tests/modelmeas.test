@@ -96,6 +96,116 @@ test dnl-empty {no codes fail} -body {
 } -returnCodes error -match glob -result {*no codes*}
 
 #------------------------------------------------------------------------------
+# DNL from transition levels
+#------------------------------------------------------------------------------
+# Levels T1 to T1023 of codes one step wide, offset by start, with the
+# widths of some codes changed (in steps).
+proc levels_of {step {widths {}} {start -0.8}} {
+    set levels [list $start]
+    set level $start
+    for {set code 1} {$code < 1023} {incr code} {
+        set width 1.0
+        if {[dict exists $widths $code]} {
+            set width [dict get $widths $code]
+        }
+        set level [expr {$level + $width*$step}]
+        lappend levels $level
+    }
+    return $levels
+}
+
+# The changes keep the sum of widths, so the end-point LSB stays one step.
+test levels-ideal {equal steps give no DNL and the step as LSB} {
+    set result [::modelmeas::transition_dnl [levels_of 1.5e-3] 0.01]
+    list [format %.6f [dict get $result worst]] [dict get $result missing] \
+        [format %.4e [dict get $result lsb]] [llength [dict get $result dnl]]
+} {0.000000 0 1.5000e-03 1022}
+
+test levels-known {a wide and a narrow code read their DNL with its sign} {
+    set result [::modelmeas::transition_dnl [levels_of 1.5e-3 {200 1.4 600 0.6}] 0.01]
+    list [format %.3f [lindex [dict get $result dnl] 199]] \
+        [format %.3f [lindex [dict get $result dnl] 599]] \
+        [format %.3f [lindex [dict get $result dnl] 400]] [dict get $result missing]
+} {0.400 -0.400 0.000 0}
+
+test levels-missing {a code of zero width is missing with DNL -1} {
+    set result [::modelmeas::transition_dnl [levels_of 1.5e-3 {255 0.0 256 2.0}] 0.01]
+    list [dict get $result missing] [format %.3f [lindex [dict get $result dnl] 254]] \
+        [format %.3f [lindex [dict get $result dnl] 255]] [format %.3f [dict get $result worst]]
+} {1 -1.000 1.000 1.000}
+
+test levels-narrow {a code just wider than the resolution is not missing} {
+    set result [::modelmeas::transition_dnl [levels_of 1.5e-3 {300 0.02 301 1.98}] 0.01]
+    dict get $result missing
+} 0
+
+test levels-worst-low-first {the larger magnitude wins, wide code low} {
+    set result [::modelmeas::transition_dnl [levels_of 1.5e-3 {10 1.7 900 0.5 901 0.8}] 0.01]
+    format %.3f [dict get $result worst]
+} 0.700
+
+test levels-worst-high-first {the larger magnitude wins, wide code high} {
+    set result [::modelmeas::transition_dnl [levels_of 1.5e-3 {10 0.5 11 0.8 900 1.7}] 0.01]
+    format %.3f [dict get $result worst]
+} 0.700
+
+test levels-scale {the LSB follows the step, not a nominal one} {
+    set result [::modelmeas::transition_dnl [levels_of 3.0e-3 {500 1.5 501 0.5}] 0.01]
+    list [format %.4e [dict get $result lsb]] [format %.3f [dict get $result worst]]
+} {3.0000e-03 0.500}
+
+test levels-descending {levels in falling order fail} -body {
+    ::modelmeas::transition_dnl [lreverse [levels_of 1.5e-3]] 0.01
+} -returnCodes error -match glob -result {*not above the first*}
+
+test levels-out-of-order {a level below the one before it fails} -body {
+    ::modelmeas::transition_dnl [levels_of 1.5e-3 {400 -0.5 401 2.5}] 0.01
+} -returnCodes error -match glob -result {*below level 400*}
+
+test levels-short {1022 levels fail} -body {
+    ::modelmeas::transition_dnl [lrange [levels_of 1.5e-3] 1 end] 0.01
+} -returnCodes error -match glob -result {*1022 transition levels, 1023 expected*}
+
+test levels-garbled {a garbled level fails} -body {
+    ::modelmeas::transition_dnl [lreplace [levels_of 1.5e-3] 9 9 0.1x] 0.01
+} -returnCodes error -match glob -result {*level 10 is '0.1x'*}
+
+test levels-resolution {a resolution of zero fails} -body {
+    ::modelmeas::transition_dnl [levels_of 1.5e-3] 0
+} -returnCodes error -match glob -result {*resolution*}
+
+# brackets of a known width about known levels
+proc brackets_of {levels width} {
+    set brackets {}
+    foreach level $levels {
+        lappend brackets [list [expr {$level - 0.25*$width}] [expr {$level + 0.75*$width}]]
+    }
+    return $brackets
+}
+
+test midpoints-known {midpoints and the widest bracket} {
+    set brackets [brackets_of [levels_of 1.5e-3] 1e-5]
+    lset brackets 700 1 [expr {[lindex $brackets 700 1] + 2e-5}]
+    lassign [::modelmeas::midpoints $brackets] levels widest
+    list [format %.7f [lindex $levels 0]] [format %.7f [lindex $levels 1]] \
+        [format %.1e $widest] [llength $levels]
+} {-0.7999975 -0.7984975 3.0e-05 1023}
+
+test midpoints-inverted {a bracket whose high is below its low fails} -body {
+    set brackets [brackets_of [levels_of 1.5e-3] 1e-5]
+    lset brackets 5 [lreverse [lindex $brackets 5]]
+    ::modelmeas::midpoints $brackets
+} -returnCodes error -match glob -result {*bracket of level 6 runs from*}
+
+test midpoints-short {a missing bracket fails} -body {
+    ::modelmeas::midpoints [lrange [brackets_of [levels_of 1.5e-3] 1e-5] 0 end-1]
+} -returnCodes error -match glob -result {*1022 transition brackets*}
+
+test midpoints-garbled {a garbled bracket fails} -body {
+    ::modelmeas::midpoints [lreplace [brackets_of [levels_of 1.5e-3] 1e-5] 3 3 {0.1 nan}]
+} -returnCodes error -match glob -result {*level 4 holds 'nan'*}
+
+#------------------------------------------------------------------------------
 # SNDR
 #------------------------------------------------------------------------------
 test sndr-ideal {an ideal 10-bit full-scale sine gives 61.96 dB} {

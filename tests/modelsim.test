@@ -9,6 +9,7 @@ set cases  [file normalize [file join [file dirname [info script]] cases]]
 set clean  [file join $cases model_clean.params]
 set work   [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] modelsim_test_[pid]]
 set binary [::modelsim::build $work]
+set bisector [::modelsim::build $work model_levels_tb]
 set lsb    [expr {1.6/1024}]
 
 proc ideal {value} {
@@ -90,6 +91,60 @@ test calibrate-typical {the typical test set calibrates to code 4} {
 test calibrate-ringing {rails with inductance calibrate to the same code} {
     dict get [::modelsim::run $binary calibrate [file join $cases model_ringing.params] 2] trim
 } 4
+
+#------------------------------------------------------------------------------
+# transition levels
+#------------------------------------------------------------------------------
+# With 0.3 LSB of comparator noise left on, the bisection would read tenths
+# of an LSB of DNL, and a doubled step or swapped inputs would fail the end
+# codes or the LSB. Midpoint 512 lies on zero, half a step above level 511.
+test levels-quiet {levels of a noisy set converted quiet are evenly spaced} -setup {
+    set noisy [variant noisy {^comp_noise .*$} {comp_noise 5e-4}]
+} -body {
+    set result [::modelsim::levels $bisector $noisy 3 0.82 [expr {0.05*$lsb}] 20000]
+    set hits 0
+    foreach count [dict get $result hits] {
+        incr hits $count
+    }
+    set brackets [dict get $result brackets]
+    set levels {}
+    foreach bracket $brackets {
+        lappend levels [expr {0.5*([lindex $bracket 0] + [lindex $bracket 1])}]
+    }
+    set steps {}
+    for {set index 1} {$index < 1023} {incr index} {
+        lappend steps [expr {([lindex $levels $index] - [lindex $levels $index-1])/$lsb}]
+    }
+    set steps [lsort -real $steps]
+    list [dict get $result trim] [dict get $result flag] \
+        [expr {$hits == [dict get $result conversions] - 4}] \
+        [expr {[lindex $steps 0] > 0.9 && [lindex $steps end] < 1.1}] \
+        [expr {abs([lindex $levels 511]/$lsb) < 0.1}]
+} -result {1 0 1 1 1}
+
+test levels-range {a reach inside full scale fails at the end codes} -body {
+    ::modelsim::levels $bisector $clean 1 0.5 [expr {0.05*$lsb}] 20000
+} -returnCodes error -match glob -result {*converts to*}
+
+test levels-limit {too few conversions for the resolution fail} -body {
+    ::modelsim::levels $bisector $clean 1 0.82 [expr {0.05*$lsb}] 500
+} -returnCodes error -match glob -result {*not resolved after 500*}
+
+test levels-garbled {a garbled level line fails} -body {
+    ::modelsim::ParseLevels "cycles 254\nflag 0\ntrim 1\nconversions 9\nlevel 1 -0.8 -0.7x\n" test.out
+} -returnCodes error -match glob -result {*unparsed line*}
+
+test levels-short {an output without level 1023 fails} -body {
+    set lines {"cycles 254" "flag 0" "trim 1" "conversions 9"}
+    for {set index 1} {$index < 1023} {incr index} {
+        lappend lines "level $index -0.1 0.1"
+    }
+    ::modelsim::ParseLevels [join $lines \n] test.out
+} -returnCodes error -match glob -result {*no level 1023*}
+
+test levels-no-trim {an output without trim fails} -body {
+    ::modelsim::ParseLevels "cycles 254\nflag 0\nconversions 9\n" test.out
+} -returnCodes error -match glob -result {*no trim*}
 
 #------------------------------------------------------------------------------
 # bad inputs

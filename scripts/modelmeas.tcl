@@ -198,6 +198,44 @@ proc ::modelmeas::transition_dnl {levels resolution} {
 }
 
 #------------------------------------------------------------------------------
+# transition errors
+#------------------------------------------------------------------------------
+# Largest error magnitude (LSB) of a transition sweep at one code over the
+# given decisions and every path that the sweep holds. errors is keyed
+# path,decision,code, and each decision must hold the same paths.
+proc ::modelmeas::worst_transition {errors code decisions} {
+    if {[llength $decisions] == 0} {
+        error "modelmeas: no decisions to take the worst of"
+    }
+    set worst ""
+    set paths {}
+    foreach decision $decisions {
+        set found {}
+        foreach key [lsort [dict keys $errors "*,$decision,$code"]] {
+            lappend found [lindex [split $key ,] 0]
+        }
+        if {[llength $found] == 0} {
+            error "modelmeas: no transition error at decision $decision, code $code"
+        }
+        if {$paths eq ""} {
+            set paths $found
+        } elseif {$found ne $paths} {
+            error "modelmeas: decision $decision holds paths $found, not $paths"
+        }
+        foreach path $paths {
+            set value [dict get $errors $path,$decision,$code]
+            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+                error "modelmeas: error of path $path, decision $decision, code $code is '$value'"
+            }
+            if {$worst eq "" || abs($value) > $worst} {
+                set worst [expr {abs($value)}]
+            }
+        }
+    }
+    return $worst
+}
+
+#------------------------------------------------------------------------------
 # FFT
 #------------------------------------------------------------------------------
 proc ::modelmeas::is_power_of_two {count} {

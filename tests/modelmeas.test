@@ -206,6 +206,58 @@ test midpoints-garbled {a garbled bracket fails} -body {
 } -returnCodes error -match glob -result {*level 4 holds 'nan'*}
 
 #------------------------------------------------------------------------------
+# transition errors
+#------------------------------------------------------------------------------
+# errors of paths 10 and 01 at decisions 2 and 3, codes 0 and 1
+proc sweep_errors {values} {
+    set errors {}
+    foreach {key value} $values {
+        dict set errors $key $value
+    }
+    return $errors
+}
+
+set sweep [sweep_errors {
+    10,2,0 2.5   01,2,0 -3.1   10,3,0 0.9    01,3,0 -0.4
+    10,2,1 0.12  01,2,1 -0.31  10,3,1 0.44   01,3,1 -0.05
+}]
+
+test transition-second {the worst second decision takes the magnitude} {
+    list [::modelmeas::worst_transition $sweep 0 2] [::modelmeas::worst_transition $sweep 1 2]
+} {3.1 0.31}
+
+test transition-both {the worst of two decisions at the chosen code} {
+    list [::modelmeas::worst_transition $sweep 1 {2 3}] [::modelmeas::worst_transition $sweep 1 {3 2}]
+} {0.44 0.44}
+
+test transition-order {unequal paths in both orders give the same worst} {
+    set swapped [sweep_errors {10,2,1 -0.31 01,2,1 0.12}]
+    list [::modelmeas::worst_transition $swapped 1 2] \
+        [::modelmeas::worst_transition [sweep_errors {10,2,1 0.12 01,2,1 -0.31}] 1 2]
+} {0.31 0.31}
+
+test transition-four-paths {every path of the sweep counts} {
+    set four [dict merge $sweep [sweep_errors {11,2,1 0.2 00,2,1 -0.6 11,3,1 0.1 00,3,1 0.0}]]
+    ::modelmeas::worst_transition $four 1 {2 3}
+} 0.6
+
+test transition-missing-code {a code the sweep does not hold fails} -body {
+    ::modelmeas::worst_transition $sweep 7 2
+} -returnCodes error -match glob -result {*no transition error at decision 2, code 7*}
+
+test transition-missing-path {a decision short of a path fails} -body {
+    ::modelmeas::worst_transition [dict remove $sweep 01,3,1] 1 {2 3}
+} -returnCodes error -match glob -result {*decision 3 holds paths 10, not 01 10*}
+
+test transition-garbled {a garbled error fails} -body {
+    ::modelmeas::worst_transition [dict replace $sweep 01,2,1 0.3x] 1 2
+} -returnCodes error -match glob -result {*path 01, decision 2, code 1 is '0.3x'*}
+
+test transition-no-decision {no decisions fail} -body {
+    ::modelmeas::worst_transition $sweep 1 {}
+} -returnCodes error -match glob -result {*no decisions*}
+
+#------------------------------------------------------------------------------
 # SNDR
 #------------------------------------------------------------------------------
 test sndr-ideal {an ideal 10-bit full-scale sine gives 61.96 dB} {

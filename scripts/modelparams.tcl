@@ -12,15 +12,21 @@ namespace eval ::modelparams {
     variable rail_runs 2
 
     # The step deck draws the charges of the first two switchings, each in
-    # 1 ns with 0.1 ns edges and one clock apart, the first at step_start.
+    # 1 ns with 0.1 ns edges and two clocks apart, the first at step_start.
     # The fit follows the rails up to fit_window after the first.
-    variable step_start  10e-9
-    variable step_width  1e-9
-    variable step_spacing 125e-9
-    variable step_stop   0.4e-6
-    variable fit_window  350e-9
-    variable fit_grid    1e-9
+    variable step_start   10e-9
+    variable step_width   1e-9
+    variable step_spacing 250e-9
+    variable step_stop    0.65e-6
+    variable fit_window   590e-9
+    variable fit_grid     1e-9
     variable fit_substeps 4
+    # The comparator reads the rails 185 ns after the first and the second
+    # switching (decisions 2 and 3) and 560 ns after the first (decision 4),
+    # and the fit weighs the points within read_span of each read more.
+    variable reads        {185e-9 435e-9 560e-9}
+    variable read_span    25e-9
+    variable read_weight  40.0
     # An overshoot beyond this fraction of the jump is taken as ringing.
     variable ring_fraction 0.05
 
@@ -424,21 +430,17 @@ proc ::modelparams::response {packets cdec rout lout islew grid count {substeps 
     return $result
 }
 
-# Weighted rms misfit. The comparator reads the rails 55 to 65 ns after a
-# switching, the fourth decision 185 ns after the second, so points from 40
-# to 75 ns after each packet but the last, and from 40 to 205 ns after the
-# last, count ten times. An even weight fitted the slewing part and left
-# 0.3 LSB at the third decision at ss_cold.
-proc ::modelparams::Weight {packets time} {
-    set last [expr {[llength $packets] - 1}]
-    set index 0
-    foreach packet $packets {
-        set after [expr {$time - [lindex $packet 0]}]
-        set end [expr {$index == $last ? 205e-9 : 75e-9}]
-        if {$after > 40e-9 && $after < $end} {
-            return 10.0
+# Weight of the point at time after the first switching in the rms misfit.
+# An even weight fits the early droop and the slew and misses the rails at
+# the comparator's reads.
+proc ::modelparams::Weight {time} {
+    variable reads
+    variable read_span
+    variable read_weight
+    foreach read $reads {
+        if {abs($time - $read) <= $read_span} {
+            return $read_weight
         }
-        incr index
     }
     return 1.0
 }
@@ -449,7 +451,7 @@ proc ::modelparams::Misfit {measured packets cdec rout lout islew grid substeps}
     set total 0.0
     set index 0
     foreach a $model b $measured {
-        set weight [Weight $packets [expr {$index*$grid}]]
+        set weight [Weight [expr {($index + 1)*$grid}]]
         set sum [expr {$sum + $weight*($a - $b)**2}]
         set total [expr {$total + $weight}]
         incr index

@@ -286,12 +286,12 @@ test params-round-trip {a written file reads back} -setup {
     file delete $path
 } -result 1
 
-test weight-reads {points near the reads count ten times, others once} -body {
-    set packets {{0.0 2e-13} {125e-9 2e-13}}
-    lmap time {20e-9 50e-9 100e-9 170e-9 320e-9 340e-9} {
-        ::modelparams::Weight $packets $time
+# reads at 185, 435 and 560 ns, each counted over 25 ns either side
+test weight-reads {points near the reads count forty times, others once} -body {
+    lmap time {20e-9 155e-9 165e-9 205e-9 215e-9 300e-9 440e-9 540e-9 580e-9 590e-9} {
+        ::modelparams::Weight $time
     }
-} -result {1.0 10.0 1.0 10.0 10.0 1.0}
+} -result {1.0 1.0 40.0 40.0 1.0 1.0 40.0 40.0 40.0 1.0}
 
 #------------------------------------------------------------------------------
 # rail parts and decks in the background

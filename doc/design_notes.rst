@@ -635,3 +635,105 @@ pooled decks also run at a lower priority than the convert deck of
 spec phase. The clean-clone CI run at commit 3c3e3f6 took 44 minutes.
 ``.option klu`` saved only 10 to 15 percent in the parameter decks and
 moved the comparator offsets by up to 0.4 uV, so it was not adopted.
+
+8.10 Transition levels by bisection
+-----------------------------------
+
+``model_dnl`` takes DNL and missing codes from the code transition levels
+of the model. The calibration runs with the noise of the seed, so the levels
+are taken at the code that ``sar_ctrl`` chose, and the testbench then turns
+comparator noise and kT/C off in the model and finds every level by
+bisection on the input. Each conversion narrows every bracket that holds its
+input, because a SAR code is monotonic in its input for any set of
+thresholds. Brackets are closed to 0.008 nominal LSB, below 0.01 LSB of the
+attenuated step, and the bench fails if one is wider than 0.01 LSB. A code
+narrower than 0.01 LSB counts as missing. About 8,000 conversions resolve
+the 1,023 levels.
+
+The first run paired every code with the input of the conversion before it,
+and -0.82 V converted to 1023. ``smp`` falls from unknown at reset, and the
+testbench queued an input at that edge. Inputs are now queued only after
+``cal_done``.
+
+The code-density run with noise on, printed beside the levels, first
+stopped at 15.2 hits a code. Its length came from the nominal LSB, while
+the input-referred step is about 6 percent smaller because of the top-plate
+parasitic. The length now follows the LSB of the levels.
+
+With the calibration logic of this branch, which still strobes every
+decision after the third one clock after its switching, ``model_dnl`` at tt
+(commit e3f0043, two mismatch samples) calibrated to code 2 in both and gave
+2.01 and 1.85 LSB of DNL with 6 and 8 missing codes from the levels
+(density 1.91 and 1.85 LSB, 5 and 8 missing codes). Codes 96, 192, 256,
+767, 831 and 927 are missing, the edges of the second and third decisions.
+The rows ``dnl`` and ``missing_codes`` stay open until the logic runs the
+new conversion timing.
+
+8.11 Run time of ``model_dnl``
+------------------------------
+
+At one corner and one sample ``model_dnl`` took 290 s of CPU time (commit
+e3f0043, two samples in 580 s and 392 s of wall time at tt, with other runs
+on the machine). The levels take 35 to 50 s, the density ramp of 18,200
+conversions 81 to 93 s, and the parameter decks and rail fits the rest. The
+model takes about 4 ms of Icarus time a conversion, and the ``switching``
+task accounts for about half of it, spread over its loops. Static instead
+of automatic tasks and a closed-form slew over a whole interval changed
+less than 5 percent, so neither was kept. The target of about 2 minutes of
+CPU time a sample is not met.
+
+8.12 Rail fit at the run conversion's strobe times
+--------------------------------------------------
+
+With two clocks on the second and third decisions, the comparator reads the
+rails 185 ns after the first and the second switching, and the second
+switching follows the first by two clocks. The step deck drew the two
+charges one clock apart and the fit weighted the points 40 to 75 ns after
+each. The charges are now drawn 250 ns apart, and the points within 25 ns of
+the reads at 185, 435 and 560 ns after the first charge count 40 times.
+
+The fits were judged against the transistor sweep at the run conversion's
+timing on four paths (``model_settle`` at tt on a scratch tree that joined
+commit 6e358cd, the new spacing and reads weighted 10 times with the sweep
+of commit 2f308c4, 754 s of wall time), and refitted from the same rail
+tables. The table gives the
+largest differences, the third decision over the codes whose transistor
+error is 4 LSB or less and the second decision at codes 0 to 3.
+
+================================  ============  =============
+Fit                               Decision 3    Decision 2
+================================  ============  =============
+one clock apart, 40 to 75 ns      0.402         0.813
+reads weighted 10 times           0.720         0.323
+reads weighted 40 times           0.676         0.288
+================================  ============  =============
+
+The new fit follows the slewing code 0 at the second decision (2.28 LSB
+against 2.20 to 2.50 on transistors) and at the reads of the step deck, but
+at the third decision of code 0 it reads 1.87 LSB against 1.46 on paths 10
+and 01 and 1.61 against 0.93 on paths 11 and 00. The step deck draws the
+charges of path 10, while the second switching of paths 11 and 00 draws
+about a fifth of that by the capacitor ratios, and the transistors recover
+faster between the reads than a fixed slew current allows. A slew current
+that rises with the rail error halved the misfit of vrefp at code 0 in a
+scratch fit, but it would slow the recovery after the small second charge
+of paths 11 and 00, where the model already reads high, so it was not
+carried into the model. Rows ``model_match`` and ``model_first_match`` stay
+open.
+
+On the transition sweep of this branch, which still reads every decision
+one clock after its switching, the new fit gives diff_lsb 0.509 (code 3)
+and diff_first_lsb 1.375 at tt (commit e3f0043, 415 s of wall time).
+
+8.13 Calibrated code of the model
+---------------------------------
+
+``model_cal`` at tt (commit e3f0043, 72 s of wall time) chose code 2 with
+254 cycles and the flag clear, and its 50 noise seeds chose code 1 eight
+times and code 2 42 times. The transistor sweep at the run conversion's
+timing passes code 0 at tt, so the logic would choose code 1 there (section
+8.12). Over the seeds the worst second-decision error at the chosen code is
+0.770 LSB, read on the transition sweep of this branch, and every seed
+exceeds 0.5 LSB. The model therefore calibrates one code above the
+transistors at tt, and the DNL of section 8.10 is judged at a code that
+the circuit would not choose.

@@ -467,16 +467,11 @@ module tsar_model (
     endtask
 
     initial begin
-        string  path;
-        integer enable;
+        string path;
         cmp = 1'b0;
         if (!$value$plusargs("params=%s", path))
             $fatal(1, "tsar_model: +params=FILE is required");
         void'($value$plusargs("seed=%d", seed));
-        if ($value$plusargs("noise=%d", enable)) begin
-            if (enable != 0 && enable != 1) $fatal(1, "tsar_model: +noise must be 0 or 1");
-            noise_on = (enable == 1);
-        end
         restart(path);
     end
 

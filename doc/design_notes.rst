@@ -737,3 +737,17 @@ timing passes code 0 at tt, so the logic would choose code 1 there (section
 exceeds 0.5 LSB. The model therefore calibrates one code above the
 transistors at tt, and the DNL of section 8.10 is judged at a code that
 the circuit would not choose.
+
+8.14 Model benches with the new conversion timing
+-------------------------------------------------
+
+The bisection pairs codes with inputs through a queue, so it does not
+depend on when ``data`` follows the sampling instant. It was run on a
+scratch tree that joined commit ec83dfe with the logic at the new timing
+(commit 9bb2bfb) and the transition sweep of commit 2f308c4, with the
+parameter file of the refit in section 8.12 (reads weighted 40 times, tt,
+no mismatch) in place of the parameter step. The model then calibrated to
+code 1 at the seed and at all 50 noise seeds, as the transistor sweep
+would, with a worst second-decision error of 0.187 LSB at that code. The
+levels gave 0.328 LSB of DNL and no missing code (8,051 conversions in
+35 s), and the density gave 0.394 LSB.

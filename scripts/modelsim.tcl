@@ -4,14 +4,14 @@
 package provide modelsim 1.0
 
 namespace eval ::modelsim {
-    variable root [file normalize [file join [file dirname [info script]] ..]]
-    variable sources {rtl/sar_ctrl.sv rtl/tsar_model.sv}
+    variable root      [file normalize [file join [file dirname [info script]] ..]]
+    variable sources   {rtl/sar_ctrl.sv rtl/tsar_model.sv}
     variable harnesses {
         model_tb        benches/model_tb.sv
         model_levels_tb benches/model_levels_tb.sv
     }
-    variable modes   {calibrate ramp tone}
-    variable required {ramp {vstart vstop count} tone {amplitude frequency count}}
+    variable modes     {calibrate ramp tone}
+    variable required  {ramp {vstart vstop count} tone {amplitude frequency count}}
 }
 
 # Compile a harness into folder and return the executable.

@@ -130,6 +130,10 @@ test levels-limit {too few conversions for the resolution fail} -body {
     ::modelsim::levels $bisector $clean 1 0.82 [expr {0.05*$lsb}] 500
 } -returnCodes error -match glob -result {*not resolved after 500*}
 
+test levels-harness {an unknown harness fails} -body {
+    ::modelsim::build $work model_nothing_tb
+} -returnCodes error -match glob -result {*unknown harness 'model_nothing_tb'*}
+
 test levels-garbled {a garbled level line fails} -body {
     ::modelsim::ParseLevels "cycles 254\nflag 0\ntrim 1\nconversions 9\nlevel 1 -0.8 -0.7x\n" test.out
 } -returnCodes error -match glob -result {*unparsed line*}

@@ -183,6 +183,10 @@ module tsar_model (
     real vcm_rail;
     int  conflicts = 0;
 
+    // A quiet model keeps drawing comparator noise and kT/C but adds none,
+    // so its offset and every later draw stay those of the seed.
+    bit noise_on = 1'b1;
+
     integer seed        = 1;
     integer seed_ktc    = 1;
     integer seed_strobe = 1;
@@ -472,6 +476,10 @@ module tsar_model (
         restart(path);
     end
 
+    task automatic set_noise(input bit on);
+        noise_on = on;
+    endtask
+
     //--------------------------------------------------------------------------
     // Trim code
     //--------------------------------------------------------------------------
@@ -562,8 +570,8 @@ module tsar_model (
             on_input = (smp === 1'b1);
         end else if (tracking) begin
             advance();
-            sampled_p = track_p() + $sqrt(BOLTZMANN * temp_k / total_p()) * gauss(KTC);
-            sampled_n = track_n() + $sqrt(BOLTZMANN * temp_k / total_n()) * gauss(KTC);
+            sampled_p = track_p() + noise_on * $sqrt(BOLTZMANN * temp_k / total_p()) * gauss(KTC);
+            sampled_n = track_n() + noise_on * $sqrt(BOLTZMANN * temp_k / total_n()) * gauss(KTC);
             tracking  = 1'b0;
             q_top_p   = total_p() * sampled_p - bottom_p();
             q_top_n   = total_n() * sampled_n - bottom_n();
@@ -657,7 +665,7 @@ module tsar_model (
             top_p -= step_p * $exp(-(now() - switch_time) / tau);
             top_n -= step_n * $exp(-(now() - switch_time) / tau);
         end
-        noise = comp_noise * gauss(STROBE);
+        noise = noise_on * comp_noise * gauss(STROBE);
         cmp <= (top_p > top_n + offset + noise);
     end
 

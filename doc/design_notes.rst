@@ -484,6 +484,14 @@ beyond 24 um trades the tail for ringing or for a slow trim change, and no
 size of the present topology came near 0.25 LSB on the 1 ns step. The row
 is listed in signoff/pending.
 
+At cal_done the trim moves once more, from the lowest passing code to the
+chosen one (code 0 to code 1 at every corner), 4.5 clocks before the MSB
+switching of the first conversion, which then reads up to -1.6 LSB at the
+second decision at tt. Scratch transition decks with the same step one
+conversion (16 clocks) earlier gave the second, third and fourth decisions
+within 0.02 LSB of the steady code 1 at tt, ss_cold and ff_hot, so the
+second conversion after cal_done is the first with settled rails.
+
 7. Runs outside CI
 ==================
 

@@ -51,8 +51,8 @@ set edge_codes   {256 768}
 set edge_spacing 1.5
 
 # transition runs
-set cal_input  63
 set margin     1.5
+set sweep_parts_count 12
 set charge_tolerance 0.01
 set trim_step_limit  0.1
 
@@ -307,20 +307,19 @@ set vcm_top [figure [run_plain adc_rails] vcm_v]
 #------------------------------------------------------------------------------
 # 2. sweep of the critical transition, comparator offset and bit weights
 #------------------------------------------------------------------------------
-# These decks run beside the conversion run below, which takes the third
-# slot. The sweep takes two processes, one a path, and the offset and weight
-# decks start once either has ended.
-set half_input [expr {0.5*$cal_input*$nominal}]
-if {[catch {
-    set sweep_runs [::transition::sweep_runs $vcm_top $half_input]
-    set sweep_parts [::transition::launch $sweep_runs $vcm_top $vdd adc_transition_sweep 2 \
-        start_transition]
-} message]} {
-    fail $message
-}
+# The conversion run below holds one slot from the start. The offset and
+# weight decks and the parts of the sweep queue for the other two, and the
+# sweep's parts take the third slot too once the conversion run has ended.
 ::modelparams::hold
 start_deck comp_offset [deck_text comp_offset]
 start_deck cdac_weights [deck_text cdac_weights]
+if {[catch {
+    set sweep_runs [::transition::sweep_runs $vcm_top $nominal]
+    set sweep_parts [::transition::launch $sweep_runs $vcm_top $vdd adc_transition_sweep \
+        $sweep_parts_count start_transition]
+} message]} {
+    fail $message
+}
 
 #------------------------------------------------------------------------------
 # 3. calibration, seven DC inputs and the points beside two code edges
@@ -470,7 +469,7 @@ set power [expr {-($vdd*[figure $convert_log idd] \
     + $vrefp_in*[figure $convert_log irefp] + $vrefn_in*[figure $convert_log irefn])}]
 
 #------------------------------------------------------------------------------
-# 4. critical transition of both paths at every trim code
+# 4. critical transition of four paths at every trim code
 #------------------------------------------------------------------------------
 # The chosen code runs once more, for the repeatability of its charge, and
 # then is reached from code 15 and from code 0 by a step 3.5 clocks before
@@ -478,9 +477,9 @@ set power [expr {-($vdd*[figure $convert_log idd] \
 # conversion. The three runs go to three processes.
 if {[catch {
     set chosen [list \
-        [::transition::run $cal_code $cal_code 10 0 $vcm_top $half_input] \
-        [::transition::run 15 $cal_code 10 0 $vcm_top $half_input] \
-        [::transition::run 0 $cal_code 10 0 $vcm_top $half_input]]
+        [::transition::run $cal_code $cal_code 10 0 $vcm_top $nominal] \
+        [::transition::run 15 $cal_code 10 0 $vcm_top $nominal] \
+        [::transition::run 0 $cal_code 10 0 $vcm_top $nominal]]
     set chosen_parts [::transition::launch $chosen $vcm_top $vdd adc_transition_chosen 3 start_transition]
     set runs [::transition::collect [concat $sweep_parts $chosen_parts] finish_deck]
     set repeat_run [llength $sweep_runs]
@@ -492,6 +491,8 @@ if {[catch {
 array set errors [dict get $result errors]
 array set sweep  [dict get $result sweep]
 array set rails  [dict get $result rails]
+array set steps  [dict get $result steps]
+array set supplies [dict get $result supplies]
 set paths $::transition::paths
 
 proc error_list {path decision} {
@@ -503,8 +504,12 @@ proc error_list {path decision} {
     return $result
 }
 
-set settle [::adcmeas::worst [list $errors(10,3,$cal_code) $errors(01,3,$cal_code)]]
-set first_settle [::adcmeas::worst [list $errors(10,2,$cal_code) $errors(01,2,$cal_code)]]
+set settle [::transition::worst_at [dict get $result errors] 3 $cal_code]
+set first_settle [::transition::worst_at [dict get $result errors] 2 $cal_code]
+
+# differential full-scale input of the array step at the chosen code
+set step_chosen [expr {[::tcl::mathop::+ {*}[lmap path $paths {set steps($path,$cal_code)}]]/[llength $paths]}]
+set full_scale_v [expr {1024*$step_chosen}]
 
 # sar_ctrl places its internal input at +56 to +71.5 LSB for any comparator
 # offset it can absorb, so its calibration always takes path 10. A code
@@ -515,6 +520,20 @@ if {[catch {::adcmeas::lowest_distance $lowest $cal_code $flag} distance]} {
     lappend failures $distance
 } elseif {$distance > 1} {
     lappend failures "the sweep's lowest passing code $lowest lies $distance codes from the logic's (cal_code $cal_code, flag $flag)"
+}
+if {[catch {::adcmeas::false_pass $lowest $cal_code $flag} false_pass]} {
+    fail $false_pass
+}
+
+# quiescent supply current of the reference network in the held runs of
+# path 10, at the step above the lowest passing code
+set currents {}
+for {set code 0} {$code < 16} {incr code} {
+    lappend currents $supplies(10,$code)
+}
+if {[catch {::adcmeas::step_ratio $currents $lowest} step_ratio]} {
+    puts stderr "adc: note: no step ratio, $step_ratio"
+    set step_ratio ""
 }
 
 # charges at the chosen code, and once more from the repeated run
@@ -531,12 +550,11 @@ lassign $chosen_charges charge_p1 charge_n1 charge_p charge_n
 # trim step before sampling
 # The held run of the chosen code gives the settled difference, so each
 # step's error differs from the steady one by its own third-decision read.
-set lsb_chosen [expr {2*([lindex $rails(10,$cal_code) 0] - [lindex $rails(10,$cal_code) 1])/1024.0}]
 set steady_read [lindex [dict get $sweep(10,$cal_code) tops] 1]
 set stepped {}
 foreach index $step_runs {
     set read [lindex [dict get [lindex $runs $index] tops] 1]
-    lappend stepped [expr {$errors(10,3,$cal_code) + ($read - $steady_read)/$lsb_chosen}]
+    lappend stepped [expr {$errors(10,3,$cal_code) + ($read - $steady_read)/$steps(10,$cal_code)}]
 }
 set trim_step [::adcmeas::trim_step $errors(10,3,$cal_code) $stepped]
 
@@ -550,19 +568,42 @@ foreach line $edge_report {
     puts $line
 }
 puts ""
-puts "Signed settling error in LSB of each run's rails: the top-plate difference at"
-puts "the strobe less the same difference 2 us later, times the sign of the input"
-puts "(+1 on path 10, -1 on path 01). Positive means the rails have not yet"
-puts "recovered, negative that they have overshot."
-puts [format "%4s  %8s %8s %8s  %8s %8s %8s" code 10/d2 10/d3 10/d4 01/d2 01/d3 01/d4]
+puts "Signed settling error in LSB of the array step that each held run measures:"
+puts "the top-plate difference at the strobe less the same difference after the"
+puts "hold, times the sign of the input (+1 on paths 10 and 11, -1 on 01 and 00)."
+puts "Positive means the rails have not yet recovered, negative that they have"
+puts "overshot."
+set header [format %4s code]
+foreach path $paths {
+    append header " "
+    foreach decision {2 3 4 5} {
+        append header [format " %6s" $path/d$decision]
+    }
+}
+puts $header
 for {set code 0} {$code < 16} {incr code} {
     set row [format %4d $code]
     foreach path $paths {
         append row " "
-        foreach decision {2 3 4} {
-            append row [format " %8.3f" $errors($path,$decision,$code)]
+        foreach decision {2 3 4 5} {
+            append row [format " %6.3f" $errors($path,$decision,$code)]
         }
     }
+    puts $row
+}
+puts ""
+puts "Array step at the top plates in mV a unit of the differential input, each"
+puts "path's held run, against 2(Vrefp - Vrefn)/1024 of the same run, and the"
+puts "supply current of the reference network in uA, held run of path 10."
+puts [format "%4s  %7s %7s %7s %7s  %7s  %8s" code 10 01 11 00 nominal supply]
+for {set code 0} {$code < 16} {incr code} {
+    lassign $rails(10,$code) rail_p rail_n
+    set row [format %4d $code]
+    append row " "
+    foreach path $paths {
+        append row [format " %7.4f" [expr {1e3*$steps($path,$code)}]]
+    }
+    append row [format "  %7.4f  %8.3f" [expr {2e3*($rail_p - $rail_n)/1024}] [expr {1e6*$supplies(10,$code)}]]
     puts $row
 }
 puts ""
@@ -599,6 +640,11 @@ puts [format "cal_flag = %d" $flag]
 puts [format "settle_lsb = %.3f" $settle]
 puts [format "first_settle_lsb = %.3f" $first_settle]
 puts [format "lowest_code = %d" $lowest]
+puts [format "false_pass = %d" $false_pass]
+if {$step_ratio ne ""} {
+    puts [format "step_ratio = %.3f" $step_ratio]
+}
+puts [format "full_scale_v = %.4f" $full_scale_v]
 puts [format "trim_step_lsb = %.3f" $trim_step]
 puts [format "vrefp_v = %.4f" $vrefp_v]
 puts [format "vrefn_v = %.4f" $vrefn_v]

@@ -1,4 +1,4 @@
-* adc_transition  Critical transition of both paths, rail currents and trim steps
+* adc_transition  Critical transition of four paths, rail currents and trim steps
 
 * adc.tcl fills the fields between @ signs and supplies the models and cells.
 .include $ROOT/spice/cdac.spice
@@ -34,6 +34,8 @@ Vswp7   swp7_d   0 PWL(0 0 1 0)
 Vswn7   swn7_d   0 PWL(0 0 1 0)
 Vswp6   swp6_d   0 PWL(0 0 1 0)
 Vswn6   swn6_d   0 PWL(0 0 1 0)
+Vswp5   swp5_d   0 PWL(0 0 1 0)
+Vswn5   swn5_d   0 PWL(0 0 1 0)
 Rtrim3  trim3_d  trim3 1k
 Rtrim2  trim2_d  trim2 1k
 Rtrim1  trim1_d  trim1 1k
@@ -46,6 +48,8 @@ Rswp7   swp7_d   swp7  1k
 Rswn7   swn7_d   swn7  1k
 Rswp6   swp6_d   swp6  1k
 Rswn6   swn6_d   swn6  1k
+Rswp5   swp5_d   swp5  1k
+Rswn5   swn5_d   swn5  1k
 Vidle   idle     0 0
 Ccmp    cmp      0 2f
 
@@ -54,8 +58,11 @@ Ccmp    cmp      0 2f
 *------------------------------------------------------------------------------
 Xbias vdda 0 en vbn vbp bias_gen
 Xdiv  vrefp vrefn vcm 0 vcm_div
-Xref  vdda 0 vbn vbp trim3 trim2 trim1 trim0 vrefp_in vrefn_in
+Xref  vdda_ref 0 vbn vbp trim3 trim2 trim1 trim0 vrefp_in vrefn_in
 + vcm swp8 swn8 vrefp vrefn botp8 botn8 xp xp xn xn refnet
+
+* supply current of the reference network
+Vsense_dd vdda vdda_ref 0
 
 * rail currents
 * The 0 V sources read the array's current on each rail and on each MSB
@@ -94,8 +101,8 @@ Cwiren vrefn_dac 0 6f
 Cwirec vcm_dac   0 6f
 
 Xdac vdda 0 vrefp_dac vcm_dac vrefn_dac topp topn botp8_dac botn8_dac
-+ swp7 swp6 idle idle idle idle idle idle
-+ swn7 swn6 idle idle idle idle idle idle idle cdac
++ swp7 swp6 swp5 idle idle idle idle idle
++ swn7 swn6 swn5 idle idle idle idle idle idle cdac
 Xsamplep vdda 0 vinp topp vcm_dac smp idle sample_sw
 Xsamplen vdda 0 vinn topn vcm_dac smp idle sample_sw
 Xcomp vdda 0 topp topn clkc cmp comparator
@@ -107,9 +114,9 @@ set num_threads=1
 * run table
 *------------------------------------------------------------------------------
 * One entry a run in each column: trim code before and after the step,
-* input, the times of the six switchings (after the stop where a switch
-* stays at vcm), of the three strobes and of the reads before the second,
-* third and fourth strobes, the stop and the largest time step.
+* input, the times of the eight switchings (after the stop where a switch
+* stays at vcm), of the five strobes and of the reads before strobes 2 to 5,
+* the stop and the largest time step.
 compose run_from     values @RUN_FROM@
 compose run_code     values @RUN_CODE@
 compose run_vinp     values @RUN_VINP@
@@ -120,12 +127,17 @@ compose run_swp7     values @RUN_SWP7@
 compose run_swn7     values @RUN_SWN7@
 compose run_swp6     values @RUN_SWP6@
 compose run_swn6     values @RUN_SWN6@
+compose run_swp5     values @RUN_SWP5@
+compose run_swn5     values @RUN_SWN5@
 compose run_strobe1  values @RUN_STROBE1@
 compose run_strobe2  values @RUN_STROBE2@
 compose run_strobe3  values @RUN_STROBE3@
+compose run_strobe4  values @RUN_STROBE4@
+compose run_strobe5  values @RUN_STROBE5@
 compose run_read2    values @RUN_READ2@
 compose run_read3    values @RUN_READ3@
 compose run_read4    values @RUN_READ4@
+compose run_read5    values @RUN_READ5@
 compose run_stop     values @RUN_STOP@
 compose run_step     values @RUN_STEP@
 
@@ -137,7 +149,7 @@ let first      = @SWITCH1@
 let second     = @SWITCH2@
 let window_end = @WINDOW_END@
 
-save v(topp) v(topn) v(vrefp) v(vrefn) v(q_p) v(q_n) v(q_bp) v(q_bn)
+save v(topp) v(topn) v(vrefp) v(vrefn) v(q_p) v(q_n) v(q_bp) v(q_bn) vsense_dd#branch
 
 foreach run @RUNS@
 
@@ -183,45 +195,69 @@ foreach run @RUNS@
   let time = run_swn6[$run]
   let time_end = time + edge
   alter @vswn6[pwl] = [ 0 0 $&time 0 $&time_end $&high ]
+  let time = run_swp5[$run]
+  let time_end = time + edge
+  alter @vswp5[pwl] = [ 0 0 $&time 0 $&time_end $&high ]
+  let time = run_swn5[$run]
+  let time_end = time + edge
+  alter @vswn5[pwl] = [ 0 0 $&time 0 $&time_end $&high ]
 
   * strobes, each half a clock long
   let r1  = run_strobe1[$run]
   let r2  = run_strobe2[$run]
   let r3  = run_strobe3[$run]
+  let r4  = run_strobe4[$run]
+  let r5  = run_strobe5[$run]
   let f1  = r1 + period/2
   let f2  = r2 + period/2
   let f3  = r3 + period/2
+  let f4  = r4 + period/2
+  let f5  = r5 + period/2
   let r1e = r1 + edge
   let r2e = r2 + edge
   let r3e = r3 + edge
+  let r4e = r4 + edge
+  let r5e = r5 + edge
   let f1e = f1 + edge
   let f2e = f2 + edge
   let f3e = f3 + edge
-  alter @vclkc[pwl] = [ 0 0 $&r1 0 $&r1e $&high $&f1 $&high $&f1e 0 $&r2 0 $&r2e $&high $&f2 $&high $&f2e 0 $&r3 0 $&r3e $&high $&f3 $&high $&f3e 0 ]
+  let f4e = f4 + edge
+  let f5e = f5 + edge
+  alter @vclkc[pwl] = [ 0 0 $&r1 0 $&r1e $&high $&f1 $&high $&f1e 0 $&r2 0 $&r2e $&high $&f2 $&high $&f2e 0 $&r3 0 $&r3e $&high $&f3 $&high $&f3e 0 $&r4 0 $&r4e $&high $&f4 $&high $&f4e 0 $&r5 0 $&r5e $&high $&f5 $&high $&f5e 0 ]
 
   let read2 = run_read2[$run]
   let read3 = run_read3[$run]
   let read4 = run_read4[$run]
+  let read5 = run_read5[$run]
   let stop  = run_stop[$run]
   let step  = run_step[$run]
   tran $&step $&stop
 
-  * top-plate difference before the second, third and fourth strobes
+  * top-plate difference before strobes 2 to 5
   let top = v(topp) - v(topn)
   let top2 = -100
   let top3 = -100
   let top4 = -100
+  let top5 = -100
   let rail_p = -100
   let rail_n = -100
   meas tran top2 find top at=$&read2
   meas tran top3 find top at=$&read3
   meas tran top4 find top at=$&read4
-  meas tran rail_p find v(vrefp) at=$&read4
-  meas tran rail_n find v(vrefn) at=$&read4
+  meas tran top5 find top at=$&read5
+  meas tran rail_p find v(vrefp) at=$&read5
+  meas tran rail_n find v(vrefn) at=$&read5
+
+  * supply current of the reference network over the 100 ns before the last
+  * read, quiescent in a held run
+  let supply = -100
+  let quiet = read5 - 100n
+  meas tran supply avg i(vsense_dd) from=$&quiet to=$&read5
 
   * rail charges of the first and second switching
-  * The MSB bottom plate that a switching has moved to vrefp, botn8 on path
-  * 10 and botp8 on path 01, draws from vrefp, and the other one feeds vrefn.
+  * The MSB bottom plate that a switching has moved to vrefp, botn8 on paths
+  * 10 and 11 and botp8 on paths 01 and 00, draws from vrefp, and the other
+  * one feeds vrefn.
   let on_p   = run_swn8[$run] lt stop
   let from_p = v(q_p) + on_p*v(q_bn) + (1 - on_p)*v(q_bp)
   let into_n = v(q_n) - on_p*v(q_bp) - (1 - on_p)*v(q_bn)
@@ -242,7 +278,7 @@ foreach run @RUNS@
   let q2_p = (p2 - p1)*1e-12
   let q2_n = (n2 - n1)*1e-12
 
-  echo "run $run $&top2 $&top3 $&top4 $&rail_p $&rail_n $&q1_p $&q1_n $&q2_p $&q2_n"
+  echo "run $run $&top2 $&top3 $&top4 $&top5 $&rail_p $&rail_n $&q1_p $&q1_n $&q2_p $&q2_n $&supply"
   destroy all
 end
 .endc

@@ -19,17 +19,17 @@ module model_transition_tb;
     // schedule
     //--------------------------------------------------------------------------
     // One line a run: index, trim code, input of each side (V), then in ns
-    // the end of tracking, the six switchings swp8 swn8 swp7 swn7 swp6 swn6,
-    // the four strobes and the half period. A switching after the last
-    // strobe stays at vcm.
+    // the end of tracking, the eight switchings swp8 swn8 swp7 swn7 swp6
+    // swn6 swp5 swn5, the five strobes and the half period. A switching
+    // after the last strobe stays at vcm.
     string  schedule;
     integer run;
     integer file;
     integer index;
     integer code;
     real    level_p, level_n, tracked, half_period;
-    real    switch_at [0:5];
-    real    strobe_at [1:4];
+    real    switch_at [0:7];
+    real    strobe_at [1:5];
 
     task automatic read_schedule;
         integer found;
@@ -38,11 +38,13 @@ module model_transition_tb;
         file = $fopen(schedule, "r");
         if (file == 0) $fatal(1, "model_transition_tb: cannot open %s", schedule);
         while (!found && !$feof(file)) begin
-            fields = $fscanf(file, "%d %d %f %f %f %f %f %f %f %f %f %f %f %f %f %f\n",
+            fields = $fscanf(file, "%d %d %f %f %f %f %f %f %f %f %f %f %f %f %f %f %f %f %f\n",
                 index, code, level_p, level_n, tracked,
-                switch_at[0], switch_at[1], switch_at[2], switch_at[3], switch_at[4], switch_at[5],
-                strobe_at[1], strobe_at[2], strobe_at[3], strobe_at[4], half_period);
-            if (fields != 16) $fatal(1, "model_transition_tb: unreadable schedule line");
+                switch_at[0], switch_at[1], switch_at[2], switch_at[3],
+                switch_at[4], switch_at[5], switch_at[6], switch_at[7],
+                strobe_at[1], strobe_at[2], strobe_at[3], strobe_at[4], strobe_at[5],
+                half_period);
+            if (fields != 19) $fatal(1, "model_transition_tb: unreadable schedule line");
             if (index == run) found = 1;
         end
         $fclose(file);
@@ -64,6 +66,8 @@ module model_transition_tb;
             3: swn[7] = 1'b1;
             4: swp[6] = 1'b1;
             5: swn[6] = 1'b1;
+            6: swp[5] = 1'b1;
+            7: swn[5] = 1'b1;
         endcase
     endtask
 
@@ -76,8 +80,8 @@ module model_transition_tb;
         clkc = 1'b0;
     endtask
 
-    real event_time [0:9];
-    integer event_kind [0:9];
+    real event_time [0:12];
+    integer event_kind [0:12];
 
     initial begin
         if (!$value$plusargs("schedule=%s", schedule))
@@ -100,16 +104,16 @@ module model_transition_tb;
         smp = 1'b0;
 
         // switchings and strobes in time order
-        for (int k = 0; k < 6; k++) begin
+        for (int k = 0; k < 8; k++) begin
             event_time[k] = switch_at[k] + 0.25;
             event_kind[k] = k;
         end
-        for (int k = 1; k <= 4; k++) begin
-            event_time[5 + k] = strobe_at[k];
-            event_kind[5 + k] = 5 + k;
+        for (int k = 1; k <= 5; k++) begin
+            event_time[7 + k] = strobe_at[k];
+            event_kind[7 + k] = 7 + k;
         end
-        for (int i = 0; i < 10; i++) begin
-            for (int j = i + 1; j < 10; j++) begin
+        for (int i = 0; i < 13; i++) begin
+            for (int j = i + 1; j < 13; j++) begin
                 if (event_time[j] < event_time[i]) begin
                     real time_swap;
                     integer kind_swap;
@@ -122,13 +126,13 @@ module model_transition_tb;
                 end
             end
         end
-        for (int i = 0; i < 10; i++) begin
-            if (event_kind[i] < 6 && event_time[i] > strobe_at[4])
+        for (int i = 0; i < 13; i++) begin
+            if (event_kind[i] < 8 && event_time[i] > strobe_at[5])
                 continue;
             if (event_time[i] < $realtime)
                 $fatal(1, "model_transition_tb: event at %f ns overlaps a strobe", event_time[i]);
-            if (event_kind[i] < 6) switch_bit(event_kind[i], event_time[i]);
-            else                   strobe(event_kind[i] - 5, event_time[i]);
+            if (event_kind[i] < 8) switch_bit(event_kind[i], event_time[i]);
+            else                   strobe(event_kind[i] - 7, event_time[i]);
         end
         $display("done");
         $finish;

@@ -191,17 +191,17 @@ proc ::adcmeas::parse_runs {log count width} {
 }
 
 # Top-plate difference at the strobe less the settled one, in LSB of the
-# run's rails, times the sign of the input (+1 on path 10, -1 on path 01).
-proc ::adcmeas::signed_error {read final rail_p rail_n sign} {
-    Numbers "transition result" [list $read $final $rail_p $rail_n]
+# measured array step, times the sign of the input (+1 on paths 10 and 11,
+# -1 on paths 01 and 00).
+proc ::adcmeas::step_error {read final step sign} {
+    Numbers "transition result" [list $read $final $step]
     if {$sign ni {1 -1}} {
         error "adcmeas: the sign of the input must be 1 or -1, got '$sign'"
     }
-    set span [expr {$rail_p - $rail_n}]
-    if {$span <= 0} {
-        error "adcmeas: vrefp $rail_p does not lie above vrefn $rail_n"
+    if {$step <= 0} {
+        error "adcmeas: the array step $step is not positive"
     }
-    return [expr {$sign*($read - $final)/(2*$span/1024.0)}]
+    return [expr {$sign*($read - $final)/$step}]
 }
 
 # largest magnitude of a list of errors
@@ -262,6 +262,37 @@ proc ::adcmeas::lowest_distance {sweep cal_code flag} {
         set distance [expr {min($distance, abs($sweep - $code))}]
     }
     return $distance
+}
+
+# Codes by which the sweep's lowest passing code lies above the logic's
+# lowest passing code, or 0. With code 15 and the flag clear the logic
+# passed code 14 or 15, and the higher is taken. With the flag raised it
+# passed none, which no sweep code lies above.
+proc ::adcmeas::false_pass {sweep cal_code flag} {
+    lowest_distance $sweep $cal_code $flag
+    if {$flag} {
+        return 0
+    }
+    set logic [expr {$cal_code == 15 ? 15 : $cal_code - 1}]
+    return [expr {max(0, $sweep - $logic)}]
+}
+
+# Ratio of the supply current at the code above the lowest passing code to
+# that at the lowest passing code, from a list of currents by code.
+proc ::adcmeas::step_ratio {currents lowest} {
+    Numbers currents $currents
+    if {![string is integer -strict $lowest] || $lowest < 0} {
+        error "adcmeas: lowest passing code '$lowest' is not a code"
+    }
+    if {$lowest + 1 >= [llength $currents]} {
+        error "adcmeas: no code lies above the lowest passing code $lowest"
+    }
+    set low [lindex $currents $lowest]
+    set high [lindex $currents [expr {$lowest + 1}]]
+    if {$low <= 0 || $high <= 0} {
+        error "adcmeas: a supply current of $low or $high A is not drawn from the supply"
+    }
+    return [expr {$high/$low}]
 }
 
 # Largest relative difference between two runs' lists of charges.

@@ -11,16 +11,15 @@ namespace eval ::modeltransition {
     variable model   [file join $root rtl tsar_model.sv]
     # folder for the compiled bench and the schedule
     variable work    [file join $root build model_transition]
-    # internal input of the calibration, in nominal LSB of a 1.6 V span
-    variable input   63
+    # nominal LSB of a 1.6 V span
     variable nominal [expr {1.6/1024}]
 }
 
-# One schedule line of a transition run, times in ns. The fourth strobe
-# comes at the deck's last read, 0.1 ns before where a fourth strobe would
-# be, and every strobe rises at its read.
+# One schedule line of a transition run, times in ns. Every strobe rises at
+# the deck's read, 0.1 ns before the deck's strobe.
 proc ::modeltransition::schedule_line {index run} {
-    foreach name {code vinp vinn swp8 swn8 swp7 swn7 swp6 swn6 strobe1 read2 read3 read4} {
+    foreach name {code vinp vinn swp8 swn8 swp7 swn7 swp6 swn6 swp5 swn5
+                  strobe1 read2 read3 read4 read5} {
         if {![dict exists $run $name]} {
             error "modeltransition: run $index has no $name"
         }
@@ -28,11 +27,11 @@ proc ::modeltransition::schedule_line {index run} {
     set line [list $index [dict get $run code] \
         [format %.9f [dict get $run vinp]] [format %.9f [dict get $run vinn]] \
         [format %.6f [expr {1e9*$::transition::tracked}]]]
-    foreach name {swp8 swn8 swp7 swn7 swp6 swn6} {
+    foreach name $::transition::names {
         lappend line [format %.6f [expr {1e9*[dict get $run $name]}]]
     }
     lappend line [format %.6f [expr {1e9*[dict get $run strobe1] - 0.1}]]
-    foreach name {read2 read3 read4} {
+    foreach name {read2 read3 read4 read5} {
         lappend line [format %.6f [expr {1e9*[dict get $run $name]}]]
     }
     lappend line [format %.6f [expr {0.5e9*$::transition::period}]]
@@ -56,13 +55,13 @@ proc ::modeltransition::compile {} {
     return $binary
 }
 
-# Top-plate difference at the four strobes of one run, from its output.
+# Top-plate difference at the five strobes of one run, from its output.
 proc ::modeltransition::parse_tops {text} {
     if {![regexp -line {^done$} $text]} {
         error "modeltransition: the run did not finish"
     }
     set tops {}
-    foreach number {1 2 3 4} {
+    foreach number {1 2 3 4 5} {
         set lines [regexp -all -line -inline "^top $number\\s.*$" $text]
         if {[llength $lines] != 1} {
             error "modeltransition: [llength $lines] lines give the top plates at strobe $number"
@@ -109,13 +108,12 @@ proc ::modeltransition::simulate {runs params_path seed} {
 }
 
 # Signed errors keyed path,decision,code, with the sign convention of
-# ::transition::errors. The held runs' rails are the settled rails of the
-# parameter file at the run's code.
-proc ::modeltransition::signed {runs params} {
+# ::transition::errors and in LSB of the array step of each held run.
+proc ::modeltransition::signed {runs} {
     set errors {}
     set index 0
     foreach path $::transition::paths {
-        set sign [expr {$path eq "10" ? 1 : -1}]
+        set sign [::transition::sign $path]
         for {set code 0} {$code < 16} {incr code} {
             set normal [lindex $runs $index]
             set held [lindex $runs [expr {$index + 1}]]
@@ -125,10 +123,12 @@ proc ::modeltransition::signed {runs params} {
                     error "modeltransition: run $index is not in the order of the sweep"
                 }
             }
-            set rails [list [dict get $params vrefp_$code] [dict get $params vrefn_$code]]
-            foreach decision {2 3 4} read [dict get $normal tops] final [dict get $held tops] {
+            if {[catch {::transition::array_step [dict get $held tops] $path} step]} {
+                error "modeltransition: code $code: $step"
+            }
+            foreach decision {2 3 4 5} read [dict get $normal tops] final [dict get $held tops] {
                 dict set errors $path,$decision,$code \
-                    [::adcmeas::signed_error $read $final {*}$rails $sign]
+                    [::adcmeas::step_error $read $final $step $sign]
             }
             incr index 2
         }
@@ -137,10 +137,9 @@ proc ::modeltransition::signed {runs params} {
 }
 
 # Signed errors of the model's sweep from a parameter file. The input common
-# mode is the top code's vcm and the input half of 63 nominal LSB, as the
-# transistor sweep of the adc bench uses, unless given.
-proc ::modeltransition::errors {params_path seed {vcm {}} {half {}}} {
-    variable input
+# mode is the top code's vcm and the LSB the nominal one of a 1.6 V span, as
+# the transistor sweep of the adc bench uses, unless given.
+proc ::modeltransition::errors {params_path seed {vcm {}} {lsb {}}} {
     variable nominal
     if {![string is integer -strict $seed]} {
         error "modeltransition: seed '$seed' is not a whole number"
@@ -149,10 +148,10 @@ proc ::modeltransition::errors {params_path seed {vcm {}} {half {}}} {
     if {$vcm eq ""} {
         set vcm [dict get $params vcm_15]
     }
-    if {$half eq ""} {
-        set half [expr {0.5*$input*$nominal}]
+    if {$lsb eq ""} {
+        set lsb $nominal
     }
-    set runs [::transition::sweep_runs $vcm $half]
+    set runs [::transition::sweep_runs $vcm $lsb]
     set runs [simulate $runs [file normalize $params_path] $seed]
-    return [signed $runs $params]
+    return [signed $runs]
 }

@@ -91,34 +91,34 @@ test outside-time {a time beyond the table fails} -body {
 #------------------------------------------------------------------------------
 # transition runs
 #------------------------------------------------------------------------------
-# A span of 0.8 V makes one LSB 1.5625 mV.
-test signed-error-known {a read 1.5625 mV above the settled value is 1 LSB} {
-    format %.4f [::adcmeas::signed_error 0.0015625 0.0 1.2 0.4 1]
+# An array step of 1.5 mV a unit is one LSB.
+test step-error-known {a read 1.5 mV above the settled value is 1 LSB} {
+    format %.4f [::adcmeas::step_error 0.0015 0.0 1.5e-3 1]
 } 1.0000
 
-test signed-error-path {path 01 turns the sign} {
-    format %.4f [::adcmeas::signed_error -0.100 -0.1015625 1.2 0.4 -1]
+test step-error-path {paths 01 and 00 turn the sign} {
+    format %.4f [::adcmeas::step_error -0.100 -0.1015 1.5e-3 -1]
 } -1.0000
 
-test signed-error-span {the LSB follows the run's rails} {
-    format %.4f [::adcmeas::signed_error 0.0015625 0.0 1.0 0.6 1]
+test step-error-step {half the step doubles the error} {
+    format %.4f [::adcmeas::step_error 0.0015 0.0 0.75e-3 1]
 } 2.0000
 
-test signed-error-order {read and settled value are not interchangeable} {
-    list [format %.3f [::adcmeas::signed_error 0.003 0.0 1.2 0.4 1]] \
-         [format %.3f [::adcmeas::signed_error 0.0 0.003 1.2 0.4 1]]
-} {1.920 -1.920}
+test step-error-order {read and settled value are not interchangeable} {
+    list [format %.3f [::adcmeas::step_error 0.003 0.0 1.5e-3 1]] \
+         [format %.3f [::adcmeas::step_error 0.0 0.003 1.5e-3 1]]
+} {2.000 -2.000}
 
-test signed-error-rails {rails the wrong way round fail} -body {
-    ::adcmeas::signed_error 0.001 0.0 0.4 1.2 1
-} -returnCodes error -match glob -result {*does not lie above*}
+test step-error-negative-step {a step that is not positive fails} -body {
+    ::adcmeas::step_error 0.001 0.0 -1.5e-3 1
+} -returnCodes error -match glob -result {*not positive*}
 
-test signed-error-sign {a sign other than 1 or -1 fails} -body {
-    ::adcmeas::signed_error 0.001 0.0 1.2 0.4 2
+test step-error-sign {a sign other than 1 or -1 fails} -body {
+    ::adcmeas::step_error 0.001 0.0 1.5e-3 2
 } -returnCodes error -match glob -result {*must be 1 or -1*}
 
-test signed-error-garbled {a garbled value fails} -body {
-    ::adcmeas::signed_error 0.001 nan 1.2 0.4 1
+test step-error-garbled {a garbled value fails} -body {
+    ::adcmeas::step_error 0.001 nan 1.5e-3 1
 } -returnCodes error -match glob -result {*not a number*}
 
 test worst-both-orders {the worst magnitude in either order} {
@@ -167,6 +167,49 @@ test distance-impossible {code 0 with the flag clear fails} -body {
 test distance-garbled {a garbled code fails} -body {
     ::adcmeas::lowest_distance 2 x 0
 } -returnCodes error -match glob -result {*not a whole number*}
+
+test false-pass-above {a sweep code above the logic's is a false pass} {
+    list [::adcmeas::false_pass 4 3 0] [::adcmeas::false_pass 5 2 0]
+} {2 4}
+
+test false-pass-below {a sweep code at or below the logic's is none} {
+    list [::adcmeas::false_pass 2 3 0] [::adcmeas::false_pass 1 3 0] \
+         [::adcmeas::false_pass 0 5 0]
+} {0 0 0}
+
+test false-pass-top {code 15 passed 15 at most, and a sweep without a pass lies above it} {
+    list [::adcmeas::false_pass 15 15 0] [::adcmeas::false_pass 14 15 0] \
+         [::adcmeas::false_pass 16 15 0]
+} {0 0 1}
+
+test false-pass-flag {with the flag raised the logic passed nothing} {
+    list [::adcmeas::false_pass 16 15 1] [::adcmeas::false_pass 3 15 1]
+} {0 0}
+
+test false-pass-garbled {a garbled code fails} -body {
+    ::adcmeas::false_pass 2 three 0
+} -returnCodes error -match glob -result {*not a whole number*}
+
+test false-pass-impossible {a flag with a code other than 15 fails} -body {
+    ::adcmeas::false_pass 2 4 1
+} -returnCodes error -match glob -result {*flag is raised with code 4*}
+
+test step-ratio-known {the code above against the lowest passing code} {
+    list [format %.3f [::adcmeas::step_ratio {1e-6 3.5e-6 4e-6} 0]] \
+         [format %.3f [::adcmeas::step_ratio {1e-6 3.5e-6 4e-6} 1]]
+} {3.500 1.143}
+
+test step-ratio-top {no code above the lowest fails} -body {
+    ::adcmeas::step_ratio {1e-6 2e-6} 1
+} -returnCodes error -match glob -result {*no code lies above*}
+
+test step-ratio-sign {a current out of the supply fails} -body {
+    ::adcmeas::step_ratio {1e-6 -2e-6} 0
+} -returnCodes error -match glob -result {*not drawn*}
+
+test step-ratio-garbled {a garbled current fails} -body {
+    ::adcmeas::step_ratio {1e-6 x} 0
+} -returnCodes error -match glob -result {*not a number*}
 
 test spread-known {a 2 percent difference} {
     format %.4f [::adcmeas::repeat_spread {0.18 0.19} {0.18 0.1862}]

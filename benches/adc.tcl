@@ -495,15 +495,6 @@ array set steps  [dict get $result steps]
 array set supplies [dict get $result supplies]
 set paths $::transition::paths
 
-proc error_list {path decision} {
-    global errors
-    set result {}
-    for {set code 0} {$code < 16} {incr code} {
-        lappend result $errors($path,$decision,$code)
-    }
-    return $result
-}
-
 set settle [::transition::worst_at [dict get $result errors] 3 $cal_code]
 set first_settle [::transition::worst_at [dict get $result errors] 2 $cal_code]
 
@@ -515,7 +506,7 @@ set full_scale_v [expr {1024*$step_chosen}]
 # offset it can absorb, so its calibration always takes path 10. A code
 # passes when the fourth decision's error stays below the placement margin
 # on the side that an unsettled reference pulls the residue across.
-set lowest [::adcmeas::lowest_passing [error_list 10 4] $margin]
+set lowest [::transition::lowest_code [dict get $result errors] $margin]
 if {[catch {::adcmeas::lowest_distance $lowest $cal_code $flag} distance]} {
     lappend failures $distance
 } elseif {$distance > 1} {

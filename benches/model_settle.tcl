@@ -31,13 +31,13 @@ if {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""} {
 #------------------------------------------------------------------------------
 # bench settings
 #------------------------------------------------------------------------------
-# input of the calibration in nominal LSB, as in the adc bench
-set cal_input 63
+# nominal LSB of the inputs, as in the adc bench
 set nominal   [expr {1.6/1024}]
-set half      [expr {0.5*$cal_input*$nominal}]
 # codes whose transistor error is larger than this are left out
 set largest   4.0
+set margin    1.5
 set paths     $::transition::paths
+set pairs     {{10 01} {11 00}}
 set ::modeltransition::work [file join $folder model_transition]
 
 proc start_transition {name fields} {
@@ -81,14 +81,14 @@ if {[catch {::modelparams::figure [finish_deck adc_rails] vcm_v} vcm_top]} {
 # Icarus go on beside it.
 stamp "transistor sweep"
 if {[catch {
-    set parts [::transition::launch [::transition::sweep_runs $vcm_top $half] \
+    set parts [::transition::launch [::transition::sweep_runs $vcm_top $nominal] \
         $vcm_top $vdd adc_transition $::modelparams::slots start_transition]
 } message]} {
     fail $message
 }
 
 stamp "model sweep"
-if {[catch {::modeltransition::errors $params_path $seed $vcm_top $half} model]} {
+if {[catch {::modeltransition::errors $params_path $seed $vcm_top $nominal} model]} {
     fail $model
 }
 
@@ -105,67 +105,53 @@ stamp "transistor sweep collected"
 #------------------------------------------------------------------------------
 # agreement
 #------------------------------------------------------------------------------
-# A code counts at a decision when the transistor error of both paths at that
-# decision is within the largest error, and its difference is the worse path.
-proc agreement {transistor model decision largest} {
-    global paths
-    set worst -1.0
-    set where {}
-    for {set code 0} {$code < 16} {incr code} {
-        set inside 1
-        set difference 0.0
-        foreach path $paths {
-            set key $path,$decision,$code
-            if {abs([dict get $transistor $key]) > $largest} {
-                set inside 0
-            }
-            set difference [expr {max($difference, abs([dict get $model $key] - [dict get $transistor $key]))}]
-        }
-        if {$inside && $difference > $worst} {
-            set worst $difference
-            set where $code
-        }
-    }
-    return [list $worst $where]
-}
-
-lassign [agreement $transistor $model 3 $largest] diff where
-lassign [agreement $transistor $model 2 $largest] diff_first where_first
-if {$where eq ""} {
-    fail "no code has a third-decision transistor error of $largest LSB or less"
-}
-if {$where_first eq ""} {
-    fail "no code has a second-decision transistor error of $largest LSB or less"
+# At the third decision each pair of paths counts at the codes where the
+# transistor error of both its paths is within the largest error. At the
+# second decision every path counts at codes 0 to 3 and at the code that
+# the transistor sweep makes the logic choose.
+if {[catch {
+    set lowest [::transition::lowest_code $transistor $margin]
+    set chosen [::transition::chosen_code $lowest]
+    set first_codes [lsort -integer -unique [list 0 1 2 3 $chosen]]
+    lassign [::modeltransition::difference $transistor $model 3 \
+        {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} $pairs $largest] diff where where_path
+    lassign [::modeltransition::difference $transistor $model 2 \
+        $first_codes [list $paths]] first_diff where_first where_first_path
+} message]} {
+    fail $message
 }
 
 #------------------------------------------------------------------------------
 # log
 #------------------------------------------------------------------------------
-puts "# Signed settling error in LSB by code, transistor (t) and model (m), at"
-puts "# the second, third and fourth decisions of paths 10 and 01, and the charge"
-puts "# in pC that vrefp gave at the first switching of path 10 on transistors."
-set header [format "# %4s" code]
+puts "# Signed settling error in LSB of the array step by code, transistor (t)"
+puts "# and model (m), at decisions 2 to 5 of each path."
 foreach path $paths {
-    foreach decision {2 3 4} {
+    set header [format "# %4s" code]
+    foreach decision {2 3 4 5} {
         append header [format " %7s %7s" t$path/$decision m$path/$decision]
     }
-}
-puts "$header  charge"
-for {set code 0} {$code < 16} {incr code} {
-    set row [format "# %4d" $code]
-    foreach path $paths {
-        foreach decision {2 3 4} {
+    puts $header
+    for {set code 0} {$code < 16} {incr code} {
+        set row [format "# %4d" $code]
+        foreach decision {2 3 4 5} {
             append row [format " %7.3f %7.3f" [dict get $transistor $path,$decision,$code] \
                 [dict get $model $path,$decision,$code]]
         }
+        puts $row
     }
-    puts "$row  [format %.4f [lindex [dict get [dict get $sweep 10,$code] charges] 0]]"
 }
-puts "# worst third decision at code $where, worst second decision at code $where_first"
+puts "# charge in pC that vrefp gave at the first switching of path 10 on transistors:"
+puts "# [lmap code {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
+    format %.4f [lindex [dict get [dict get $sweep 10,$code] charges] 0]
+}]"
+puts "# worst third decision at code $where, path $where_path"
+puts "# worst second decision at code $where_first, path $where_first_path, over codes $first_codes"
+puts "# lowest passing code of the transistor sweep $lowest, chosen code $chosen"
 puts "# parameters in $params_path"
 
 #------------------------------------------------------------------------------
 # figures
 #------------------------------------------------------------------------------
 puts [format "diff_lsb = %.3f" $diff]
-puts [format "diff_first_lsb = %.3f" $diff_first]
+puts [format "first_diff_lsb = %.3f" $first_diff]

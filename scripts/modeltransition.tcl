@@ -155,3 +155,47 @@ proc ::modeltransition::errors {params_path seed {vcm {}} {lsb {}}} {
     set runs [simulate $runs [file normalize $params_path] $seed]
     return [signed $runs]
 }
+
+# Largest difference between model and transistor errors at one decision,
+# over the given codes and every path of each pair. With largest given, a
+# code counts for a pair only when the transistor error of both its paths
+# is within largest, and every pair must keep a code. Returns the difference
+# with its code and path.
+proc ::modeltransition::difference {transistor model decision codes pairs {largest {}}} {
+    set worst -1.0
+    set where {}
+    foreach pair $pairs {
+        set counted 0
+        foreach code $codes {
+            set inside 1
+            foreach path $pair {
+                foreach errors [list $transistor $model] {
+                    if {![dict exists $errors $path,$decision,$code]} {
+                        error "modeltransition: no error of path $path at decision $decision, code $code"
+                    }
+                }
+                ::adcmeas::Numbers errors [list [dict get $transistor $path,$decision,$code] \
+                    [dict get $model $path,$decision,$code]]
+                if {$largest ne "" && abs([dict get $transistor $path,$decision,$code]) > $largest} {
+                    set inside 0
+                }
+            }
+            if {!$inside} {
+                continue
+            }
+            incr counted
+            foreach path $pair {
+                set difference [expr {abs([dict get $model $path,$decision,$code]
+                    - [dict get $transistor $path,$decision,$code])}]
+                if {$difference > $worst} {
+                    set worst $difference
+                    set where [list $code $path]
+                }
+            }
+        }
+        if {$counted == 0} {
+            error "modeltransition: no code of paths [join $pair { and }] has a transistor error of $largest LSB or less at decision $decision"
+        }
+    }
+    return [list $worst {*}$where]
+}

@@ -287,3 +287,22 @@ proc ::transition::worst_at {errors decision code} {
     }
     return [::adcmeas::worst $values]
 }
+
+# Lowest passing code of the sweep by the logic's rule: the fourth
+# decision's error on the calibration path 10 against the placement margin.
+# The count of codes, 16, when none passes.
+proc ::transition::lowest_code {errors margin} {
+    set values {}
+    for {set code 0} {$code < 16} {incr code} {
+        if {![dict exists $errors 10,4,$code]} {
+            error "transition: no error of path 10 at decision 4, code $code"
+        }
+        lappend values [dict get $errors 10,4,$code]
+    }
+    return [::adcmeas::lowest_passing $values $margin]
+}
+
+# the code that the logic chooses from a lowest passing code
+proc ::transition::chosen_code {lowest} {
+    return [expr {min($lowest + 1, 15)}]
+}

@@ -108,6 +108,69 @@ test errors-no-file {a missing parameter file fails} -body {
 } -returnCodes error -match glob -result {*none.params*}
 
 #------------------------------------------------------------------------------
+# agreement
+#------------------------------------------------------------------------------
+# Transistor errors of 5 LSB at code 0 on path 10, of 0.5 LSB elsewhere,
+# with the model 0.1 LSB off everywhere except where a test sets it.
+proc agreement_case {changes} {
+    set transistor {}
+    set model {}
+    foreach path {10 01 11 00} {
+        for {set code 0} {$code < 16} {incr code} {
+            set error [expr {$path eq "10" && $code == 0 ? 5.0 : 0.5}]
+            dict set transistor $path,3,$code $error
+            dict set model $path,3,$code [expr {$error + 0.1}]
+        }
+    }
+    foreach {key value} $changes {
+        dict set model $key $value
+    }
+    return [list $transistor $model]
+}
+
+set every {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
+
+test difference-cut {a code over the largest error leaves both paths of its pair out} {
+    lassign [agreement_case {10,3,0 9.0 01,3,0 2.5}] transistor model
+    format %.3f [lindex [::modeltransition::difference $transistor $model 3 $every {{10 01}} 4.0] 0]
+} 0.100
+
+test difference-pairs-both-orders {the worst path is found in either pair} {
+    set result {}
+    foreach changes {{01,3,4 0.8 00,3,9 1.5} {01,3,4 1.5 00,3,9 0.8}} {
+        lassign [agreement_case $changes] transistor model
+        lappend result [::modeltransition::difference $transistor $model 3 $every {{10 01} {11 00}} 4.0]
+    }
+    set result
+} {{1.0 9 00} {1.0 4 01}}
+
+test difference-sign {a model error of the other sign counts by its distance} {
+    lassign [agreement_case {11,3,2 -0.4}] transistor model
+    lrange [::modeltransition::difference $transistor $model 3 {0 1 2 3} {{10 01 11 00}}] 1 2
+} {2 11}
+
+test difference-codes {only the given codes count} {
+    lassign [agreement_case {11,3,7 3.0}] transistor model
+    list [format %.3f [lindex [::modeltransition::difference $transistor $model 3 {0 1 2 3} {{10 01 11 00}}] 0]] \
+        [format %.3f [lindex [::modeltransition::difference $transistor $model 3 {0 1 2 3 7} {{10 01 11 00}}] 0]]
+} {0.100 2.500}
+
+test difference-no-code {a pair without a code inside the cut fails} -body {
+    lassign [agreement_case {}] transistor model
+    ::modeltransition::difference $transistor $model 3 {0} {{10 01}} 4.0
+} -returnCodes error -match glob -result {*no code of paths 10 and 01*}
+
+test difference-missing {a missing model error fails} -body {
+    lassign [agreement_case {}] transistor model
+    ::modeltransition::difference $transistor [dict remove $model 00,3,5] 3 $every {{11 00}} 4.0
+} -returnCodes error -match glob -result {*no error of path 00 at decision 3, code 5*}
+
+test difference-garbled {a garbled error fails} -body {
+    lassign [agreement_case {01,3,2 x}] transistor model
+    ::modeltransition::difference $transistor $model 3 $every {{10 01}} 4.0
+} -returnCodes error -match glob -result {*not a number*}
+
+#------------------------------------------------------------------------------
 # tsar_model on the synthetic parameters
 #------------------------------------------------------------------------------
 # Code 0 recovers with 0.5 uA, code 1 with 2 uA, every other code at once.

@@ -246,6 +246,33 @@ test worst-missing {a missing path fails} -body {
     ::transition::worst_at {10,3,1 0.1 01,3,1 0.2 11,3,1 0.3} 3 1
 } -returnCodes error -match glob -result {*no error of path 00*}
 
+proc fourth {values} {
+    set errors {}
+    foreach path {10 01 11 00} {
+        set code 0
+        foreach value $values {
+            dict set errors $path,4,$code [expr {$path eq "10" ? $value : 9.0}]
+            incr code
+        }
+    }
+    return $errors
+}
+
+test lowest-path-10 {the lowest code reads the fourth decision of path 10 alone} {
+    set values {3.0 1.7 1.2 0.4 0.2 0.1 0.1 0.1 0.1 0.1 0.1 0.1 0.1 0.1 0.1 0.1}
+    set lowest [::transition::lowest_code [fourth $values] 1.5]
+    list $lowest [::transition::chosen_code $lowest]
+} {2 3}
+
+test lowest-none {no passing code gives 16 and the logic holds 15} {
+    set lowest [::transition::lowest_code [fourth [lrepeat 16 2.0]] 1.5]
+    list $lowest [::transition::chosen_code $lowest] [::transition::chosen_code 14]
+} {16 15 15}
+
+test lowest-missing {a missing code fails} -body {
+    ::transition::lowest_code [dict remove [fourth [lrepeat 16 0.1]] 10,4,9] 1.5
+} -returnCodes error -match glob -result {*code 9*}
+
 test errors-swapped-parts {parts collected out of order fail the order check} -body {
     set ::extra {}
     set ::started {}

@@ -26,7 +26,7 @@ Vtrim3  trim3_d  0 PWL(0 0 1 0)
 Vtrim2  trim2_d  0 PWL(0 0 1 0)
 Vtrim1  trim1_d  0 PWL(0 0 1 0)
 Vtrim0  trim0_d  0 PWL(0 0 1 0)
-Vsmp    smp_d    0 PWL(0 {vdd} @TRACKED@ {vdd} @TRACKED_END@ 0)
+Vsmp    smp_d    0 PWL(0 0 1 0)
 Vclkc   clkc_d   0 PWL(0 0 1 0)
 Vswp8   swp8_d   0 PWL(0 0 1 0)
 Vswn8   swn8_d   0 PWL(0 0 1 0)
@@ -114,13 +114,14 @@ set num_threads=1
 * run table
 *------------------------------------------------------------------------------
 * One entry a run in each column: trim code before and after the step,
-* input, the times of the eight switchings (after the stop where a switch
-* stays at vcm), of the five strobes and of the reads before strobes 2 to 5,
-* the stop and the largest time step.
+* input, the end of tracking, the times of the eight switchings (after the
+* stop where a switch stays at vcm), of the five strobes, of the reads before
+* strobes 2 to 5 and of the charge reads, the stop and the largest time step.
 compose run_from     values @RUN_FROM@
 compose run_code     values @RUN_CODE@
 compose run_vinp     values @RUN_VINP@
 compose run_vinn     values @RUN_VINN@
+compose run_tracked  values @RUN_TRACKED@
 compose run_swp8     values @RUN_SWP8@
 compose run_swn8     values @RUN_SWN8@
 compose run_swp7     values @RUN_SWP7@
@@ -138,6 +139,9 @@ compose run_read2    values @RUN_READ2@
 compose run_read3    values @RUN_READ3@
 compose run_read4    values @RUN_READ4@
 compose run_read5    values @RUN_READ5@
+compose run_first    values @RUN_FIRST@
+compose run_second   values @RUN_SECOND@
+compose run_window   values @RUN_WINDOW@
 compose run_stop     values @RUN_STOP@
 compose run_step     values @RUN_STEP@
 
@@ -145,9 +149,6 @@ let high       = @VDD@
 let edge       = 0.5n
 let trim_step  = @TRIM_STEP@
 let period     = @PERIOD@
-let first      = @SWITCH1@
-let second     = @SWITCH2@
-let window_end = @WINDOW_END@
 
 save v(topp) v(topn) v(vrefp) v(vrefn) v(q_p) v(q_n) v(q_bp) v(q_bn) vsense_dd#branch
 
@@ -169,6 +170,11 @@ foreach run @RUNS@
   alter @vtrim2[pwl] = [ 0 $&from2 $&trim_step $&from2 $&step_end $&code2 ]
   alter @vtrim1[pwl] = [ 0 $&from1 $&trim_step $&from1 $&step_end $&code1 ]
   alter @vtrim0[pwl] = [ 0 $&from0 $&trim_step $&from0 $&step_end $&code0 ]
+
+  * tracking
+  let tracked = run_tracked[$run]
+  let tracked_end = tracked + edge
+  alter @vsmp[pwl] = [ 0 $&high $&tracked $&high $&tracked_end 0 ]
 
   * input of the path
   let level_p = run_vinp[$run]
@@ -258,6 +264,9 @@ foreach run @RUNS@
   * The MSB bottom plate that a switching has moved to vrefp, botn8 on paths
   * 10 and 11 and botp8 on paths 01 and 00, draws from vrefp, and the other
   * one feeds vrefn.
+  let first  = run_first[$run]
+  let second = run_second[$run]
+  let window_end = run_window[$run]
   let on_p   = run_swn8[$run] lt stop
   let from_p = v(q_p) + on_p*v(q_bn) + (1 - on_p)*v(q_bp)
   let into_n = v(q_n) - on_p*v(q_bp) - (1 - on_p)*v(q_bn)

@@ -18,7 +18,7 @@ namespace eval ::modeltransition {
 # One schedule line of a transition run, times in ns. Every strobe rises at
 # the deck's read, 0.1 ns before the deck's strobe.
 proc ::modeltransition::schedule_line {index run} {
-    foreach name {code vinp vinn swp8 swn8 swp7 swn7 swp6 swn6 swp5 swn5
+    foreach name {code vinp vinn tracked swp8 swn8 swp7 swn7 swp6 swn6 swp5 swn5
                   strobe1 read2 read3 read4 read5} {
         if {![dict exists $run $name]} {
             error "modeltransition: run $index has no $name"
@@ -26,7 +26,7 @@ proc ::modeltransition::schedule_line {index run} {
     }
     set line [list $index [dict get $run code] \
         [format %.9f [dict get $run vinp]] [format %.9f [dict get $run vinn]] \
-        [format %.6f [expr {1e9*$::transition::tracked}]]]
+        [format %.6f [expr {1e9*[dict get $run tracked]}]]]
     foreach name $::transition::names {
         lappend line [format %.6f [expr {1e9*[dict get $run $name]}]]
     }

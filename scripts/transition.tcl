@@ -11,17 +11,18 @@ source [file join [file dirname [info script]] adcmeas.tcl]
 # before strobes 2 to 5. A held run adds the hold before each of those
 # strobes, so it reads the same difference later with the same switches
 # held and the same strobes before it. The operating point starts every run
-# settled at its first code, and tracking leaves room for a trim step 4
-# clocks before the first strobe.
+# settled at its first code, so a run without a trim step tracks only
+# briefly, while a run with one tracks long enough for the step 4 clocks
+# before the first strobe.
 # ngspice substitutes times into the control section with six digits, which
 # resolve 10 ps below 10 us, so a switch that stays at vcm moves at 10 us,
 # after every stop.
 namespace eval ::transition {
     variable period   125e-9
     variable tracked  0.5e-6
+    variable brief    0.1e-6
     variable delay    2e-9
     variable hold     2e-6
-    variable strobe1  [expr {$tracked + 0.5*$period}]
     variable never    10e-6
     variable clocks   {0 2 4 5 6}
     variable paths    {10 01 11 00}
@@ -34,9 +35,9 @@ namespace eval ::transition {
                        11 {swn8 swn7 swp6 swp5} 00 {swp8 swp7 swn6 swn5}}
     variable weights  {128 64 32}
     variable names    {swp8 swn8 swp7 swn7 swp6 swn6 swp5 swn5}
-    variable columns  {from code vinp vinn swp8 swn8 swp7 swn7 swp6 swn6 swp5 swn5
+    variable columns  {from code vinp vinn tracked swp8 swn8 swp7 swn7 swp6 swn6 swp5 swn5
                        strobe1 strobe2 strobe3 strobe4 strobe5
-                       read2 read3 read4 read5 stop step}
+                       read2 read3 read4 read5 first second window stop step}
 }
 
 proc ::transition::time_text {value} {
@@ -55,7 +56,8 @@ proc ::transition::sign {path} {
 # One run from trim code 'from' to 'code' on a path, with the path's input
 # in LSB of lsb volts split evenly about the common mode vcm.
 proc ::transition::run {from code path held vcm lsb} {
-    variable strobe1
+    variable tracked
+    variable brief
     variable period
     variable delay
     variable hold
@@ -66,7 +68,10 @@ proc ::transition::run {from code path held vcm lsb} {
     variable names
     sign $path
     set input [expr {0.5*[dict get $inputs $path]*$lsb}]
-    set run [dict create from $from code $code path $path held $held         vinp [expr {$vcm + $input}] vinn [expr {$vcm - $input}]]
+    set end [expr {$from == $code ? $brief : $tracked}]
+    set strobe1 [expr {$end + 0.5*$period}]
+    set run [dict create from $from code $code path $path held $held \
+        vinp [expr {$vcm + $input}] vinn [expr {$vcm - $input}] tracked $end]
     foreach name $names {
         dict set run $name $never
     }
@@ -82,14 +87,18 @@ proc ::transition::run {from code path held vcm lsb} {
             dict set run $name [expr {$strobe + 0.5*$period + $delay}]
         }
     }
+    # charges are read before each of the first three switchings
+    dict set run first [expr {$strobe1 + 0.5*$period + $delay - 1e-9}]
+    dict set run second [expr {[dict get $run strobe2] + 0.5*$period + $delay - 1e-9}]
+    dict set run window [dict get $run read3]
     dict set run stop [expr {[dict get $run read5] + 10e-9}]
     if {[dict get $run stop] >= $never} {
         error "transition: a transition run ends after 10 us"
     }
-    # The normal run's reads move by 0.01 LSB from a 2 ns to a 5 ns step,
-    # while the held run's settled reads move by less than 0.005 LSB from
-    # 5 ns to 20 ns.
-    dict set run step [expr {$held ? 20e-9 : 2e-9}]
+    # The normal run's reads move by 0.02 LSB from a 2 ns to a 5 ns step,
+    # while the held run's settled reads move by less than 0.01 LSB from
+    # 20 ns to 50 ns.
+    dict set run step [expr {$held ? 50e-9 : 2e-9}]
     return $run
 }
 
@@ -109,20 +118,13 @@ proc ::transition::sweep_runs {vcm lsb} {
 proc ::transition::fields {runs vcm vdd} {
     variable tracked
     variable period
-    variable strobe1
-    variable delay
     variable columns
     set count -1
     set fields [dict create \
         VCM         $vcm \
         VDD         $vdd \
-        TRACKED     [time_text $tracked] \
-        TRACKED_END [time_text [expr {$tracked + 0.5e-9}]] \
         PERIOD      $period \
         TRIM_STEP   [time_text [expr {$tracked - 3.5*$period}]] \
-        SWITCH1     [time_text [expr {$strobe1 + 0.5*$period + $delay - 1e-9}]] \
-        SWITCH2     [time_text [expr {$strobe1 + 2.5*$period + $delay - 1e-9}]] \
-        WINDOW_END  [time_text [expr {$strobe1 + 4*$period - 0.1e-9}]] \
         RUNS        [join [lmap run $runs {incr count}]]]
     # compose makes a scalar of a single value, which ngspice cannot index,
     # so the table of a single run repeats its entry.

@@ -15,24 +15,25 @@ set lsb [expr {1.6/1024}]
 
 # Strobe 1 at 562.5 ns, then 2, 4, 5 and 6 clocks later, each switching
 # 64.5 ns after its strobe, and the model's strobes 0.1 ns early.
-test schedule-normal {a normal run of path 10 in ns} {
-    set run [::transition::run 5 5 10 0 0.8 $lsb]
+test schedule-normal {a normal run of path 10 after a trim step, in ns} {
+    set run [::transition::run 15 5 10 0 0.8 $lsb]
     lrange [::modeltransition::schedule_line 7 $run] 0 end
 } {7 5 0.849218750 0.750781250 500.000000 10000.000000 627.000000 877.000000 10000.000000 1127.000000 10000.000000 1252.000000 10000.000000 562.400000 812.400000 1062.400000 1187.400000 1312.400000 62.500000}
 
-test schedule-held {a held run reads 2 us later at each strobe} {
+test schedule-held {a held run without a trim step tracks briefly and reads 2 us later at each strobe} {
     set run [::transition::run 5 5 01 1 0.8 $lsb]
-    lrange [::modeltransition::schedule_line 0 $run] 13 17
-} {562.400000 2812.400000 5062.400000 7187.400000 9312.400000}
+    set line [::modeltransition::schedule_line 0 $run]
+    list [lindex $line 4] [lrange $line 13 17]
+} {100.000000 {162.400000 2412.400000 4662.400000 6787.400000 8912.400000}}
 
 test schedule-path-11 {path 11 switches bit 7 down after bit 8} {
     set run [::transition::run 5 5 11 0 0.8 $lsb]
     lrange [::modeltransition::schedule_line 0 $run] 5 12
-} {10000.000000 627.000000 10000.000000 877.000000 1127.000000 10000.000000 1252.000000 10000.000000}
+} {10000.000000 227.000000 10000.000000 477.000000 727.000000 10000.000000 852.000000 10000.000000}
 
 test schedule-missing {a run without its reads fails} -body {
     ::modeltransition::schedule_line 0 {code 1 vinp 0.8 vinn 0.8}
-} -returnCodes error -match glob -result {*has no swp8*}
+} -returnCodes error -match glob -result {*has no tracked*}
 
 test tops-read {top-plate differences of the five strobes} {
     ::modeltransition::parse_tops "top 1 1.0e-3\ntop 2 2.0e-3\ntop 3 -3.0e-3\ntop 4 4.0e-3\ntop 5 5.0e-3\ndone\n"

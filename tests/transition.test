@@ -11,19 +11,26 @@ set sweep [::transition::sweep_runs 0.8 $lsb]
 #------------------------------------------------------------------------------
 # runs
 #------------------------------------------------------------------------------
-test run-normal {strobes, switchings and reads of path 10 in ns} {
-    set run [::transition::run 5 5 10 0 0.8 $lsb]
+test run-normal {strobes, switchings and reads of path 10 after a trim step, in ns} {
+    set run [::transition::run 15 5 10 0 0.8 $lsb]
     lmap name {strobe1 strobe2 strobe3 strobe4 strobe5 swn8 swp7 swp6 swp5 read2 read5 swp8 swn5} {
         format %.1f [expr {1e9*[dict get $run $name]}]
     }
 } {562.5 812.5 1062.5 1187.5 1312.5 627.0 877.0 1127.0 1252.0 812.4 1312.4 10000.0 10000.0}
 
 test run-held {a held run adds the hold before strobes 2 to 5} {
-    set run [::transition::run 5 5 01 1 0.8 $lsb]
+    set run [::transition::run 0 5 01 1 0.8 $lsb]
     lmap name {strobe2 strobe5 swn5 read5} {
         format %.1f [expr {1e9*[dict get $run $name]}]
     }
 } {2812.5 9312.5 7252.0 9312.4}
+
+test run-brief {a run without a trim step tracks for 0.1 us} {
+    set run [::transition::run 5 5 10 0 0.8 $lsb]
+    lmap name {tracked strobe1 swn8 read5 first second window stop} {
+        format %.1f [expr {1e9*[dict get $run $name]}]
+    }
+} {100.0 162.5 227.0 912.4 226.0 476.0 662.4 922.4}
 
 test run-inputs {paths 11 and 00 sample 256 LSB further out} {
     lmap path {10 01 11 00} {
@@ -141,17 +148,17 @@ test launch-names {each part starts under its own name with its runs} {
 test fields-single-run {a single run's table holds two entries and one run} {
     set fields [::transition::fields [lrange $sweep 5 5] 0.8 1.8]
     list [dict get $fields RUNS] [dict get $fields RUN_CODE] [dict get $fields RUN_STEP]
-} {0 {2 2} {2e-8 2e-8}}
+} {0 {2 2} {5e-8 5e-8}}
 
 test fields-two-runs {two runs give two entries} {
     set fields [::transition::fields [lrange $sweep 4 5] 0.8 1.8]
     list [dict get $fields RUNS] [dict get $fields RUN_CODE] [dict get $fields RUN_STEP]
-} {{0 1} {2 2} {2e-9 2e-8}}
+} {{0 1} {2 2} {2e-9 5e-8}}
 
-test fields-charge-windows {charges are read before the first three switchings} {
-    set fields [::transition::fields [lrange $sweep 0 1] 0.8 1.8]
-    lmap name {SWITCH1 SWITCH2 WINDOW_END} {dict get $fields $name}
-} {6.26000e-07 8.76000e-07 1.06240e-06}
+test fields-charge-windows {charges are read before the first three switchings of each run} {
+    set fields [::transition::fields [list [::transition::run 15 5 10 0 0.8 $lsb] [lindex $sweep 0]] 0.8 1.8]
+    lmap name {RUN_FIRST RUN_SECOND RUN_WINDOW RUN_TRACKED TRIM_STEP} {dict get $fields $name}
+} {{6.26e-7 2.26e-7} {8.76e-7 4.76e-7} {1.0624e-6 6.624e-7} {5e-7 1e-7} 6.25000e-08}
 
 test collect-order {the collected runs keep the order of the sweep} {
     set runs [swept 3]

@@ -96,9 +96,8 @@ proc ::transition::run {from code path held vcm lsb} {
         error "transition: a transition run ends after 10 us"
     }
     # The normal run's reads move by 0.02 LSB from a 2 ns to a 5 ns step,
-    # while the held run's settled reads move by less than 0.01 LSB from
-    # 20 ns to 50 ns.
-    dict set run step [expr {$held ? 50e-9 : 2e-9}]
+    # and the held run's settled reads by up to 0.017 LSB from 20 ns to 50 ns.
+    dict set run step [expr {$held ? 20e-9 : 2e-9}]
     return $run
 }
 

@@ -148,12 +148,12 @@ test launch-names {each part starts under its own name with its runs} {
 test fields-single-run {a single run's table holds two entries and one run} {
     set fields [::transition::fields [lrange $sweep 5 5] 0.8 1.8]
     list [dict get $fields RUNS] [dict get $fields RUN_CODE] [dict get $fields RUN_STEP]
-} {0 {2 2} {5e-8 5e-8}}
+} {0 {2 2} {2e-8 2e-8}}
 
 test fields-two-runs {two runs give two entries} {
     set fields [::transition::fields [lrange $sweep 4 5] 0.8 1.8]
     list [dict get $fields RUNS] [dict get $fields RUN_CODE] [dict get $fields RUN_STEP]
-} {{0 1} {2 2} {2e-9 5e-8}}
+} {{0 1} {2 2} {2e-9 2e-8}}
 
 test fields-charge-windows {charges are read before the first three switchings of each run} {
     set fields [::transition::fields [list [::transition::run 15 5 10 0 0.8 $lsb] [lindex $sweep 0]] 0.8 1.8]

@@ -133,6 +133,58 @@ and the bench passed its time-out of 15 minutes (CI run at commit a403ddc).
 The time-out is now 30 minutes. The plan's aim of 15 minutes at one corner
 on one thread is not met on the extracted network.
 
+4.5 Transition sweep at the run conversion's timing
+---------------------------------------------------
+
+The sweep now follows the run conversion, with strobes 0, 2, 4, 5 and 6
+clocks after the first and the switching of bits 8, 7, 6 and 5 between
+them, on paths 10 and 01 (input of 63 LSB) and 11 and 00 (input of 319 LSB,
+so that bit 7 switches the same way as bit 8). Errors are read in the array
+step that each held run measures from the settled moves of bits 7, 6 and 5.
+That step is 5.4 to 5.5 percent below 2(Vrefp - Vrefn)/1024 at every code,
+because the top-plate parasitic attenuates the array, so every error reads
+about 6 percent larger than before, and the step gives a differential
+full-scale input of 1.4965 V at code 1 at tt.
+
+At tt (``adc``, commit 589774d) the fourth decision of path 10 reads
+0.775 LSB at code 0, under the placement margin of 1.5 LSB, so the sweep
+passes code 0 and the chosen code is 1. There the second decision reads
+0.475 LSB on path 10, which leaves 0.025 LSB to the 0.5 LSB of row
+first_settle. The quiescent supply current of the reference network rises
+from 5.93 uA at code 0 to 16.86 uA at code 1, a step ratio of 2.84, below
+the ratio of about 3.5 that the step from code 0 was sized to give. The
+third decision at code 1 is 0.231 LSB at worst (path 11).
+
+The fourth decision of paths 11 and 00 reads -0.15 to -0.18 LSB at code 2
+and -0.6 to -0.9 LSB at every code from 3 to 15, where path 10 reads -0.10
+to -0.15 LSB. On those paths bit 7 draws its charge in the same direction
+as bit 8. tsar_model, whose only settling term is the rails' response,
+reads -0.42 to -0.81 LSB there (``model_settle`` at tt, commit 93fb823), so
+the error is most likely a slow part of the rails' recovery that falls only
+slowly with the code. It is gone within 0.5 us, because the held reads of
+path 11 at code 15 move by at most 0.035 LSB between holds of 0.5 us and
+2 us. No row judges the fourth decision off the calibration path, so it
+stays open.
+
+4.6 Run time of the doubled sweep
+---------------------------------
+
+The four paths double the sweep to 128 runs. A run took 13 to 18 s on one
+thread beside other work, of which 3.7 s is the start and the operating
+point, and a normal run had 1,209 time points, most of them at the edges
+and strobes. Neither the hold nor the largest time step set the run time:
+a held run with holds of 0.5 us took 13.4 s against 14.5 s with 2 us, and a
+normal run with a 5 ns step 19.7 s against 20.0 s with 2 ns (scratch decks
+of code 15, path 11, at tt). The runs without a trim step now track for
+0.1 us instead of 0.5 us, because their operating point is already
+settled. Steps of 50 ns in the held runs were tried as well and dropped,
+because they moved entries of the signed table by up to 0.017 LSB at tt
+(commit 589774d against c9a958a). The sweep now queues in twelve parts
+behind the convert deck's slot, so that the third process takes the sweep
+once the convert deck ends. ``adc`` at tt took 17.1 minutes at commit
+c9a958a and RUNTIME_NEW at commit 93fb823, with other benches on the
+machine in both runs, and the convert deck alone sets most of that time.
+
 5. Calibration
 ==============
 
@@ -635,3 +687,17 @@ pooled decks also run at a lower priority than the convert deck of
 spec phase. The clean-clone CI run at commit 3c3e3f6 took 44 minutes.
 ``.option klu`` saved only 10 to 15 percent in the parameter decks and
 moved the comparator offsets by up to 0.4 uV, so it was not adopted.
+
+8.10 Model against transistors at the run conversion's timing
+-------------------------------------------------------------
+
+With the sweep at the run conversion's timing on four paths,
+``model_settle`` at tt (commit 93fb823) gave diff_lsb 0.402 and
+first_diff_lsb 0.808, against 0.25 LSB each. The third decision differs
+most at code 0 on path 11 (0.932 LSB on transistors, 1.334 LSB in the
+model), and the pair 10/01 alone misses as well, by 0.281 LSB at code 2 on
+path 01. The second decision differs most at code 2, where the transistors
+overshoot to -0.24 to -0.61 LSB on the four paths while the model reads
+0.196 LSB, so the worst is path 00 there. The model's rail response does not yet carry the
+overshoot that the transistors show two clocks after the MSB switching, so
+both rows stay open.

@@ -177,13 +177,19 @@ a held run with holds of 0.5 us took 13.4 s against 14.5 s with 2 us, and a
 normal run with a 5 ns step 19.7 s against 20.0 s with 2 ns (scratch decks
 of code 15, path 11, at tt). The runs without a trim step now track for
 0.1 us instead of 0.5 us, because their operating point is already
-settled. Steps of 50 ns in the held runs were tried as well and dropped,
-because they moved entries of the signed table by up to 0.017 LSB at tt
-(commit 589774d against c9a958a). The sweep now queues in twelve parts
+settled, which saved about 12 percent of a run. At tt (commit 93fb823
+against c9a958a) every printed figure of ``adc`` stayed the same to the
+last digit, while entries of the signed table at codes 3, 6 to 8 and 10 to
+12 moved by up to 0.016 LSB, the same size as the change from a 2 ns to a
+5 ns step in a normal run. Steps of 50 ns in the held runs gave the same
+moves (commit 589774d) and were dropped, because their own share could not
+be told apart in the time left. The sweep now queues in twelve parts
 behind the convert deck's slot, so that the third process takes the sweep
 once the convert deck ends. ``adc`` at tt took 17.1 minutes at commit
-c9a958a and RUNTIME_NEW at commit 93fb823, with other benches on the
-machine in both runs, and the convert deck alone sets most of that time.
+c9a958a, 21.5 minutes at commit 589774d and 15.5 minutes at commit
+93fb823, with other benches on the machine in every run, and the convert
+deck sets most of that time. ``model_settle``, whose transistor sweep now
+has 128 runs in three processes, took 12.8 minutes at tt (commit 93fb823).
 
 5. Calibration
 ==============

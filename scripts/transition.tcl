@@ -96,7 +96,7 @@ proc ::transition::run {from code path held vcm lsb} {
         error "transition: a transition run ends after 10 us"
     }
     # The normal run's reads move by 0.02 LSB from a 2 ns to a 5 ns step,
-    # and the held run's settled reads by up to 0.017 LSB from 20 ns to 50 ns.
+    # which is also the scatter that a shorter tracking leaves in the sweep.
     dict set run step [expr {$held ? 20e-9 : 2e-9}]
     return $run
 }

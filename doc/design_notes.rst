@@ -142,17 +142,19 @@ them, on paths 10 and 01 (input of 63 LSB) and 11 and 00 (input of 319 LSB,
 so that bit 7 switches the same way as bit 8). Errors are read in the array
 step that each held run measures from the settled moves of bits 7, 6 and 5.
 That step is 5.4 to 5.5 percent below 2(Vrefp - Vrefn)/1024 at every code,
-because the top-plate parasitic attenuates the array, so every error reads
-about 6 percent larger than before, and the step gives a differential
-full-scale input of 1.4965 V at code 1 at tt.
+because the top-plate parasitic attenuates the array, so an error reads
+about 6 percent larger than in LSB of the rails, and the step gives a
+differential full-scale input of 1.4965 V at code 1 at tt.
 
-At tt (``adc``, commit 589774d) the fourth decision of path 10 reads
+At tt (``adc``, commit 93fb823) the fourth decision of path 10 reads
 0.775 LSB at code 0, under the placement margin of 1.5 LSB, so the sweep
 passes code 0 and the chosen code is 1. There the second decision reads
 0.475 LSB on path 10, which leaves 0.025 LSB to the 0.5 LSB of row
 first_settle. The quiescent supply current of the reference network rises
-from 5.93 uA at code 0 to 16.86 uA at code 1, a step ratio of 2.84, below
-the ratio of about 3.5 that the step from code 0 was sized to give. The
+from 5.93 uA at code 0 to 16.86 uA at code 1, a step ratio of 2.84. That
+current holds parts that do not scale with the code, such as the divider's,
+so the ratio of the net class-A current, which could not be read apart
+from them in this deck, is higher. The
 third decision at code 1 is 0.231 LSB at worst (path 11).
 
 The fourth decision of paths 11 and 00 reads -0.15 to -0.18 LSB at code 2
@@ -177,7 +179,8 @@ a held run with holds of 0.5 us took 13.4 s against 14.5 s with 2 us, and a
 normal run with a 5 ns step 19.7 s against 20.0 s with 2 ns (scratch decks
 of code 15, path 11, at tt). The runs without a trim step now track for
 0.1 us instead of 0.5 us, because their operating point is already
-settled, which saved about 12 percent of a run. At tt (commit 93fb823
+settled. With 50 ns steps in the held runs as well, four runs of code 1
+on path 10 took 64.8 s instead of 74.0 s side by side. At tt (commit 93fb823
 against c9a958a) every printed figure of ``adc`` stayed the same to the
 last digit, while entries of the signed table at codes 3, 6 to 8 and 10 to
 12 moved by up to 0.016 LSB, the same size as the change from a 2 ns to a

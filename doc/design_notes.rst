@@ -194,6 +194,21 @@ c9a958a, 21.5 minutes at commit 589774d and 15.5 minutes at commit
 deck sets most of that time. ``model_settle``, whose transistor sweep now
 has 128 runs in three processes, took 12.8 minutes at tt (commit 93fb823).
 
+4.7 Second decision at ss_cold
+------------------------------
+
+At ss_cold (``adc``, commit 93fb823) the sweep again passes code 0, whose
+fourth decision reads 0.942 LSB on path 10, and the logic chooses code 1.
+There the second decision reads 0.653, 0.460, 0.511 and 0.316 LSB on paths
+10, 01, 11 and 00, so row first_settle misses with 0.653 LSB, while the
+third decision stays within 0.261 LSB (row settle met). The supply current
+of the reference network steps from 6.23 uA to 17.60 uA (ratio 2.83), which
+does not carry the second decision under 0.5 LSB at this corner. No change
+of the design was made here. The fourth decision of paths 11 and 00 reads
+-0.31 LSB at code 1 and down to -0.93 LSB at code 4, the same pattern as at
+tt, and a trim step from code 15 to code 1 moves the third decision by
+0.656 LSB.
+
 5. Calibration
 ==============
 

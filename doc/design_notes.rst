@@ -194,8 +194,8 @@ c9a958a, 21.5 minutes at commit 589774d and 15.5 minutes at commit
 deck sets most of that time. ``model_settle``, whose transistor sweep now
 has 128 runs in three processes, took 12.8 minutes at tt (commit 93fb823).
 
-4.7 Second decision at ss_cold
-------------------------------
+4.7 Second decision at ss_cold and ff_hot
+-----------------------------------------
 
 At ss_cold (``adc``, commit 93fb823) the sweep again passes code 0, whose
 fourth decision reads 0.942 LSB on path 10, and the logic chooses code 1.
@@ -208,6 +208,13 @@ of the design was made here. The fourth decision of paths 11 and 00 reads
 -0.31 LSB at code 1 and down to -0.93 LSB at code 4, the same pattern as at
 tt, and a trim step from code 15 to code 1 moves the third decision by
 0.656 LSB.
+
+At ff_hot (same commit) the sweep passes code 0 (fourth decision 1.335 LSB
+on path 10), while the convert deck, which still runs the earlier
+sar_ctrl, chose code 2. At code 2 the second decision overshoots to -0.436,
+-0.595, -0.803 and -0.962 LSB on paths 10, 01, 11 and 00, so first_settle
+reads 0.962 LSB, and at code 1 it still reaches -0.650 LSB on path 00. The
+third decision stays within 0.374 LSB.
 
 5. Calibration
 ==============

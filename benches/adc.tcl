@@ -34,15 +34,19 @@ set release    1.5e-6
 # sar_ctrl finishes calibrating within 256 clocks of reset release, and
 # takes 254 along its longest search. The input windows start twelve clocks
 # after that limit, so that each window of one conversion holds exactly one
-# sampling instant, 0.32 us after the window opens, or 1.32 us in the windows
-# of the edge points, which follow a pause of eight clocks.
+# sampling instant, 0.32 us after the window opens after the longest search
+# and 1.45 us after a search of four steps (215 clocks). The windows of the
+# edge points follow a pause of one conversion and keep that phase.
 set calibrated [expr {$release + 268*$period}]
 set window     2e-6
 set fractions  {-0.75 -0.5 -0.25 0.03 0.25 0.5 0.75}
 set guard      0.25e-6
-# The last conversion of a window is read out within 1.3 us, so the codes of
-# a group of windows are complete eight clocks after its end.
-set readout    1e-6
+# A conversion's code is valid 12.5 clocks (1.56 us) after its sampling
+# instant, and the last instant of a window lies at least the guard before
+# its end, so the codes of a group of windows are complete 1.31 us after its
+# end. One whole conversion is allowed, which keeps the sampling phase of
+# the edge windows equal to that of the DC windows.
+set readout    2e-6
 set logic_high [expr {0.5*$vdd}]
 set cosim      [file join $root build cosim sar_ctrl_cosim]
 

@@ -6,6 +6,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts transition.tcl]
 source [file join $root scripts modelparams.tcl]
 source [file join $root scripts modeltransition.tcl]
+source [file join $root scripts modelsim.tcl]
 
 proc fail {message} {
     puts stderr "model_settle: $message"
@@ -121,6 +122,16 @@ if {[catch {
     fail $message
 }
 
+# The model calibrates through sar_ctrl with this corner's parameters and
+# must choose the code that the transistor sweep makes the logic choose.
+if {[catch {::modelsim::build [file join $folder model_calibration]} binary]} {
+    fail $binary
+}
+if {[catch {::modelsim::run $binary calibrate $params_path $seed} calibration]} {
+    fail $calibration
+}
+set model_code [dict get $calibration trim]
+
 #------------------------------------------------------------------------------
 # log
 #------------------------------------------------------------------------------
@@ -147,7 +158,7 @@ puts "# [lmap code {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
 }]"
 puts "# worst third decision at code $where, path $where_path"
 puts "# worst second decision at code $where_first, path $where_first_path, over codes $first_codes"
-puts "# lowest passing code of the transistor sweep $lowest, chosen code $chosen"
+puts "# lowest passing code of the transistor sweep $lowest, chosen code $chosen, model's code $model_code"
 puts "# parameters in $params_path"
 
 #------------------------------------------------------------------------------
@@ -155,3 +166,5 @@ puts "# parameters in $params_path"
 #------------------------------------------------------------------------------
 puts [format "diff_lsb = %.3f" $diff]
 puts [format "first_diff_lsb = %.3f" $first_diff]
+puts [format "model_code = %d" $model_code]
+puts [format "code_diff = %d" [expr {abs($model_code - $chosen)}]]

@@ -22,9 +22,10 @@ module sar_ctrl (
     // Modes
     //--------------------------------------------------------------------------
     // BOOT    one clock after reset release, starts the first tracking
-    // PLACE   11-clock trials that stop after the fourth decision (data[6])
+    // PLACE   10-clock trials that stop after the fourth decision (data[6]),
+    //         the last one 11 clocks
     // NORMAL  calibration conversion with the strobes of RUN, 16 clocks
-    // SLOW    calibration conversion with two clocks a decision, 23 clocks
+    // SLOW    calibration conversion with two clocks a decision, 24 clocks
     // RUN     conversion of the external input, 16 clocks
     typedef enum logic [2:0] {BOOT, PLACE, NORMAL, SLOW, RUN} mode_t;
 
@@ -72,21 +73,21 @@ module sar_ctrl (
     // Result bit decided in each count, NO_DECISION when the comparator
     // rests. RUN and NORMAL give two clocks to the first two switchings and
     // one to the rest. SLOW gives two clocks to every switching, and a
-    // placement trial is the start of a slow conversion up to data[6].
+    // placement trial is the start of a conversion up to data[6].
     //
     //   count   3  5  7  8  9 10 11 12 13 14 15 17 19 21
     //   RUN     9  8  7  6  5  4  3  2  1  0
     //   NORMAL  9  8  7  6  5  4  3  2  1  0
     //   SLOW    9  8  7     6     5     4     3  2  1  0
-    //   PLACE   9  8  7     6
+    //   PLACE   9  8  7  6
     function automatic logic [3:0] decision(input mode_t m, input logic [4:0] c);
         decision = NO_DECISION;
         case (m)
-            RUN, NORMAL:
+            RUN, NORMAL, PLACE:
                 if (c == 5'd3)                     decision = 4'd9;
                 else if (c == 5'd5)                decision = 4'd8;
                 else if (c >= 5'd7 && c <= 5'd14)  decision = 4'(5'd14 - c);
-            SLOW, PLACE:
+            SLOW:
                 if (c >= 5'd3 && c <= 5'd21 && (c & 5'd1) != 5'd0)
                                                    decision = 4'((5'd21 - c) >> 1);
             default: ;
@@ -98,7 +99,7 @@ module sar_ctrl (
     // Sequence decode
     //--------------------------------------------------------------------------
     logic       strobe, strobe_next;
-    logic       final_decision, closing;
+    logic       final_decision, spare, closing;
     logic       msb_next, msb_after_next;
     logic [3:0] bit_index;
     logic [3:0] last_bit;
@@ -127,9 +128,17 @@ module sar_ctrl (
         msb_next       = (decision(mode, count + 5'd1) == 4'd9);
         msb_after_next = (decision(mode, count + 5'd2) == 4'd9);
 
-        // A conversion ends one count after its last decision.
+        // A conversion ends one count after its last decision. A slow
+        // conversion and the last placement trial end two counts after it,
+        // because the trim code changes there and the bias lines and node X
+        // need that clock. With 4.5 clocks before the next MSB switching,
+        // the normal conversion after the step from code 8 to 4 read its
+        // fourth decision wrongly at ff_hot, and the calibration chose code 6.
         final_decision = strobe && (bit_index == last_bit);
-        closing        = (mode == BOOT) || (decision(mode, count - 5'd1) == last_bit);
+        spare          = (mode == SLOW) || (mode == PLACE && place_lo == place_hi);
+        closing        = (mode == BOOT)
+                         || (!spare && decision(mode, count - 5'd1) == last_bit)
+                         || (spare && decision(mode, count - 5'd2) == last_bit);
 
         case (mode)
             BOOT:    next_mode = PLACE;
@@ -199,7 +208,7 @@ module sar_ctrl (
 
             // The next search code is set as soon as the last decision of a
             // trial or step is known, which gives the bias lines and node X
-            // 4.5 clocks before the next normal conversion switches its MSB.
+            // 5.5 clocks before the next normal conversion switches its MSB.
             if (final_decision) begin
                 case (mode)
                     PLACE: begin

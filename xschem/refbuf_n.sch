@@ -52,7 +52,7 @@ T {about 230 kOhm: bounds x near crossover for phase margin} 1280 45 0 0 0.2 0.2
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 0 0 0 {name=CX model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1560 -30 0 1 {name=l21 sig_type=std_logic lab=xr}
 C {devices/lab_pin.sym} 1560 30 0 1 {name=l22 sig_type=std_logic lab=vssa}
-T {0.7 pF blocks DC, so x draws no code-dependent current. It sets the tail after the MSB charge, which falls with Cx. At 2 pF x recovered too slowly after a code change.} 1540 45 0 0 0.2 0.2 {}
+T {0.7 pF blocks DC, so x draws no code-dependent current. It shortens the tail after the MSB charge, which at 0.5 pF overshot code 1 by 0.9 LSB at ff_hot (path 00).} 1540 45 0 0 0.2 0.2 {}
 T {fixed bias} -20 240 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MIB L=2 W=5 nf=5 mult=1 ad=0.87 as=0.87 pd=7.74 ps=7.74 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l23 sig_type=std_logic lab=vdda}

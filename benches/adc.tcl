@@ -32,9 +32,9 @@ set nominal    [expr {$full_scale/1024}]
 # measures. Reset is released once the buffers have moved to the top code.
 set release    1.5e-6
 # sar_ctrl finishes calibrating within 256 clocks of reset release, and
-# takes 254 along its longest search. The input windows start twelve clocks
+# takes 255 along its longest search. The input windows start twelve clocks
 # after that limit, so that each window of one conversion holds exactly one
-# sampling instant, 0.32 us after the window opens after the longest search
+# sampling instant, 0.45 us after the window opens after the longest search
 # and 1.45 us after a search of four steps (215 clocks). The windows of the
 # edge points follow a pause of one conversion and keep that phase.
 set calibrated [expr {$release + 268*$period}]

@@ -80,11 +80,12 @@ trim[3:0]            output    bias code, 15 during reset
 
 A conversion takes 16 clocks of 125 ns. The input is tracked for three
 clocks and sampled when ``smp`` falls, half a clock before the first strobe.
-Each of the ten bit cycles strobes the comparator on the rising clock edge
-and switches the next bit on the falling edge, which leaves at least 55 ns
-for the array and the references to settle. The result is updated with
-``valid`` in the last clocks of the frame. An input beyond full scale gives
-code 0 or 1023.
+The comparator is strobed on a rising clock edge and the next bit switches
+on the falling edge. The MSB switching and the second switching draw the
+largest charges from the references, so the second and third decisions are
+strobed two clocks after their switchings (about 185 ns) and the other bit
+cycles one clock (about 60 ns). The result is registered with ``valid`` in
+the last clock of the frame. An input beyond full scale gives code 0 or 1023.
 
 The conversion and the calibration follow the clock counts below.
 
@@ -92,15 +93,24 @@ The conversion and the calibration follow the clock counts below.
 Phase                           Clocks        Note
 =============================== ============= ================================
 Tracking                        0 to 2        ``smp`` high
-Bit cycles                      3 to 12       one decision a clock
-Result                          13 to 15      ``data`` and ``valid``
-Placement trial                 10            fourth decision two clocks late
-Calibration conversion, normal  16            sampled 3.5 clocks after a trim
-                                              change, bit cycles 5 to 14
-Calibration conversion, slow    24            187.5 ns of settling a bit
+Decisions 1, 2 and 3            3, 5, 7       two clocks after the first two
+                                              switchings
+Decisions 4 to 10               8 to 14       one decision a clock
+Result                          15            ``data`` and ``valid``
+Placement trial                 10            strobes at 3, 5, 7 and 8, the
+                                              last trial 11
+Calibration conversion, normal  16            strobes as in a conversion
+Calibration conversion, slow    24            strobes at 3, 5, ..., 21
 Search step                     40            one normal and one slow
-Calibration in all              at most 254   placement 50, five steps
+Calibration in all              at most 255   four clocks of start, five
+                                              trials, five steps
 =============================== ============= ================================
+
+Each trim change of the search comes 5.5 clocks (687.5 ns) before the MSB
+switching of the next normal conversion. The trim changes once more at
+``cal_done``, 4.5 clocks before the MSB switching of the first conversion,
+so the second conversion after ``cal_done`` is the first whose references
+have settled (section 5).
 
 Enable must precede reset release by at least 50 us, during which the
 logic holds the trim code at 15. The reference span settles within 0.5 LSB
@@ -115,15 +125,20 @@ tracking Vcm, the logic holds small units at the references and releases
 them to make an internal input near +63 LSB, whose first two decisions are
 1 then 0 (the critical transition). At the top code it first finds the
 threshold of the fourth decision in half-LSB steps and places the input 1.5
-to 2 LSB below it. Each placement trial strobes its fourth decision two
-clocks late, so that the threshold is found on settled rails. A binary
-search then converts the internal input at normal and at double bit time
-for each candidate code and passes a code when the two results agree
-within 1 LSB. The normal conversion samples two clocks later than a
-conversion of the external input, because the Ia bias lines and node X of
-the buffers take about 0.4 us to settle after a trim change. The chosen code is the lowest
-passing code plus one, held at 15, and ``cal_flag`` is raised when no code
-passes.
+to 2 LSB below it, so that a settled conversion of it gives code 573 or 574.
+A binary search then converts the internal input with the timing of a
+conversion (normal) and with two clocks on every decision (slow) for each
+candidate code. A code passes when the two results agree within 1 LSB and
+the slow result lies within 1 LSB of code 574. The second condition fails a
+code whose references still slew in both conversions, which then read the
+fourth decision wrongly and agree. The chosen code is the lowest passing
+code plus one, held at 15, and ``cal_flag`` is raised when no code passes.
+
+A step from the lowest passing code to the chosen one, placed one
+conversion earlier than ``cal_done`` places it, left the second, third and
+fourth decisions within 0.02 LSB of the steady chosen code at tt, ss_cold
+and ff_hot (scratch transition decks on the extracted ``refnet``, see the
+design notes, section 6.11).
 
 6. Characteristics
 ==================

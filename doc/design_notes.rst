@@ -567,6 +567,20 @@ beyond 24 um trades the tail for ringing or for a slow trim change, and no
 size of the present topology came near 0.25 LSB on the 1 ns step. The row
 is listed in signoff/pending.
 
+The variants above were judged on paths 10 and 01 only. The converter bench
+also runs paths 11 and 00 (input +-319 LSB), and there code 1 overshoots
+more at the second decision: -0.51 LSB on path 00 at tt (``adc`` at tt,
+merged network of this section), and -0.75 LSB at ff_hot with Cx of 20 um
+or -0.65 LSB with 24 um (scratch decks), against -0.29 and -0.38 LSB on
+path 01. Paths 01 and 00 make the same first switching, and their rails
+gave the same charge to it (0.140 and 0.137 pC at ff_hot on both), so the
+difference does not come from the rails' droop. Holding the reference run
+0.5, 1.0, 1.5 and 2 us before each strobe moved path 00's second decision
+at tt from -0.41 to -0.48, -0.505 and -0.513 LSB, a settling with a time
+constant near 0.45 us rather than a leak, while path 01 moved by 0.02 LSB.
+The source of that input-dependent component has not been found, and
+``first_settle`` is listed where it misses.
+
 At cal_done the trim moves once more, from the lowest passing code to the
 chosen one (code 0 to code 1 at every corner), 4.5 clocks before the MSB
 switching of the first conversion, which then reads up to -1.6 LSB at the

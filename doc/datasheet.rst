@@ -144,7 +144,7 @@ design notes, section 6.11).
 ==================
 
 The figures below were made by ``.ci/run`` on a clean clone of commit
-3c3e3f6 (``signoff run signoff/tsar.toml``, 44 minutes on 8 cores).
+1971898 (``signoff run signoff/tsar.toml``, 59 minutes on 8 cores).
 The source column says what each figure was simulated on. Transistor
 figures use the extraction of the drawn ``refnet`` (extracted) with the
 other blocks as schematics with estimated wire loads. Model figures come
@@ -155,37 +155,39 @@ least and the greatest of five mismatch samples.
 =============================================== =========== ========= ========== ========== ==========
 Characteristic                                  Limit       Source    tt         ss_cold    ff_hot
 =============================================== =========== ========= ========== ========== ==========
-DC code error against the ideal code (LSB)      at most 2   extracted 0.542      0.438      0.329
-Critical-transition settling error (LSB)        at most 0.5 extracted 0.280      0.230      0.100
-Second-decision settling error (LSB)                        extracted 1.092      0.700      1.200
-Calibrated trim code, transistors                           extracted 1          1          2
-Lowest passing code of the transistor sweep     at most 12  extracted 1          1          1
-Analog power after calibration (uW)             at most 40  extracted 34.39      33.80      57.61
-Buffer loop phase margin, worst code (deg)      at least 45 extracted 49.7       47.9       52.6
-Start-up span error at 50 us (LSB)              at most 0.5 extracted 1.9e-8     1.5e-6     1.8e-9
+DC code error against the ideal code (LSB)      at most 2   extracted 0.542      0.438      0.322
+Critical-transition settling error (LSB)        at most 0.5 extracted 0.266      0.129      0.494
+Second-decision settling error (LSB)            at most 0.5 extracted 0.512      0.216      0.754
+Calibrated trim code, transistors                           extracted 1          1          1
+Lowest passing code of the transistor sweep     at most 12  extracted 0          0          0
+Analog power after calibration (uW)             at most 40  extracted 34.39      33.80      37.80
+Buffer loop phase margin, all 16 codes (deg)    at least 45 extracted 50.0       47.8       53.3
+Start-up span error at 50 us (LSB)              at most 0.5 extracted 2.7e-8     1.3e-6     5.3e-9
 Comparator noise, estimate from .noise (mV rms) at most 0.5 schematic 0.230      0.166      0.302
 Comparator offset sigma, 10 samples (mV)        reported    schematic 1.99
-Gain error, untrimmed (%)                       reported    extracted 6.50       4.69       9.09
-Model against transistors, third decision (LSB) max 0.25    model     0.143      0.131      0.367
-Calibration cycles after reset release          at most 256 model     254        254        254
+Gain error, untrimmed (%)                       reported    extracted 6.50       4.69       8.95
+Load-step overshoot (LSB)                       max 0.25    extracted 2.55       2.43       2.53
+Calibration cycles after reset release          at most 256 model     255        255        255
 Calibration flag                                0           model     0          0          0
-DNL, five mismatch samples (LSB)                at most 0.9 model     0.37-1.21  0.36-0.88  1.04-1.79
-Missing codes, five mismatch samples            0           model     0-1        0          0-5
-SNDR, -1 dBFS near 100 kHz (dB)                 at least 55 model     58.9-59.7  59.9-60.4  57.9-58.6
-Logic bench failures                            0           model     0
+DNL, five mismatch samples (LSB)                at most 0.9 model     0.34-1.66  0.18-1.79  1.33-2.09
+Missing codes, five mismatch samples            0           model     0-4        0-6        2-6
+SNDR, -1 dBFS near 100 kHz (dB)                 at least 55 model     59.0-59.8  59.5-60.4  57.9-58.6
+Logic bench failures                            0           model     1
 Reset test, unknown outputs                     0           logic     0
-Setup slack, slow and fast, 5 % derate (ns)     at least 0  routed    4.43
-Hold slack, slow and fast, 5 % derate (ns)      at least 0  routed    0.16
+Setup slack, slow and fast, 5 % derate (ns)     at least 0  routed    4.41
+Hold slack, slow and fast, 5 % derate (ns)      at least 0  routed    0.13
 Detailed-route violations                       0           routed    0
 =============================================== =========== ========= ========== ========== ==========
 
-The calibration picks code 1 at tt and ss_cold and code 2 at ff_hot, one
-above the lowest code that the logic passes. The second decision keeps
-0.6 to 1.1 LSB at code 1 at tt (paths 10 and 01) and up to 1.2 LSB at code
-2 at ff_hot, so the model loses codes at the edges set by that decision in
-some mismatch samples at tt and ff_hot. At ff_hot the model also differs
-from transistors by 0.37 LSB at code 0, a failing code. These rows are
-listed as open in ``signoff/pending``.
+The calibration picks code 1 at every corner, one above the sweep's lowest
+passing code 0. The second decision overshoots on paths 11 and 00 at code
+1 (path 00: -0.51 LSB at tt, -0.75 LSB at ff_hot), so the model loses codes
+at the edges of codes 256 and 768 in most mismatch samples. The model
+comparison (``model_settle``) stopped at its time limit in this run; run
+alone at tt it gave 0.343 LSB at the third decision and 0.316 LSB at the
+second, and chose code 1 like the transistors. The logic bench fails only
+its case of a 2 us bias lag after a trim change. These rows are listed as
+open in ``signoff/pending``.
 
 7. Model
 ========
@@ -262,10 +264,11 @@ switches, which sit at the edge nearest the array. The follower and replica
 are interdigitated with dummies, and the Ia units of each buffer form a
 common-centroid array with their local diode. ``signoff run
 signoff/refnet.toml`` reports zero DRC errors and an LVS match, and the
-loop margin on the extraction is 47.9 degrees at the worst code and
-corner (commit 3c3e3f6). The resistor of node X of each buffer has a
-720 kOhm part toward its capacitor that low-threshold switches bypass from
-code 2 up. The picture below is written by ``make
+loop margin on the extraction is 47.8 degrees at the worst of all 16
+codes and three corners (CI run at commit 1971898). The resistor of node X
+of each buffer has a 185 kOhm part toward its capacitor that low-threshold
+switches bypass from code 2 up. The layout picture and area were not
+redrawn for the changed resistor and capacitor sizes of this revision. The picture below is written by ``make
 plots-layout``.
 
 .. image:: refnet_layout.png

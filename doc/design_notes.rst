@@ -959,3 +959,36 @@ overshoot to -0.24 to -0.61 LSB on the four paths while the model reads
 0.196 LSB, so the worst is path 00 there. The model's rail response does not yet carry the
 overshoot that the transistors show two clocks after the MSB switching, so
 both rows stay open.
+
+8.18 Trim change 4.5 clocks before the MSB switching
+----------------------------------------------------
+
+With the schedule of section 8.10 the next search code is set after the
+last decision of the slow conversion, 4.5 clocks (562.5 ns) before the MSB
+switching of the next normal conversion. On the network of section 6.11
+(Cx of 20 and 18 um) ``adc`` chose code 6 at ff_hot while the sweep's lowest
+passing code was 0, and the bench stopped on the difference. A rerun of the
+calibration with the comparator decisions saved showed the search pass 8,
+fail 4, pass 6 and pass 5: after the step from code 8 to 4 the normal
+conversion gave 576 and the slow one 574. The transition decks, which step
+the trim on a settled network, left that step within 0.05 LSB of steady at
+the fourth decision, so the failure needs the array's return to vcm at the
+end of the slow conversion, which comes half a clock before the trim
+change. With Cx of 16 and 14 um ``adc`` chose code 6 at tt and ff_hot as
+well.
+
+The slow conversion and the last placement trial now end two counts after
+their last decision, so every trim change of the search comes 5.5 clocks
+(687.5 ns) before the next MSB switching, as in the landed logic of commit
+88807a0. To stay within 256 clocks, the placement trials take the strobes of
+a conversion up to the fourth decision (counts 3, 5, 7 and 8), 10 clocks, and
+the calibration takes at most 255. Rerun from the same decks with this
+logic, the calibration passed every code down to 0 and chose code 1 at tt
+and ff_hot (Cx of 20 and 18 um), and with Cx of 16 and 14 um it failed code
+0 at tt (normal 572, slow 574), so the larger Cx was kept.
+
+The trials' fourth decision now comes one clock after the third switching.
+A testbench case of ``tests/sar_ctrl_tb.sv`` whose reference settles only at
+double bit time, even at code 15, then places the input 4.2 LSB below the
+settled threshold. Its outcome (code 15, flag raised) is unchanged, and the
+placement check is a listed miss in signoff/pending.

@@ -333,3 +333,129 @@ own decks used sizes of its choosing, since the plan gave none.
      - minor
      - No clamp.
      - Not applicable.
+
+6. Review of the drawn converter and of the revised plan
+========================================================
+
+A review of the drawn converter read its netlists, benches, design notes and
+the logs of a whole sign-off run, and reran transients on that run's
+extracted transition netlists (D1 to D8). The plan revised for them was then
+given, with the specification alone, to a reviewer who had no part in it
+(E1 to E5). Figures marked "signoff sim" come from ``signoff sim
+signoff/tsar.toml BENCH --corner CORNER`` on the commit named; the others
+from the CI run named in the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The calibration watched the fourth decision, which sees a quarter of
+       the second decision's error, and the second decision kept up to
+       2.1 LSB at the chosen code.
+     - serious
+     - Two clocks on the second and third decisions in every conversion,
+       and a low-code resistor at node X sized for code 1 (design notes
+       6.11).
+     - Row ``first_settle`` of ``adc``. Paths 10 and 01 read 0.29 LSB or
+       less at code 1 at every corner, but path 00 reads 0.512 LSB at
+       ``tt`` and 0.754 LSB at ``ff_hot`` (CI run at commit 1971898), so
+       the row is open.
+   * - D2
+     - Power was met only because the calibration passed code 0 falsely.
+     - serious
+     - The sweep's rule equals the logic's; row ``false_pass`` holds the
+       sweep's lowest passing code at or below the logic's.
+     - Rows ``false_pass`` and ``power`` of ``adc``. The calibration picks
+       code 1 with the sweep's lowest passing code 0 at every corner, and
+       draws 34.4 uW at ``tt`` (CI run at commit 1971898).
+   * - D3
+     - The rails rang after the MSB switching, and loop margin was never
+       measured at the codes in use.
+     - serious
+     - ``refbuf_loop`` and ``refnet_loop`` measure all 16 codes. Code 1,
+       at 42.9 degrees when first measured, has 50 degrees or more after
+       the low-code resistor was cut to 200 um.
+     - Rows ``buffer_pm`` and ``refnet_pm`` (47.8 degrees at worst,
+       ``ss_cold``). ``refnet_step`` still overshoots by 2.4 to 2.5 LSB,
+       row ``step_overshoot`` is open.
+   * - D4
+     - Errors were read against 2(Vrefp - Vrefn)/1024 and only paths 10
+       and 01 were run.
+     - moderate
+     - Errors in the array step that each held run measures, four paths,
+       ``full_scale_v`` printed.
+     - ``adc`` prints ``full_scale_v`` (1.4965 V at ``tt``) and the
+       signed table of paths 10, 01, 11 and 00 at decisions 2 to 5.
+   * - D5
+     - The model was judged at codes it does not choose and at the third
+       decision alone.
+     - serious
+     - The second decision compared at codes 0 to 3 and the chosen code,
+       the model's code compared with the sweep's, DNL from transition
+       levels.
+     - Rows ``model_first_match`` and ``model_code`` of ``model_settle``,
+       and ``model_dnl``. The model chose code 1 as the sweep does at
+       ``tt``; agreement is open (0.343 and 0.316 LSB at ``tt``).
+   * - D6
+     - The layout is a placer and router, and the replica and follower sit
+       in separate wells.
+     - serious
+     - Not in this revision. The drawn cell follows the changed sizes and
+       stays DRC clean and LVS matched.
+     - ``signoff run signoff/refnet.toml``. Rows ``vrefp_offset`` and
+       ``vrefn_offset`` are open.
+   * - D7
+     - ``make mismatch`` and ``make crossings`` were not completed.
+     - moderate
+     - Run each alone.
+     - Not run in this revision.
+   * - D8
+     - The trim step, the load step and Vrefn at code 0 at ``ff_hot``
+       were missing from the pending list.
+     - moderate
+     - Rows of the project: ``trim_step``, ``step_overshoot``,
+       ``vrefp_offset`` and ``vrefn_offset``.
+     - All four are listed in ``signoff/pending`` with their figures.
+   * - E1
+     - An extra clock on the second decision alone moves the problem to
+       the third.
+     - serious
+     - Two clocks on both.
+     - ``tests/sar_ctrl_tb.sv`` checks the strobes of every conversion.
+   * - E2
+     - The normal conversion sampled inside the bias lines' settling after
+       a trim change.
+     - serious
+     - The next code is set after the last decision of the slow
+       conversion, which then keeps one more clock, so the step comes
+       5.5 clocks before the MSB switching. With 4.5 clocks the normal
+       conversion after the step from code 8 to 4 read its fourth decision
+       wrongly at ``ff_hot`` and the calibration chose code 6.
+     - ``tests/sar_ctrl_tb.sv`` checks 687.5 ns before every normal
+       conversion. ``logic_tb``'s 2 us lag case still passes a code
+       falsely and is listed.
+   * - E3
+     - Both conversions slew at a slewing code and agree.
+     - serious
+     - The slow code must also lie within 1 LSB of the settled code 574.
+     - ``logic_tb`` case ``slewing`` raises the flag.
+   * - E4
+     - The fourth decision cannot bound the second with one linear step.
+     - serious
+     - The base and step are set so that the lowest passing code is 0 at
+       every corner and code 1 carries the margin.
+     - ``adc`` prints ``lowest_code``, ``step_ratio`` (2.84 at ``tt``, of
+       the supply current) and the errors at code 1. Mismatch samples were
+       not run.
+   * - E5
+     - A 20-hit density estimate would pass a DNL near half the limit.
+     - moderate
+     - Transition levels found by bisection with noise off.
+     - ``model_dnl`` prints ``dnl_lsb`` from the levels and the density
+       figures beside them.

@@ -23,32 +23,37 @@ so reference power is spent only where the corner needs it.
 
 ## 2. Results
 
-The figures below come from `.ci/run` on a clean clone at commit 3c3e3f6
-(44 minutes on 8 cores; `signoff run signoff/tsar.toml`, verdict SIGNOFF
-OPEN, and `signoff run signoff/refnet.toml`, verdict SIGNOFF PASS). Transistor
-figures use the extraction of the drawn `refnet` (extracted) with the other
-blocks as schematics. Model figures come from `tsar_model` with parameters
-measured at the same corner. Every open row is listed in `signoff/pending`,
-and the datasheet (doc/datasheet.rst) gives the rest.
+The figures below come from `.ci/run` on a clean clone at commit 1971898
+(59 minutes on 8 cores). `signoff run signoff/refnet.toml` ended SIGNOFF
+PASS. `signoff run signoff/tsar.toml` ended SIGNOFF FAIL, because
+`model_settle` passed its 30-minute limit at every corner (now 60) and
+`dnl` and `missing_codes` were not yet listed; both are now in
+`signoff/pending`. Transistor figures use the extraction of the drawn
+`refnet` (extracted) with the other blocks as schematics. Model figures come
+from `tsar_model` with parameters measured at the same corner. Every open
+row is listed in `signoff/pending`, and the datasheet (doc/datasheet.rst)
+gives the rest.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| DC code error (LSB), extracted | at most 2 | 0.542 | 0.438 | 0.329 | met |
-| Critical-transition settling (LSB), extracted | at most 0.5 | 0.280 | 0.230 | 0.100 | met |
-| Lowest passing code, transistor sweep, extracted | at most 12 at ss_cold | 1 | 1 | 1 | met |
+| DC code error (LSB), extracted | at most 2 | 0.542 | 0.438 | 0.322 | met |
+| Critical-transition settling (LSB), extracted | at most 0.5 | 0.266 | 0.129 | 0.494 | met |
+| Second decision at the chosen code (LSB), extracted | at most 0.5 | 0.512 | 0.216 | 0.754 | open |
+| Calibrated code, sweep's lowest passing code, extracted | | 1, 0 | 1, 0 | 1, 0 | met |
+| Lowest passing code, transistor sweep, extracted | at most 12 at ss_cold | | 0 | | met |
 | Analog power after calibration (uW), extracted | at most 40 at tt | 34.39 | | | met |
-| Buffer loop phase margin, worst code (deg), extracted | at least 45 | 49.7 | 47.9 | 52.6 | met |
-| refnet_pm, refnet configuration (deg), extracted | at least 45 | | 47.9 worst | | met |
-| Start-up span error at 50 us (LSB), extracted | at most 0.5 | 1.9e-8 | 1.5e-6 | 1.8e-9 | met |
-| Comparator noise, estimate from .noise (mV rms), schematic | at most 0.5 | 0.230 | 0.166 | 0.302 | met |
-| Model against transistors (LSB), model | at most 0.25 | 0.143 | 0.131 | 0.367 | open at ff_hot |
-| Calibration cycles and flag, model | at most 256, 0 | 254, 0 | 254, 0 | 254, 0 | met |
-| DNL, 5 samples (LSB), model | at most 0.9 | 0.37 to 1.21 | 0.36 to 0.88 | 1.04 to 1.79 | open |
-| Missing codes, 5 samples, model | 0 | 0 to 1 | 0 | 0 to 5 | open |
-| SNDR, 5 samples (dB), model | at least 55 | 58.9 to 59.7 | 59.9 to 60.4 | 57.9 to 58.6 | met |
-| Logic bench failures | 0 | 0 | | | met |
+| Buffer loop phase margin, all 16 codes (deg), extracted | at least 45 | | 47.8 worst | | met |
+| Start-up span error (LSB), extracted | at most 0.5 | | 1.25e-6 worst | | met |
+| Comparator noise, estimate from .noise (mV rms), schematic | at most 0.5 | | | 0.302 worst | met |
+| Load-step overshoot (LSB), extracted | at most 0.25 | 2.55 | 2.43 | 2.53 | open |
+| Calibration cycles and flag, model | at most 256, 0 | 255, 0 | | | met |
+| DNL, 5 samples (LSB), model | at most 0.9 | 0.34 to 1.66 | 0.18 to 1.79 | 1.33 to 2.09 | open |
+| Missing codes, 5 samples, model | 0 | 0 to 4 | 0 to 6 | 2 to 6 | open |
+| SNDR, 5 samples (dB), model | at least 55 | | | 57.9 worst | met |
+| Model against transistors (LSB), model | at most 0.25 | 0.343 (signoff sim) | | | open |
+| Logic bench failures | 0 | 1 (listed case) | | | open |
 | Reset test, unknown outputs | 0 | 0 | | | met |
-| Setup and hold slack (ns), routed | at least 0 | 4.43, 0.16 | | | met |
+| Setup and hold slack (ns), routed | at least 0 | 4.41, 0.13 | | | met |
 | Detailed-route violations, routed | 0 | 0 | | | met |
 
 ## 3. Use

@@ -183,9 +183,10 @@ The calibration picks code 1 at every corner, one above the sweep's lowest
 passing code 0. The second decision overshoots on paths 11 and 00 at code
 1 (path 00: -0.51 LSB at tt, -0.75 LSB at ff_hot), so the model loses codes
 at the edges of codes 256 and 768 in most mismatch samples. The model
-comparison (``model_settle``) stopped at its time limit in this run; run
-alone at tt it gave 0.343 LSB at the third decision and 0.316 LSB at the
-second, and chose code 1 like the transistors. The logic bench fails only
+comparison (``model_settle``) stopped at its time limit in this run. Run
+alone it gave 0.343, 0.725 and 0.243 LSB at the third decision at tt,
+ss_cold and ff_hot, and chose code 1 like the transistors at tt and
+ss_cold and code 2 at ff_hot. The logic bench fails only
 its case of a 2 us bias lag after a trim change. These rows are listed as
 open in ``signoff/pending``.
 

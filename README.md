@@ -50,7 +50,7 @@ gives the rest.
 | DNL, 5 samples (LSB), model | at most 0.9 | 0.34 to 1.66 | 0.18 to 1.79 | 1.33 to 2.09 | open |
 | Missing codes, 5 samples, model | 0 | 0 to 4 | 0 to 6 | 2 to 6 | open |
 | SNDR, 5 samples (dB), model | at least 55 | | | 57.9 worst | met |
-| Model against transistors (LSB), model | at most 0.25 | 0.343 (signoff sim) | | | open |
+| Model against transistors (LSB), model, signoff sim | at most 0.25 | 0.343 | 0.725 | 0.243 | open |
 | Logic bench failures | 0 | 1 (listed case) | | | open |
 | Reset test, unknown outputs | 0 | 0 | | | met |
 | Setup and hold slack (ns), routed | at least 0 | 4.41, 0.13 | | | met |

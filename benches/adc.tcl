@@ -56,7 +56,6 @@ set edge_spacing 1.5
 
 # transition runs
 set margin     1.5
-set sweep_parts_count 12
 set charge_tolerance 0.01
 set trim_step_limit  0.1
 
@@ -133,6 +132,19 @@ proc finish_deck {name} {
 
 proc start_transition {name fields} {
     start_deck $name [deck_text adc_transition $fields]
+}
+
+# A part of the transistor sweep runs once in a sign-off run, by whichever
+# of adc and model_settle reaches it first.
+proc start_shared {name fields} {
+    global folder
+    stamp "start $name"
+    set text [deck_text adc_transition $fields]
+    check_filled $name $text
+    if {[catch {::modelparams::launch_shared $folder $name $text \
+            [::modelparams::store $folder]} message]} {
+        fail $message
+    }
 }
 
 proc run_deck {name text} {
@@ -320,7 +332,7 @@ start_deck cdac_weights [deck_text cdac_weights]
 if {[catch {
     set sweep_runs [::transition::sweep_runs $vcm_top $nominal]
     set sweep_parts [::transition::launch $sweep_runs $vcm_top $vdd adc_transition_sweep \
-        $sweep_parts_count start_transition]
+        $::transition::sweep_parts start_shared]
 } message]} {
     fail $message
 }

@@ -32,8 +32,10 @@ if {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""} {
 #------------------------------------------------------------------------------
 # bench settings
 #------------------------------------------------------------------------------
-# nominal LSB of the inputs, as in the adc bench
-set nominal   [expr {1.6/1024}]
+# nominal LSB of the inputs, computed as in the adc bench from the reference
+# inputs of 1.2 and 0.4 V, so that the sweep's decks of both benches agree
+# to the last digit and share their runs
+set nominal   [expr {2*(1.2 - 0.4)/1024}]
 # codes whose transistor error is larger than this are left out
 set largest   4.0
 set margin    1.5
@@ -41,9 +43,12 @@ set paths     $::transition::paths
 set pairs     {{10 01} {11 00}}
 set ::modeltransition::work [file join $folder model_transition]
 
+# Each part of the transistor sweep runs once in a sign-off run, by
+# whichever of adc and model_settle reaches it first.
 proc start_transition {name fields} {
     global folder
-    ::modelparams::launch $folder $name [::modelparams::deck_text adc_transition $fields]
+    ::modelparams::launch_shared $folder $name [::modelparams::deck_text adc_transition $fields] \
+        [::modelparams::store $folder]
 }
 
 proc finish_deck {name} {
@@ -78,12 +83,12 @@ if {[catch {::modelparams::figure [finish_deck adc_rails] vcm_v} vcm_top]} {
 #------------------------------------------------------------------------------
 # transistor and model sweeps
 #------------------------------------------------------------------------------
-# The transistor sweep is split over every slot, and the model's runs in
-# Icarus go on beside it.
+# The transistor sweep is split into the adc bench's parts, and the model's
+# runs in Icarus go on beside it.
 stamp "transistor sweep"
 if {[catch {
     set parts [::transition::launch [::transition::sweep_runs $vcm_top $nominal] \
-        $vcm_top $vdd adc_transition $::modelparams::slots start_transition]
+        $vcm_top $vdd adc_transition_sweep $::transition::sweep_parts start_transition]
 } message]} {
     fail $message
 }

@@ -895,7 +895,8 @@ tables. The table gives the
 largest differences, the third decision over the codes whose transistor
 error is 4 LSB or less and the second decision at codes 0 to 3.
 
-================================  ============  ======Fit                               Decision 3    Decision 2
+================================  ============  =============
+Fit                               Decision 3    Decision 2
 ================================  ============  =============
 one clock apart, 40 to 75 ns      0.402         0.813
 reads weighted 10 times           0.720         0.323
@@ -945,7 +946,7 @@ code 1 at the seed and at all 50 noise seeds, as the transistor sweep
 would, with a worst second-decision error of 0.187 LSB at that code. The
 levels gave 0.328 LSB of DNL and no missing code (8,051 conversions in
 35 s), and the density gave 0.394 LSB.
-=======
+
 8.17 Model against transistors at the run conversion's timing
 -------------------------------------------------------------
 
@@ -992,3 +993,35 @@ A testbench case of ``tests/sar_ctrl_tb.sv`` whose reference settles only at
 double bit time, even at code 15, then places the input 4.2 LSB below the
 settled threshold. Its outcome (code 15, flag raised) is unchanged, and the
 placement check is a listed miss in signoff/pending.
+
+8.19 The adc bench stopped at its time limit in CI
+--------------------------------------------------
+
+The landing CI of commit d16a886 ran 4,580 s and ended SIGNOFF FAIL: the
+``adc`` bench had not finished at any corner after 45 minutes, so
+power_stretch and gain_error gave no value. In the CI run at commit
+1971898, the last run read in full, ``adc`` took 2,602 s at tt, and
+``model_settle`` was stopped at its limit of 30 minutes, which freed its
+three processes a corner for the last quarter of the run. With the limit
+of 60 minutes at d16a886 the two benches ran their whole sweeps side by
+side to the end. Both simulate the same 128 transition runs at each corner,
+and in the run at 1971898 the parts of that sweep took 476 to 782 s each,
+against about 30 s a run alone (one run of that run's decks, timed here).
+
+The parts of the sweep now run once in a sign-off run: each part is a deck
+named by a digest of its text and of the contents of the files it
+includes, less their comment lines, and the first of ``adc`` and ``model_settle`` to find a free slot
+for it runs it while the other takes its log (``scripts/modelparams.tcl``,
+tested in ``tests/modelparams.test`` with a stand-in simulator, where a part
+launched by two benches runs once, decks that differ run each, a failure
+in one bench fails the other and a claim left by an ended bench is taken
+over). ``model_settle`` splits the sweep into the adc bench's 12 parts to
+match. The adc bench's limit is 60 minutes.
+
+A first try shared no part. The cells that sign-off writes for each bench
+begin with a comment line naming the bench, and ``model_settle`` took its
+nominal LSB as 1.6/1024 where the adc bench takes 2(1.2 - 0.4)/1024, which
+moved the input of paths 11 and 00 in the seventh digit. With comment lines
+left out of the digest and the LSB computed as in the adc bench, the 12
+part decks that ``signoff sim`` wrote for ``adc`` and ``model_settle`` at tt
+gave the same 12 digests.

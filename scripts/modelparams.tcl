@@ -144,6 +144,7 @@ namespace eval ::modelparams {
     variable peak      0
     variable queue     {}
     variable finished  0
+    variable polling   0
     variable jobs
     array set jobs {}
 }
@@ -152,6 +153,30 @@ namespace eval ::modelparams {
 # free. ngspice runs in the folder, so the tables a deck writes land there,
 # and its log is name.log.
 proc ::modelparams::launch {folder name text} {
+    Enqueue $folder $name $text {}
+}
+
+# A deck that two benches of one sign-off run both simulate, such as the
+# transistor sweep that adc and model_settle read, runs once. Its entry in
+# the folder store is named by a digest of its text and of every file it
+# includes, so a deck that differs in any model, cell or field gets its own.
+# The first bench to find a slot for the deck claims the entry and runs it;
+# the other copies the log once it is there, and starts other decks in the
+# meantime. A claim whose bench has ended without a log is taken over, and
+# a failure in either bench fails the deck in both. Only a deck whose log is
+# all that it gives may be shared.
+proc ::modelparams::launch_shared {folder name text store} {
+    file mkdir $store
+    Enqueue $folder $name $text [file join $store [Digest $text]]
+}
+
+# The store of shared decks lies beside the folders of every bench and
+# corner of one run, which the sign-off command empties before each run.
+proc ::modelparams::store {folder} {
+    return [file join [file dirname [file dirname [file normalize $folder]]] shared_decks]
+}
+
+proc ::modelparams::Enqueue {folder name text entry} {
     variable jobs
     variable queue
     set log [file join $folder $name.log]
@@ -162,8 +187,27 @@ proc ::modelparams::launch {folder name text} {
     puts $channel $text
     close $channel
     set jobs($log) queued
-    lappend queue [list $folder $name]
+    lappend queue [list $folder $name $entry]
     Dispatch
+}
+
+# digest of a deck's text with each included file's path replaced by the
+# digest of its contents less its comment lines
+proc ::modelparams::Digest {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.include\s+(\S+)} $line -> path]} {
+            if {![file readable $path]} {
+                error "modelparams: the deck includes $path, which cannot be read"
+            }
+            # Comment lines, such as the line that names the bench in the
+            # cells that sign-off writes for it, change no simulation.
+            set kept [lsearch -all -inline -not -regexp [split [read_text $path] \n] {^\s*\*}]
+            set line ".include [lindex [exec sha256sum << [join $kept \n]] 0]"
+        }
+        lappend lines $line
+    }
+    return [lindex [exec sha256sum << [join $lines \n]] 0]
 }
 
 # A slot for a process that the bench drives itself, such as a deck paused
@@ -190,35 +234,137 @@ proc ::modelparams::Dispatch {} {
     variable queue
     variable busy
     variable slots
+    variable finished
+    variable polling
+    set waiting {}
+    set waits 0
+    while {[llength $queue] > 0} {
+        set queue [lassign $queue job]
+        lassign $job folder name entry
+        set log [file join $folder $name.log]
+        if {$entry ne ""} {
+            set state [Entry $entry]
+            if {$state eq "done"} {
+                file copy -force [file join $entry log] $log
+                set jobs($log) done
+                incr finished
+                continue
+            }
+            if {$state eq "failed"} {
+                set jobs($log) [list failed "the other bench's run of the shared deck $name failed: [read_text [file join $entry failed]]"]
+                incr finished
+                continue
+            }
+            if {$state eq "claimed" || $busy >= $slots} {
+                incr waits [expr {$state eq "claimed"}]
+                lappend waiting $job
+                continue
+            }
+            if {![Claim $entry]} {
+                incr waits
+                lappend waiting $job
+                continue
+            }
+        } elseif {$busy >= $slots} {
+            lappend waiting $job
+            continue
+        }
+        Start $folder $name $entry
+    }
+    set queue $waiting
+    # A deck that another bench runs is looked for again every few seconds.
+    if {$waits > 0 && !$polling} {
+        set polling 1
+        after 2000 ::modelparams::Poll
+    }
+}
+
+proc ::modelparams::Poll {} {
+    variable polling
+    set polling 0
+    Dispatch
+}
+
+# state of a shared entry: done, failed, claimed by a running bench, or free
+proc ::modelparams::Entry {entry} {
+    if {[file exists [file join $entry log]]} {
+        return done
+    }
+    if {[file exists [file join $entry failed]]} {
+        return failed
+    }
+    set claim [file join $entry claim]
+    if {![file exists $claim]} {
+        return free
+    }
+    if {[catch {read_text $claim} owner] || ![string is integer -strict [string trim $owner]]} {
+        # a claim being written
+        return claimed
+    }
+    set owner [string trim $owner]
+    if {$owner == [pid] || [file isdirectory /proc/$owner]} {
+        return claimed
+    }
+    file delete -force $claim
+    return free
+}
+
+# claims a free entry for this bench, 1 when it is this bench's to run
+proc ::modelparams::Claim {entry} {
+    file mkdir $entry
+    if {[catch {open [file join $entry claim] {WRONLY CREAT EXCL}} channel]} {
+        return 0
+    }
+    puts $channel [pid]
+    close $channel
+    return 1
+}
+
+proc ::modelparams::Start {folder name entry} {
+    variable jobs
+    variable busy
     variable peak
     variable simulator
     variable finished
-    while {$busy < $slots && [llength $queue] > 0} {
-        set queue [lassign $queue job]
-        lassign $job folder name
-        set log [file join $folder $name.log]
-        set here [pwd]
-        cd $folder
-        set failed [catch {open [list | {*}$simulator $name.sp 2>@1] r} channel]
-        cd $here
-        if {$failed} {
-            set jobs($log) [list failed "ngspice did not run on $name: $channel"]
-            incr finished
-            continue
-        }
-        set output [open $log w]
-        fconfigure $channel -blocking 0 -translation binary
-        fconfigure $output -translation binary
-        set jobs($log) running
-        incr busy
-        set peak [expr {max($peak, $busy)}]
-        fileevent $channel readable [list ::modelparams::Drain $channel $output $log $name]
+    set log [file join $folder $name.log]
+    set here [pwd]
+    cd $folder
+    set failed [catch {open [list | {*}$simulator $name.sp 2>@1] r} channel]
+    cd $here
+    if {$failed} {
+        set jobs($log) [list failed "ngspice did not run on $name: $channel"]
+        Share $entry $log $jobs($log)
+        incr finished
+        return
+    }
+    set output [open $log w]
+    fconfigure $channel -blocking 0 -translation binary
+    fconfigure $output -translation binary
+    set jobs($log) running
+    incr busy
+    set peak [expr {max($peak, $busy)}]
+    fileevent $channel readable [list ::modelparams::Drain $channel $output $log $name $entry]
+}
+
+# leaves the outcome of a claimed deck in its entry: the log when ngspice
+# ended well and printed something, else the reason it failed
+proc ::modelparams::Share {entry log state} {
+    if {$entry eq ""} {
+        return
+    }
+    if {$state eq "done" && [file size $log] > 0} {
+        file copy -force $log [file join $entry log.part]
+        file rename -force [file join $entry log.part] [file join $entry log]
+    } else {
+        set channel [open [file join $entry failed] w]
+        puts $channel [expr {$state eq "done" ? "ngspice printed nothing" : [lindex $state 1]}]
+        close $channel
     }
 }
 
 # Copies a running deck's output to its log. ngspice stops while its pipe is
 # full, so the pipe is read whenever the bench waits.
-proc ::modelparams::Drain {channel output log name} {
+proc ::modelparams::Drain {channel output log name entry} {
     variable jobs
     variable busy
     variable finished
@@ -238,6 +384,7 @@ proc ::modelparams::Drain {channel output log name} {
     } else {
         set jobs($log) done
     }
+    Share $entry $log $jobs($log)
     incr busy -1
     incr finished
     Dispatch

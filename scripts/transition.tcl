@@ -26,6 +26,9 @@ namespace eval ::transition {
     variable never    10e-6
     variable clocks   {0 2 4 5 6}
     variable paths    {10 01 11 00}
+    # The sweep's 128 runs go to this many decks, the same in every bench
+    # that runs them, so adc and model_settle share each part's deck.
+    variable sweep_parts 12
     # Residues in LSB, decisions 1 to 5. Path 10 samples +63: 1, swn8 takes
     # 256 off (-193), 0, swp7 adds 128 (-65), 0, swp6 adds 64 (-1), 0, swp5
     # adds 32 (+31). Path 11 samples +319: 1, swn8 (+63), 1, swn7 (-65), then

@@ -312,8 +312,8 @@ test rail-parts-garbled {a garbled count fails} -body {
     ::modelparams::rail_parts 16 two
 } -returnCodes error -match glob -result {*cannot split*}
 
-# A stand-in for ngspice prints the deck's 'print' lines and exits with the
-# code of its 'exit' line.
+# A stand-in for ngspice prints the deck's 'print' lines, adds a line to the
+# file of its 'count' line and exits with the code of its 'exit' line.
 set stand_in [makeFile {
     set channel [open [lindex $argv 0] r]
     set lines [split [read $channel] \n]
@@ -323,6 +323,10 @@ set stand_in [makeFile {
             puts [lrange $line 1 end]
         } elseif {[lindex $line 0] eq "exit"} {
             exit [lindex $line 1]
+        } elseif {[lindex $line 0] eq "count"} {
+            set counter [open [lindex $line 1] a]
+            puts $counter run
+            close $counter
         }
     }
 } stand_in.tcl]
@@ -402,5 +406,120 @@ test pool-twice {a deck cannot be started twice at once} -body {
         error $message
     }
 } -returnCodes error -match glob -result {*twice is already started*}
+
+# Two benches of one run are two folders that launch the same text.
+set store [makeDirectory store]
+set bench_a [makeDirectory bench_a]
+set bench_b [makeDirectory bench_b]
+
+proc runs_counted {path} {
+    if {![file exists $path]} {
+        return 0
+    }
+    return [llength [split [string trim [::modelparams::read_text $path]] \n]]
+}
+
+test shared-once {a shared deck runs once and both benches read its log} {
+    file delete -force $store
+    set counter [file join $pool counter_once]
+    file delete -force $counter
+    with_stand_in 2 {
+        set text "count $counter\nprint value = 7"
+        ::modelparams::launch_shared $bench_a part $text $store
+        ::modelparams::launch_shared $bench_b part $text $store
+        set values [lmap folder [list $bench_b $bench_a] {
+            ::modelparams::figure [::modelparams::collect $folder part] value
+        }]
+        list $values [runs_counted $counter] $::modelparams::busy
+    }
+} {{7 7} 1 0}
+
+test shared-different {decks that differ in text run each} {
+    file delete -force $store
+    set counter [file join $pool counter_different]
+    file delete -force $counter
+    with_stand_in 2 {
+        ::modelparams::launch_shared $bench_a part "count $counter\nprint value = 1" $store
+        ::modelparams::launch_shared $bench_b part "count $counter\nprint value = 2" $store
+        set values [lmap folder [list $bench_a $bench_b] {
+            ::modelparams::figure [::modelparams::collect $folder part] value
+        }]
+        list $values [runs_counted $counter]
+    }
+} {{1 2} 2}
+
+test shared-include {an included file counts by its contents, not its path} {
+    file delete -force $store
+    set counter [file join $pool counter_include]
+    file delete -force $counter
+    set one [makeFile ".subckt a x\n.ends" cells_a.spice $bench_a]
+    set two [makeFile ".subckt a x\n.ends" cells_b.spice $bench_b]
+    set three [makeFile ".subckt b x\n.ends" cells_c.spice $bench_b]
+    with_stand_in 3 {
+        ::modelparams::launch_shared $bench_a part ".include $one\ncount $counter\nprint value = 1" $store
+        ::modelparams::launch_shared $bench_b part ".include $two\ncount $counter\nprint value = 1" $store
+        ::modelparams::launch_shared $bench_b other ".include $three\ncount $counter\nprint value = 1" $store
+        foreach {folder name} [list $bench_a part $bench_b part $bench_b other] {
+            ::modelparams::collect $folder $name
+        }
+        runs_counted $counter
+    }
+} 2
+
+test shared-include-comment {an included file's comment lines do not count} {
+    file delete -force $store
+    set counter [file join $pool counter_comment]
+    file delete -force $counter
+    set one [makeFile "* The cells of bench adc\n.subckt a x\n.ends" named_a.spice $bench_a]
+    set two [makeFile "* The cells of bench model_settle\n.subckt a x\n.ends" named_b.spice $bench_b]
+    with_stand_in 2 {
+        ::modelparams::launch_shared $bench_a part ".include $one\ncount $counter\nprint value = 1" $store
+        ::modelparams::launch_shared $bench_b part ".include $two\ncount $counter\nprint value = 1" $store
+        foreach folder [list $bench_a $bench_b] {
+            ::modelparams::collect $folder part
+        }
+        runs_counted $counter
+    }
+} 1
+
+test shared-unreadable-include {a deck that includes a missing file fails} -body {
+    with_stand_in 1 {
+        ::modelparams::launch_shared $bench_a missing ".include [file join $pool nowhere.spice]" $store
+    }
+} -returnCodes error -match glob -result {*nowhere.spice, which cannot be read*}
+
+test shared-failed {a shared deck that fails in one bench fails in the other} -body {
+    file delete -force $store
+    with_stand_in 2 {
+        ::modelparams::launch_shared $bench_a failing "print value = 1\nexit 1" $store
+        ::modelparams::launch_shared $bench_b failing "print value = 1\nexit 1" $store
+        catch {::modelparams::collect $bench_a failing}
+        ::modelparams::collect $bench_b failing
+    }
+} -returnCodes error -match glob -result {*other bench's run of the shared deck failing failed*}
+
+test shared-dead-claim {a claim whose bench has ended is taken over} {
+    file delete -force $store
+    set counter [file join $pool counter_dead]
+    file delete -force $counter
+    set text "count $counter\nprint value = 3"
+    set entry [file join $store [::modelparams::Digest $text]]
+    file mkdir $entry
+    # a process that has ended leaves its number behind
+    set channel [open "|[info nameofexecutable] << exit" r]
+    set ended [pid $channel]
+    close $channel
+    set channel [open [file join $entry claim] w]
+    puts $channel $ended
+    close $channel
+    with_stand_in 1 {
+        ::modelparams::launch_shared $bench_a part $text $store
+        list [::modelparams::figure [::modelparams::collect $bench_a part] value] [runs_counted $counter]
+    }
+} {3 1}
+
+test shared-store {the store lies beside the folders of every bench of a run} {
+    ::modelparams::store /run/spec/adc/tt
+} /run/spec/shared_decks
 
 cleanupTests

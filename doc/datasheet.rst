@@ -144,7 +144,9 @@ design notes, section 6.11).
 ==================
 
 The figures below were made by ``.ci/run`` on a clean clone of commit
-1971898 (``signoff run signoff/tsar.toml``, 59 minutes on 8 cores).
+ddd8e09 (``signoff run signoff/tsar.toml``, the whole CI run 59 minutes on
+8 cores). Every transistor figure equals that of the CI run at commit
+1971898, whose circuit and logic are the same.
 The source column says what each figure was simulated on. Transistor
 figures use the extraction of the drawn ``refnet`` (extracted) with the
 other blocks as schematics with estimated wire loads. Model figures come
@@ -183,10 +185,10 @@ The calibration picks code 1 at every corner, one above the sweep's lowest
 passing code 0. The second decision overshoots on paths 11 and 00 at code
 1 (path 00: -0.51 LSB at tt, -0.75 LSB at ff_hot), so the model loses codes
 at the edges of codes 256 and 768 in most mismatch samples. The model
-comparison (``model_settle``) stopped at its time limit in this run. Run
-alone it gave 0.343, 0.725 and 0.243 LSB at the third decision at tt,
-ss_cold and ff_hot, and chose code 1 like the transistors at tt and
-ss_cold and code 2 at ff_hot. The logic bench fails only
+comparison (``model_settle``) gave 0.343, 0.725 and 0.243 LSB at the third
+decision and 0.316, 0.237 and 0.904 LSB at the second at tt, ss_cold and
+ff_hot, and calibrated to code 1 like the transistors at tt and ss_cold and
+to code 2 at ff_hot. The logic bench fails only
 its case of a 2 us bias lag after a trim change. These rows are listed as
 open in ``signoff/pending``.
 
@@ -202,20 +204,22 @@ sample's array. The table gives the model's own figures from the same run.
 =============================================== ========== ========== ==========
 Figure                                          tt         ss_cold    ff_hot
 =============================================== ========== ========== ==========
-Trim code chosen by the model's calibration      1          2          1
-Codes chosen over 50 comparator-noise seeds     1 (15), 2  2 (50)     1 (8), 2
-                                                (35)                  (42)
-Seeds whose code keeps over 0.5 LSB             0          0          8
-Worst third-decision error at a chosen code     0.229      0.295      0.558
-Model against transistors, second decision      0.703      0.657      0.861
-ENOB, nominal run                               9.60       9.72       9.45
+Trim code chosen by the model's calibration      1          1          2
+Codes chosen over 50 comparator-noise seeds     1 (50)     1 (48), 2  1 (34), 2
+                                                           (2)        (16)
+Seeds whose code keeps over 0.5 LSB             0          0          34
+Worst decision 2 or 3 error at a chosen code    0.276      0.338      0.550
+Model against transistors, second decision      0.316      0.237      0.904
+ENOB, nominal run                               9.57       9.67       9.39
 =============================================== ========== ========== ==========
 
-At ff_hot, 8 of the 50 noise seeds chose code 1, whose third decision
-keeps 0.56 LSB on the model, so comparator noise can pass an unsettled code
-there. The second decision differs from transistors by up to 0.83 LSB,
-because the transistor sweep differs between its two paths by up to 0.5 LSB
-there and the model is symmetric (design notes, section 8.2).
+At ff_hot, 34 of the 50 noise seeds chose code 1 and 16 chose code 2. On
+the model, 34 seeds keep more than 0.5 LSB at the second or third decision
+at the code they chose (0.550 LSB at worst), so on the model comparator
+noise can pass a code that has not settled there. The model's second
+decision differs from the transistors' by up to 0.904 LSB at ff_hot,
+because its rail response does not follow the transistors' recovery on
+paths 11 and 00 (design notes, sections 8.14 and 8.17).
 
 8. Area and power
 =================

@@ -1025,3 +1025,12 @@ moved the input of paths 11 and 00 in the seventh digit. With comment lines
 left out of the digest and the LSB computed as in the adc bench, the 12
 part decks that ``signoff sim`` wrote for ``adc`` and ``model_settle`` at tt
 gave the same 12 digests.
+
+With the shared parts, ``.ci/run`` on a clean clone of commit ddd8e09 ended
+with exit 0 in 58 minutes 54 s on 8 cores. ``signoff run
+signoff/tsar.toml`` took 2,885 s for its rows and 561 s for its faults. The
+36 part decks of the three corners each ran once; ``adc`` took 1,765 to
+1,836 s and ``model_settle`` 1,701 to 1,770 s a corner, and every figure
+equals that of the CI run at commit 1971898. The last 8 minutes of the rows
+ran ``refnet_step`` alone (495 to 515 s a corner), so the issue's aim of 45
+minutes is still missed by about 14 minutes.

@@ -23,12 +23,11 @@ so reference power is spent only where the corner needs it.
 
 ## 2. Results
 
-The figures below come from `.ci/run` on a clean clone at commit 1971898
-(59 minutes on 8 cores). `signoff run signoff/refnet.toml` ended SIGNOFF
-PASS. `signoff run signoff/tsar.toml` ended SIGNOFF FAIL, because
-`model_settle` passed its 30-minute limit at every corner (now 60) and
-`dnl` and `missing_codes` were not yet listed; both are now in
-`signoff/pending`. Transistor figures use the extraction of the drawn
+The figures below come from `.ci/run` on a clean clone at commit ddd8e09
+(59 minutes on 8 cores), which ended with exit 0. `signoff run
+signoff/refnet.toml` ended SIGNOFF PASS. `signoff run signoff/tsar.toml`
+ended SIGNOFF OPEN: every row it failed is listed in `signoff/pending`, and
+its three planted faults were caught. Transistor figures use the extraction of the drawn
 `refnet` (extracted) with the other blocks as schematics. Model figures come
 from `tsar_model` with parameters measured at the same corner. Every open
 row is listed in `signoff/pending`, and the datasheet (doc/datasheet.rst)
@@ -50,7 +49,7 @@ gives the rest.
 | DNL, 5 samples (LSB), model | at most 0.9 | 0.34 to 1.66 | 0.18 to 1.79 | 1.33 to 2.09 | open |
 | Missing codes, 5 samples, model | 0 | 0 to 4 | 0 to 6 | 2 to 6 | open |
 | SNDR, 5 samples (dB), model | at least 55 | | | 57.9 worst | met |
-| Model against transistors (LSB), model, signoff sim | at most 0.25 | 0.343 | 0.725 | 0.243 | open |
+| Model against transistors (LSB), model | at most 0.25 | 0.343 | 0.725 | 0.243 | open |
 | Logic bench failures | 0 | 1 (listed case) | | | open |
 | Reset test, unknown outputs | 0 | 0 | | | met |
 | Setup and hold slack (ns), routed | at least 0 | 4.41, 0.13 | | | met |

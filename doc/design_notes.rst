@@ -1034,3 +1034,39 @@ signoff/tsar.toml`` took 2,885 s for its rows and 561 s for its faults. The
 equals that of the CI run at commit 1971898. The last 8 minutes of the rows
 ran ``refnet_step`` alone (495 to 515 s a corner), so the issue's aim of 45
 minutes is still missed by about 14 minutes.
+
+8.20 Source of the input-dependent overshoot of path 00
+-------------------------------------------------------
+
+Paths 01 and 00 share their first switching and draw the same rail charge,
+yet at tt and code 1 their second decision reads -0.294 and -0.512 LSB
+(design notes 6.11). Scratch runs of the adc bench's own part decks at tt,
+code 1, a normal and a held run each, written by ``signoff sim`` on the
+tree of commit ddd8e09, moved one element at a time:
+
+=====================================  ========  ========
+Run, second decision at code 1 (LSB)   Path 01   Path 00
+=====================================  ========  ========
+as in the bench                        -0.294    -0.512
+ideal sampling switches (100 Ohm)      -0.290    -0.526
+no comparator on the top plates        -0.477    -0.476
+=====================================  ========  ========
+
+The sampling switch plays no part. Without the comparator both paths read
+-0.48 LSB, so the rails alone overshoot by that much at the second
+decision, close to the 0.5 LSB of first_settle at every input, and the
+comparator adds an input-dependent part of about +0.18 LSB on path 01 and
+-0.04 LSB on path 00. That part differs between a read 0.1 ns before the
+second strobe and the same read after a 2 us hold, so it decays between the
+strobes: the first strobe leaves charge on the comparator's inputs that
+depends on how hard it regenerated. Closing first_settle therefore needs
+both a smaller rail overshoot at the lowest passing code and a comparator
+whose input returns to the same state after each strobe (for example a
+preamplifier or an input reset of its own).
+
+The same scratch runs at code 15 on path 11 found the fourth decision's
+-0.55 LSB to be a rail error, not one of the held reference: the held run
+reads both rails back at their values before the switching (1.204451 and
+0.400701 V), while the normal run reads vrefn 1.1 mV low at the fourth
+decision, one clock after the third switching. Forcing vcm with an ideal
+source left that error unchanged (-0.546 LSB).

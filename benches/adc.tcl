@@ -26,7 +26,8 @@ set period     125e-9
 set vrefp_in   1.2
 set vrefn_in   0.4
 set full_scale [expr {2*($vrefp_in - $vrefn_in)}]
-set nominal    [expr {$full_scale/1024}]
+# nominal LSB of the transition runs' inputs
+set nominal    $::transition::nominal
 # The run starts from the enabled operating point, because the divider takes
 # tens of microseconds to start and its start-up is not what this bench
 # measures. Reset is released once the buffers have moved to the top code.
@@ -112,12 +113,18 @@ proc check_log {name log text} {
 }
 
 # Starts a deck in the bench folder beside the others, at most three at a
-# time, and finish_deck waits for its log.
-proc start_deck {name text} {
+# time, and finish_deck waits for its log. A deck given a store is shared
+# with the other benches of the run through it.
+proc start_deck {name text {store ""}} {
     global folder
     stamp "start $name"
     check_filled $name $text
-    if {[catch {::modelparams::launch $folder $name $text} message]} {
+    if {$store eq ""} {
+        set command [list ::modelparams::launch $folder $name $text]
+    } else {
+        set command [list ::modelparams::launch_shared $folder $name $text $store]
+    }
+    if {[catch $command message]} {
         fail $message
     }
 }
@@ -138,13 +145,7 @@ proc start_transition {name fields} {
 # of adc and model_settle reaches it first.
 proc start_shared {name fields} {
     global folder
-    stamp "start $name"
-    set text [deck_text adc_transition $fields]
-    check_filled $name $text
-    if {[catch {::modelparams::launch_shared $folder $name $text \
-            [::modelparams::store $folder]} message]} {
-        fail $message
-    }
+    start_deck $name [deck_text adc_transition $fields] [::modelparams::store $folder]
 }
 
 proc run_deck {name text} {

@@ -32,10 +32,8 @@ if {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""} {
 #------------------------------------------------------------------------------
 # bench settings
 #------------------------------------------------------------------------------
-# nominal LSB of the inputs, computed as in the adc bench from the reference
-# inputs of 1.2 and 0.4 V, so that the sweep's decks of both benches agree
-# to the last digit and share their runs
-set nominal   [expr {2*(1.2 - 0.4)/1024}]
+# nominal LSB of the transition runs' inputs, the same as the adc bench's
+set nominal   $::transition::nominal
 # codes whose transistor error is larger than this are left out
 set largest   4.0
 set margin    1.5

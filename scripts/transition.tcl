@@ -29,6 +29,11 @@ namespace eval ::transition {
     # The sweep's 128 runs go to this many decks, the same in every bench
     # that runs them, so adc and model_settle share each part's deck.
     variable sweep_parts 12
+    # Nominal LSB of the inputs, 2(1.2 - 0.4)/1024 from the reference inputs
+    # of the deck adc_transition. Every bench that runs the sweep takes it
+    # from here, so that the decks of adc and model_settle agree to the last
+    # digit and share their parts.
+    variable nominal [expr {2*(1.2 - 0.4)/1024}]
     # Residues in LSB, decisions 1 to 5. Path 10 samples +63: 1, swn8 takes
     # 256 off (-193), 0, swp7 adds 128 (-65), 0, swp6 adds 64 (-1), 0, swp5
     # adds 32 (+31). Path 11 samples +319: 1, swn8 (+63), 1, swn7 (-65), then

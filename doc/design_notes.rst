@@ -589,6 +589,79 @@ conversion (16 clocks) earlier gave the second, third and fourth decisions
 within 0.02 LSB of the steady code 1 at tt, ss_cold and ff_hot, so the
 second conversion after cal_done is the first with settled rails.
 
+6.12 Comparator memory and the node X capacitor at code 1
+----------------------------------------------------------
+
+The scratch runs of design notes 8.20 were carried on to all four paths at
+code 1, on the part decks that ``signoff sim`` wrote for ``adc`` at commit
+b449685 (tt) and that the CI run at commit ddd8e09 wrote (ss_cold and
+ff_hot), each with a normal and a held run, and with one element changed
+at a time in the cell netlist. The second decision in LSB of the array
+step, paths 10, 01, 11 and 00:
+
+=================================== =============================== ===============================
+Variant                             tt                              ff_hot
+=================================== =============================== ===============================
+as in the bench                     -0.114, -0.294, -0.334, -0.512  -0.314, -0.384, -0.682, -0.754
+no comparator on the top plates     -0.293, -0.477, -0.258, -0.476  not run
+tail reset in the comparator        -0.263, -0.439, -0.244, -0.423  -0.526, -0.600, -0.537, -0.609
+tail reset, Cx 24.5 and 22 um       -0.172, -0.344, -0.152, -0.329  -0.415, -0.488, -0.426, -0.497
+tail reset, Cx 28.3 and 25.5 um     -0.114, -0.285, -0.094, -0.270  -0.346, -0.419, -0.357, -0.429
+=================================== =============================== ===============================
+
+The comparator's tail floated between strobes. After a strobe it crept up
+through the input pair, whose gate charge then depended on the residue
+and on how long ago the last strobe was, so a read 250 ns after a strobe
+differed from one 2 us after it in proportion to the residue. A PMOS that
+holds the tail at vdda in reset turns the pair off, and its gate charge
+then depends on the input alone: the residue-proportional part is gone
+and the comparator leaves the paths within 0.06 LSB of the runs without
+it. At tt the noise went from 0.230 to 0.229 mV and the offset sigma of
+ten samples from 1.99 to 1.71 mV (``comp_noise`` and ``comp_offset``, CI
+run at commit ddd8e09 against ``signoff sim`` of the new cell).
+
+What is left at each input is the rails' overshoot, the tail that the node
+X capacitor leaves after the MSB charge, of size about
+Q/(gm_sh gm_fol Rx^2 Cx) and time constant Rx Cx. At code 1 Rx Cx was about
+0.34 us, close to the 250 ns between the MSB switching and the second
+strobe, where the tail is largest. A larger Cx lowers it. The difference
+of 0.18 LSB between paths 10 and 01 is left by the extracted network: on
+the schematic network both read the same (-0.383 LSB without the
+comparator), and no coupling capacitance from the MSB bottom plates or
+their controls to node X or the follower gates was found in the
+extraction.
+
+A larger Cx also slows node X after a trim change. The step from code 1 to
+code 0, 5.5 clocks before the MSB switching as the search takes it, gave
+these fourth decisions of path 10 (the calibration fails a code from about
+1.5 LSB):
+
+=================================== ======= ======= =======
+Cx (refbuf_p, refbuf_n)             tt      ss_cold ff_hot
+=================================== ======= ======= =======
+20 and 18 um                        1.087   1.172   1.743
+24.5 and 22 um                      1.254   1.286   1.986
+28.3 and 25.5 um                    1.391   1.376   2.187
+=================================== ======= ======= =======
+
+If the search fails code 0 at tt, it chooses code 2 and misses the power
+limit, so 28.3 um leaves too little room at tt and 24.5 and 22 um were
+kept. At ff_hot code 0 then fails and the calibration chooses code 2,
+where the second decision reads -0.461 to -0.586 LSB (-0.564 to -0.707 with
+the old Cx). Keeping the low-code resistor in at codes 2 and 3 as well
+brought code 2 at ff_hot to -0.209 LSB, but ``refbuf_loop`` at ss_cold then
+read 44.2 degrees at code 2 and 40.6 degrees at code 3 (refbuf_n), under
+the 45 degrees of buffer_pm. With an ideal 90 or 180 kOhm in series with
+the trim1 bypass switch, so that codes 2 and 3 keep part of the resistor,
+code 2 at ff_hot read -0.434 and -0.371 LSB (paths 00 and 01 alike within
+0.01 LSB), and the worst margin at ss_cold was 48.1 and 47.8 degrees. The
+180 kOhm version was drawn (RXM, 195 um of the high-resistance poly, in
+both buffers): ``signoff run signoff/refnet.toml`` passes, and
+``refbuf_loop`` at ss_cold reads 47.4 degrees at worst (code 3, refbuf_n).
+It costs the fourth decision of path 00 at code 3 at tt, -0.78 LSB against
+-0.45 LSB, a decision that no row judges but that the model carries into
+DNL.
+
 7. Runs outside CI
 ==================
 

@@ -784,7 +784,7 @@ proc ::refnet::refbuf_p {} {
 
     # low-code resistor of node X and its bypass
     row [pick $devices {XMXS*}] 1
-    resistors [pick $devices {XRXL}] 1
+    resistors [pick $devices {XRXL XRXM}] 1
     node_caps [pick $devices {XCVG XCX}] -1
 
     # class-A sources with their mirror
@@ -812,7 +812,7 @@ proc ::refnet::refbuf_n {} {
     row [pick $devices {XMTI*p}] -1
     row [pick $devices {XMXS*}] -1
     row [pick $devices {XMXT*}] -1
-    resistors [pick $devices {XRXL}] -1
+    resistors [pick $devices {XRXL XRXM}] -1
     node_caps [pick $devices {XCVG XCX}] 1
 
     # class-A sources with their mirror

@@ -30,6 +30,12 @@ C {devices/lab_pin.sym} 730 500 0 1 {name=l18 lab=clk}
 C {devices/lab_pin.sym} 770 530 0 0 {name=l19 lab=vssa}
 C {devices/lab_pin.sym} 770 500 0 0 {name=l20 lab=vssa}
 T {W 0.5 um L 0.5 um: tail saturates, so the pair sits near weak inversion} 810 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 950 620 0 0 {name=M25 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 970 650 0 0 {name=l121 lab=tail}
+C {devices/lab_pin.sym} 930 620 0 1 {name=l122 lab=clk}
+C {devices/lab_pin.sym} 970 590 0 0 {name=l123 lab=vdda}
+C {devices/lab_pin.sym} 970 620 0 0 {name=l124 lab=vdda}
+T {W 1 um: holds the tail at vdda in reset, so the pair is off and its gate charge depends on the input alone. A floating tail crept up through the pair between strobes and moved the second decision by up to 0.2 LSB at code 1.} 1010 600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 380 0 0 {name=M1 L=0.5 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 350 0 0 {name=l21 lab=di1}
 C {devices/lab_pin.sym} 580 380 0 1 {name=l22 lab=inp}

@@ -44,10 +44,10 @@ C {devices/lab_pin.sym} 1040 -30 0 1 {name=l15 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 1040 30 0 1 {name=l16 sig_type=std_logic lab=xm}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l17 sig_type=std_logic lab=vssa}
 T {about 240 kOhm: bounds x near crossover for phase margin} 1020 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 0 0 0 {name=CX model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 0 0 0 {name=CX model=cap_mim_m3_1 W=24.5 L=24.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -30 0 1 {name=l18 sig_type=std_logic lab=xr}
 C {devices/lab_pin.sym} 1300 30 0 1 {name=l19 sig_type=std_logic lab=vssa}
-T {0.8 pF blocks DC, so x draws no code-dependent current. It shortens the tail after the MSB charge, which at 0.5 pF overshot code 1 by 0.9 LSB at ff_hot (path 00).} 1280 45 0 0 0.2 0.2 {}
+T {1.2 pF blocks DC, so x draws no code-dependent current. The overshoot after the MSB charge falls as 1/(Rx^2 Cx): 0.8 pF left -0.61 LSB at the second decision at code 1, ff_hot. A larger one slows the step from code 1 to code 0 toward the calibration fail threshold at tt.} 1280 45 0 0 0.2 0.2 {}
 T {fixed bias} -20 240 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MIB L=2 W=5 nf=5 mult=1 ad=0.87 as=0.87 pd=7.74 ps=7.74 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l20 sig_type=std_logic lab=x}
@@ -173,7 +173,7 @@ C {devices/lab_pin.sym} -20 1200 0 0 {name=l106 sig_type=std_logic lab=vssa}
 T {about 185 kOhm more at codes 0 and 1, where the shunt current is lowest. At 720 kOhm code 1 rang into the second decision (0.63 LSB at ss_cold, extracted) with 43 degrees of margin.} -20 1245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 1200 0 0 {name=MXS1 L=0.35 W=4.0 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 280 1170 0 1 {name=l107 sig_type=std_logic lab=xm}
-C {devices/lab_pin.sym} 280 1230 0 1 {name=l108 sig_type=std_logic lab=xr}
+C {devices/lab_pin.sym} 280 1230 0 1 {name=l108 sig_type=std_logic lab=xs1}
 C {devices/lab_pin.sym} 240 1200 0 0 {name=l109 sig_type=std_logic lab=trim1}
 C {devices/lab_pin.sym} 280 1200 0 1 {name=l110 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 1200 0 0 {name=MXS2 L=0.35 W=4.0 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -186,4 +186,9 @@ C {devices/lab_pin.sym} 800 1170 0 1 {name=l115 sig_type=std_logic lab=xm}
 C {devices/lab_pin.sym} 800 1230 0 1 {name=l116 sig_type=std_logic lab=xr}
 C {devices/lab_pin.sym} 760 1200 0 0 {name=l117 sig_type=std_logic lab=trim3}
 C {devices/lab_pin.sym} 800 1200 0 1 {name=l118 sig_type=std_logic lab=vssa}
-T {bypass from code 2 up, any of trim1 to trim3} 240 1245 0 0 0.2 0.2 {}
+T {bypass from code 2 up, any of trim1 to trim3; the trim1 one through RXM} 240 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1040 1200 0 0 {name=RXM W=0.35 L=195 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1040 1170 0 1 {name=l119 sig_type=std_logic lab=xs1}
+C {devices/lab_pin.sym} 1040 1230 0 1 {name=l120 sig_type=std_logic lab=xr}
+C {devices/lab_pin.sym} 1020 1200 0 0 {name=l121 sig_type=std_logic lab=vssa}
+T {about 180 kOhm in series with the trim1 bypass, so codes 2 and 3 keep about 90 kOhm of RXL in parallel with it. Fully bypassed, code 2 overshot to -0.59 LSB at the second decision at ff_hot; with all of RXL in at codes 2 and 3 the margin fell to 41 degrees at code 3, ss_cold (refbuf_n).} 1020 1245 0 0 0.2 0.2 {}

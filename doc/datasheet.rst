@@ -143,10 +143,9 @@ design notes, section 6.11).
 6. Characteristics
 ==================
 
-The figures below were made by ``.ci/run`` on a clean clone of commit
-ddd8e09 (``signoff run signoff/tsar.toml``, the whole CI run 59 minutes on
-8 cores). Every transistor figure equals that of the CI run at commit
-1971898, whose circuit and logic are the same.
+The figures below were made by ``signoff run signoff/tsar.toml`` at commit
+aa56dda, the circuit with the comparator's tail reset and the enlarged node
+X capacitors (design notes, section 6.12).
 The source column says what each figure was simulated on. Transistor
 figures use the extraction of the drawn ``refnet`` (extracted) with the
 other blocks as schematics with estimated wire loads. Model figures come
@@ -157,23 +156,23 @@ least and the greatest of five mismatch samples.
 =============================================== =========== ========= ========== ========== ==========
 Characteristic                                  Limit       Source    tt         ss_cold    ff_hot
 =============================================== =========== ========= ========== ========== ==========
-DC code error against the ideal code (LSB)      at most 2   extracted 0.542      0.438      0.322
-Critical-transition settling error (LSB)        at most 0.5 extracted 0.266      0.129      0.494
-Second-decision settling error (LSB)            at most 0.5 extracted 0.512      0.216      0.754
+DC code error against the ideal code (LSB)      at most 2   extracted 0.290      0.416      0.394
+Critical-transition settling error (LSB)        at most 0.5 extracted 0.273      0.160      0.485
+Second-decision settling error (LSB)            at most 0.5 extracted 0.330      0.099      0.489
 Calibrated trim code, transistors                           extracted 1          1          1
 Lowest passing code of the transistor sweep     at most 12  extracted 0          0          0
-Analog power after calibration (uW)             at most 40  extracted 34.39      33.80      37.80
-Buffer loop phase margin, all 16 codes (deg)    at least 45 extracted 50.0       47.8       53.3
-Start-up span error at 50 us (LSB)              at most 0.5 extracted 2.7e-8     1.3e-6     5.3e-9
-Comparator noise, estimate from .noise (mV rms) at most 0.5 schematic 0.230      0.166      0.302
-Comparator offset sigma, 10 samples (mV)        reported    schematic 1.99
-Gain error, untrimmed (%)                       reported    extracted 6.50       4.69       8.95
-Load-step overshoot (LSB)                       max 0.25    extracted 2.55       2.43       2.53
+Analog power after calibration (uW)             at most 40  extracted 34.71      34.12      38.15
+Buffer loop phase margin, all 16 codes (deg)    at least 45 extracted 50.6       47.4       54.3
+Start-up span error at 50 us (LSB)              at most 0.5 extracted 8.3e-8     9.7e-7     1.5e-8
+Comparator noise, estimate from .noise (mV rms) at most 0.5 schematic 0.229      0.165      0.301
+Comparator offset sigma, 10 samples (mV)        reported    schematic 1.71
+Gain error, untrimmed (%)                       reported    extracted 6.48       4.52       8.79
+Load-step overshoot (LSB)                       max 0.25    extracted 2.54       2.53       2.44
 Calibration cycles after reset release          at most 256 model     255        255        255
 Calibration flag                                0           model     0          0          0
-DNL, five mismatch samples (LSB)                at most 0.9 model     0.34-1.66  0.18-1.79  1.33-2.09
-Missing codes, five mismatch samples            0           model     0-4        0-6        2-6
-SNDR, -1 dBFS near 100 kHz (dB)                 at least 55 model     59.0-59.8  59.5-60.4  57.9-58.6
+DNL, five mismatch samples (LSB)                at most 0.9 model     0.22-1.53  0.10-1.51  0.33-2.28
+Missing codes, five mismatch samples            0           model     0-2        0-4        0-6
+SNDR, -1 dBFS near 100 kHz (dB)                 at least 55 model     59.0-59.8  59.6-60.5  58.1-58.4
 Logic bench failures                            0           model     1
 Reset test, unknown outputs                     0           logic     0
 Setup slack, slow and fast, 5 % derate (ns)     at least 0  routed    4.41
@@ -182,15 +181,14 @@ Detailed-route violations                       0           routed    0
 =============================================== =========== ========= ========== ========== ==========
 
 The calibration picks code 1 at every corner, one above the sweep's lowest
-passing code 0. The second decision overshoots on paths 11 and 00 at code
-1 (path 00: -0.51 LSB at tt, -0.75 LSB at ff_hot), so the model loses codes
-at the edges of codes 256 and 768 in most mismatch samples. The model
-comparison (``model_settle``) gave 0.343, 0.725 and 0.243 LSB at the third
-decision and 0.316, 0.237 and 0.904 LSB at the second at tt, ss_cold and
-ff_hot, and calibrated to code 1 like the transistors at tt and ss_cold and
-to code 2 at ff_hot. The logic bench fails only
-its case of a 2 us bias lag after a trim change. These rows are listed as
-open in ``signoff/pending``.
+passing code 0, and the second decision there stays within 0.5 LSB on all
+four paths at every corner (0.489 LSB at ff_hot, path 00). The model
+calibrates to code 1 at every corner like the transistors, but its second
+decision differs from theirs by 0.312, 0.138 and 0.763 LSB at tt, ss_cold and
+ff_hot (``model_settle``, third decision 0.346, 0.582 and 0.406 LSB), so it
+still loses codes at the edges of codes 256 and 768 in most mismatch
+samples. The logic bench fails only its case of a 2 us bias lag after a
+trim change. These rows are listed as open in ``signoff/pending``.
 
 7. Model
 ========
@@ -204,22 +202,22 @@ sample's array. The table gives the model's own figures from the same run.
 =============================================== ========== ========== ==========
 Figure                                          tt         ss_cold    ff_hot
 =============================================== ========== ========== ==========
-Trim code chosen by the model's calibration      1          1          2
-Codes chosen over 50 comparator-noise seeds     1 (50)     1 (48), 2  1 (34), 2
-                                                           (2)        (16)
-Seeds whose code keeps over 0.5 LSB             0          0          34
-Worst decision 2 or 3 error at a chosen code    0.276      0.338      0.550
-Model against transistors, second decision      0.316      0.237      0.904
-ENOB, nominal run                               9.57       9.67       9.39
+Trim code chosen by the model's calibration      1          1          1
+Codes chosen over 50 comparator-noise seeds     1 (50)     1 (50)     1 (32), 2
+                                                                      (18)
+Seeds whose code keeps over 0.5 LSB             0          0          0
+Worst decision 2 or 3 error at a chosen code    0.201      0.110      0.442
+Model against transistors, second decision      0.312      0.138      0.763
+ENOB, nominal run                               9.58       9.69       9.39
 =============================================== ========== ========== ==========
 
-At ff_hot, 34 of the 50 noise seeds chose code 1 and 16 chose code 2. On
-the model, 34 seeds keep more than 0.5 LSB at the second or third decision
-at the code they chose (0.550 LSB at worst), so on the model comparator
-noise can pass a code that has not settled there. The model's second
-decision differs from the transistors' by up to 0.904 LSB at ff_hot,
-because its rail response does not follow the transistors' recovery on
-paths 11 and 00 (design notes, sections 8.14 and 8.17).
+At ff_hot, 32 of the 50 noise seeds chose code 1 and 18 chose code 2, and
+on the model every seed keeps its second and third decisions within 0.5 LSB
+at the code it chose (0.442 LSB at worst). Code 2 draws about 20 uW more
+than code 1, and power is judged at tt, where every seed chose code 1. The
+model's second decision differs from the transistors' by up to 0.763 LSB at
+ff_hot, because its rail response does not follow the transistors'
+recovery on paths 11 and 00 (design notes, sections 8.14 and 8.17).
 
 8. Area and power
 =================
@@ -231,15 +229,15 @@ estimate from the unit counts and device sizes of the schematics.
 =============================== ============== =================================================
 Block                           Area (um2)     Source
 =============================== ============== =================================================
-refnet                          93709          drawn cell (``signoff run signoff/refnet.toml``)
+refnet                          94253          drawn cell (``signoff run signoff/refnet.toml``)
 sar_ctrl                        6819           cell area after routing (``logic_flow``)
 cdac, both sides                about 5000     estimate: 1024 MIM units at 2 um pitch with straps
 comparator, sampling switches,  about 4000     estimate
 bias_gen, vcm_div and switches
-Total                           about 109500   estimate
+Total                           about 110100   estimate
 =============================== ============== =================================================
 
-The analog power is 34.4 uW at tt after calibration (section 6). The
+The analog power is 34.7 uW at tt after calibration (section 6). The
 logic draws 64.0 uW at tt in OpenSTA on the routed netlist with the activity
 of ``logic_tb``. Only the 42 port pins of that activity match the routed
 netlist, so OpenSTA estimates the activity of the internal pins.
@@ -247,9 +245,9 @@ netlist, so OpenSTA estimates the activity of the internal pins.
 9. Curves
 =========
 
-The curves are written by ``make plots`` from the run folder of the CI run
-named in section 6. The first gives the signed settling error of the worse
-path at the second and third decisions against the trim code on
+The curves are written by ``make plots`` from the run folder of the
+sign-off run named in section 6. The first gives the signed settling error
+of the worst of the four paths at the second and third decisions against the trim code on
 transistors, the second the spectrum of the model for the -1 dBFS tone at
 ss_cold (first mismatch sample), and the third the DNL of the model's ramp
 at ss_cold (first mismatch sample).
@@ -269,11 +267,11 @@ switches, which sit at the edge nearest the array. The follower and replica
 are interdigitated with dummies, and the Ia units of each buffer form a
 common-centroid array with their local diode. ``signoff run
 signoff/refnet.toml`` reports zero DRC errors and an LVS match, and the
-loop margin on the extraction is 47.8 degrees at the worst of all 16
-codes and three corners (CI run at commit 1971898). The resistor of node X
-of each buffer has a 185 kOhm part toward its capacitor that low-threshold
-switches bypass from code 2 up. The layout picture and area were not
-redrawn for the changed resistor and capacitor sizes of this revision. The picture below is written by ``make
+loop margin on the extraction is 47.4 degrees at the worst of all 16
+codes and three corners (sign-off run at commit aa56dda). The resistor of
+node X of each buffer has a 185 kOhm part toward its capacitor that
+low-threshold switches bypass from code 4 up, and at codes 2 and 3 through
+180 kOhm. The picture below, of commit aa56dda, is written by ``make
 plots-layout``.
 
 .. image:: refnet_layout.png
@@ -283,7 +281,9 @@ plots-layout``.
 
 Every row that is not met is listed in ``signoff/pending`` with its best
 figure and its cause, and the continuous integration prints the list. The
-open rows are DNL and missing codes of the model at tt and ff_hot, and the
-model's agreement with transistors at ff_hot. The mismatch and crossing
+open rows are DNL and missing codes of the model at every corner, the
+model's agreement with transistors, the load-step overshoot, the trim step
+from code 15, the rails' offsets from their inputs at ss_cold and ff_hot,
+and the logic bench's case of a 2 us bias lag. The mismatch and crossing
 runs outside CI were only partly run, on an earlier circuit (design notes,
 section 7).

@@ -662,6 +662,30 @@ It costs the fourth decision of path 00 at code 3 at tt, -0.78 LSB against
 -0.45 LSB, a decision that no row judges but that the model carries into
 DNL.
 
+``signoff run signoff/tsar.toml`` at commit aa56dda, with all three
+changes, calibrated to code 1 at every corner as before and read these
+figures (tt, ss_cold, ff_hot):
+
+=================================== ======================= =====================
+Figure                              commit aa56dda          CI run at ddd8e09
+=================================== ======================= =====================
+first_settle (LSB)                  0.330, 0.099, 0.489     0.512, 0.216, 0.754
+settle (LSB)                        0.273, 0.160, 0.485     0.266, 0.129, 0.494
+power at tt (uW)                    34.71                   34.39
+trim_step (LSB)                     2.41, 0.95, 4.50        4.14, 2.06, 6.63
+model_first_match (LSB)             0.312, 0.138, 0.763     0.316, 0.237, 0.904
+dnl, five samples (LSB)             0.22-1.53, 0.10-1.51,   0.34-1.66, 0.18-1.79,
+                                    0.33-2.28               1.33-2.09
+=================================== ======================= =====================
+
+first_settle is met at every corner, at ff_hot by 0.011 LSB, and the model
+now calibrates to the transistors' code at every corner. The model still
+differs at the second decision at ff_hot, and DNL is still open. The step
+from code 1 to code 0 at ff_hot reads about 2 LSB at the fourth decision,
+close to the calibration's threshold there, so ff_hot may choose code 2
+under noise or mismatch, where the second decision reads about -0.37 LSB
+with RXM (scratch decks of this section).
+
 7. Runs outside CI
 ==================
 

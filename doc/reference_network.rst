@@ -55,7 +55,7 @@ Replica bias                    1 bias unit           1 bias unit
 Local Ia diode, fed by          1 Ia unit, 2 units    1 Ia unit, 2 units
 Follower, replica               W 10 / L 1, W 2 / L 1 W 10 / L 1, W 2 / L 1
 Shunt                           W 5 / L 0.5           W 20 / L 0.5, 1 kOhm
-X network                       240 kOhm, 0.5 pF      230 kOhm, 0.4 pF
+X network                       see section 4         see section 4
 Follower gate hold              0.8 pF                0.8 pF
 ============================== ===================== =====================
 
@@ -82,11 +82,16 @@ Each buffer's loop has the output pole at the decoupling bank and a second
 pole at the follower drain X. A diode at X would bound its impedance but
 carries a current that follows the shunt current, which moved Vrefp by
 44 mV from code 0 to code 15. A resistor in series with a small capacitor
-bounds X near crossover and carries no DC current instead. The capacitor is
-0.4 to 0.5 pF. A larger one holds X at its old level after a code change,
-and at 2 pF the rail was still several LSB off at the next sampling. A
-smaller one puts the pole-zero pair of the network close to the crossover
-at code 0.
+bounds X near crossover and carries no DC current instead. It is 240 kOhm
+of high-resistance poly next to X, then 185 kOhm (RXL) that is in at codes 0
+and 1, where the shunt current is lowest, bypassed from code 4 up and
+shunted by 180 kOhm (RXM) at codes 2 and 3, then the capacitor, 1.2 pF in
+refbuf_p and 1.0 pF in refbuf_n. The capacitor makes the loop integrate, so
+the rail overshoots after the MSB charge by about Q/(gm_sh gm_fol Rx^2 Cx)
+with the time constant Rx Cx; a larger capacitor lowers that overshoot at
+the second decision but holds X at its old level longer after a code
+change, which the step from code 1 to code 0 of the search must survive at
+tt (design notes 6.9 to 6.12).
 
 The follower gate is held by a 0.8 pF capacitor. Without it the gate
 follows the rail through the follower's gate-source capacitance near

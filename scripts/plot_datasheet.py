@@ -47,21 +47,28 @@ def save(figure, path, label):
 # settling error against code
 #------------------------------------------------------------------------------
 def settling_table(log):
+    """Signed error of the worst of the four paths at the second and third
+    decisions, from the adc bench's table of paths 10, 01, 11 and 00."""
     rows = {}
     text = open(log).read()
-    header = re.search(r"^\s*code\s+10/d2\s+10/d3\s+10/d4\s+01/d2\s+01/d3\s+01/d4\s*$",
-                       text, re.M)
+    header = re.search(r"^\s*code((?:\s+(?:10|01|11|00)/d[2-5])+)\s*$", text, re.M)
     if not header:
         fail(f"no settling table in {log}")
+    columns = header.group(1).split()
+    for path in ("10", "01", "11", "00"):
+        for decision in ("d2", "d3"):
+            if f"{path}/{decision}" not in columns:
+                fail(f"the settling table of {log} has no column {path}/{decision}")
     for line in text[header.end():].splitlines()[1:17]:
         fields = line.split()
-        if len(fields) != 7:
+        if len(fields) != len(columns) + 1:
             fail(f"unreadable settling row '{line}' in {log}")
         code = int(fields[0])
-        values = [float(value) for value in fields[1:]]
+        values = dict(zip(columns, (float(value) for value in fields[1:])))
         # signed error of the path with the larger magnitude
-        rows[code] = {"d2": max(values[0], values[3], key=abs),
-                      "d3": max(values[1], values[4], key=abs)}
+        rows[code] = {decision: max((values[f"{path}/{decision}"]
+                                     for path in ("10", "01", "11", "00")), key=abs)
+                      for decision in ("d2", "d3")}
     if sorted(rows) != list(range(16)):
         fail(f"the settling table of {log} does not hold codes 0 to 15")
     return rows
@@ -80,7 +87,7 @@ def plot_settling(run, output, label):
         axes.axhline(limit, color="0.3", linewidth=0.8)
     axes.set_yscale("symlog", linthresh=0.1)
     axes.set_xlabel("trim code")
-    axes.set_ylabel("signed settling error, worse path (LSB)")
+    axes.set_ylabel("signed settling error, worst of four paths (LSB)")
     axes.set_xticks(range(16))
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, ncol=2)

@@ -23,11 +23,10 @@ so reference power is spent only where the corner needs it.
 
 ## 2. Results
 
-The figures below come from `.ci/run` on a clean clone at commit ddd8e09
-(59 minutes on 8 cores), which ended with exit 0. `signoff run
-signoff/refnet.toml` ended SIGNOFF PASS. `signoff run signoff/tsar.toml`
-ended SIGNOFF OPEN: every row it failed is listed in `signoff/pending`, and
-its three planted faults were caught. Transistor figures use the extraction of the drawn
+The figures below come from `signoff run signoff/tsar.toml` at commit
+aa56dda (58 minutes for its rows on 8 cores); `signoff run
+signoff/refnet.toml` ended SIGNOFF PASS on the same commit. Every row that
+run failed is listed in `signoff/pending`. Transistor figures use the extraction of the drawn
 `refnet` (extracted) with the other blocks as schematics. Model figures come
 from `tsar_model` with parameters measured at the same corner. Every open
 row is listed in `signoff/pending`, and the datasheet (doc/datasheet.rst)
@@ -35,21 +34,21 @@ gives the rest.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| DC code error (LSB), extracted | at most 2 | 0.542 | 0.438 | 0.322 | met |
-| Critical-transition settling (LSB), extracted | at most 0.5 | 0.266 | 0.129 | 0.494 | met |
-| Second decision at the chosen code (LSB), extracted | at most 0.5 | 0.512 | 0.216 | 0.754 | open |
+| DC code error (LSB), extracted | at most 2 | 0.290 | 0.416 | 0.394 | met |
+| Critical-transition settling (LSB), extracted | at most 0.5 | 0.273 | 0.160 | 0.485 | met |
+| Second decision at the chosen code (LSB), extracted | at most 0.5 | 0.330 | 0.099 | 0.489 | met |
 | Calibrated code, sweep's lowest passing code, extracted | | 1, 0 | 1, 0 | 1, 0 | met |
 | Lowest passing code, transistor sweep, extracted | at most 12 at ss_cold | | 0 | | met |
-| Analog power after calibration (uW), extracted | at most 40 at tt | 34.39 | | | met |
-| Buffer loop phase margin, all 16 codes (deg), extracted | at least 45 | | 47.8 worst | | met |
-| Start-up span error (LSB), extracted | at most 0.5 | | 1.25e-6 worst | | met |
-| Comparator noise, estimate from .noise (mV rms), schematic | at most 0.5 | | | 0.302 worst | met |
-| Load-step overshoot (LSB), extracted | at most 0.25 | 2.55 | 2.43 | 2.53 | open |
+| Analog power after calibration (uW), extracted | at most 40 at tt | 34.71 | | | met |
+| Buffer loop phase margin, all 16 codes (deg), extracted | at least 45 | | 47.4 worst | | met |
+| Start-up span error (LSB), extracted | at most 0.5 | | 9.7e-7 worst | | met |
+| Comparator noise, estimate from .noise (mV rms), schematic | at most 0.5 | | | 0.301 worst | met |
+| Load-step overshoot (LSB), extracted | at most 0.25 | 2.54 | 2.53 | 2.44 | open |
 | Calibration cycles and flag, model | at most 256, 0 | 255, 0 | | | met |
-| DNL, 5 samples (LSB), model | at most 0.9 | 0.34 to 1.66 | 0.18 to 1.79 | 1.33 to 2.09 | open |
-| Missing codes, 5 samples, model | 0 | 0 to 4 | 0 to 6 | 2 to 6 | open |
-| SNDR, 5 samples (dB), model | at least 55 | | | 57.9 worst | met |
-| Model against transistors (LSB), model | at most 0.25 | 0.343 | 0.725 | 0.243 | open |
+| DNL, 5 samples (LSB), model | at most 0.9 | 0.22 to 1.53 | 0.10 to 1.51 | 0.33 to 2.28 | open |
+| Missing codes, 5 samples, model | 0 | 0 to 2 | 0 to 4 | 0 to 6 | open |
+| SNDR, 5 samples (dB), model | at least 55 | | | 58.1 worst | met |
+| Model against transistors (LSB), model | at most 0.25 | 0.346 | 0.582 | 0.406 | open |
 | Logic bench failures | 0 | 1 (listed case) | | | open |
 | Reset test, unknown outputs | 0 | 0 | | | met |
 | Setup and hold slack (ns), routed | at least 0 | 4.41, 0.13 | | | met |

@@ -17,6 +17,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
+# critical-transition paths of the adc bench's settling table
+PATHS = ["10", "01", "11", "00"]
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 
 
@@ -55,7 +57,7 @@ def settling_table(log):
     if not header:
         fail(f"no settling table in {log}")
     columns = header.group(1).split()
-    for path in ("10", "01", "11", "00"):
+    for path in PATHS:
         for decision in ("d2", "d3"):
             if f"{path}/{decision}" not in columns:
                 fail(f"the settling table of {log} has no column {path}/{decision}")
@@ -67,7 +69,7 @@ def settling_table(log):
         values = dict(zip(columns, (float(value) for value in fields[1:])))
         # signed error of the path with the larger magnitude
         rows[code] = {decision: max((values[f"{path}/{decision}"]
-                                     for path in ("10", "01", "11", "00")), key=abs)
+                                     for path in PATHS), key=abs)
                       for decision in ("d2", "d3")}
     if sorted(rows) != list(range(16)):
         fail(f"the settling table of {log} does not hold codes 0 to 15")

@@ -143,9 +143,11 @@ design notes, section 6.11).
 6. Characteristics
 ==================
 
-The figures below were made by ``signoff run signoff/tsar.toml`` at commit
-aa56dda, the circuit with the comparator's tail reset and the enlarged node
-X capacitors (design notes, section 6.12).
+The figures below were made by ``.ci/run`` on a clean clone of commit
+64d54df (``signoff run signoff/tsar.toml``, the whole CI run 71 minutes on
+8 cores), on the circuit of commit aa56dda with the comparator's tail reset
+and the enlarged node X capacitors (design notes, section 6.12). The
+sign-off run at commit aa56dda gave the same figures.
 The source column says what each figure was simulated on. Transistor
 figures use the extraction of the drawn ``refnet`` (extracted) with the
 other blocks as schematics with estimated wire loads. Model figures come
@@ -246,7 +248,7 @@ netlist, so OpenSTA estimates the activity of the internal pins.
 =========
 
 The curves are written by ``make plots`` from the run folder of the
-sign-off run named in section 6. The first gives the signed settling error
+CI run named in section 6. The first gives the signed settling error
 of the worst of the four paths at the second and third decisions against the trim code on
 transistors, the second the spectrum of the model for the -1 dBFS tone at
 ss_cold (first mismatch sample), and the third the DNL of the model's ramp

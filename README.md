@@ -23,13 +23,14 @@ so reference power is spent only where the corner needs it.
 
 ## 2. Results
 
-The figures below come from `signoff run signoff/tsar.toml` at commit
-aa56dda (58 minutes for its rows on 8 cores); `signoff run
-signoff/refnet.toml` ended SIGNOFF PASS on the same commit. Every row that
-run failed is listed in `signoff/pending`. `.ci/run` on a clean clone of
-commit 64d54df with an empty HOME ended with exit 0 in 71 minutes on 8
-cores, with SIGNOFF PASS for refnet, SIGNOFF OPEN for tsar (its three
-planted faults caught) and the same figures. Transistor figures use the extraction of the drawn
+The figures below come from `.ci/run` on a clean clone of commit 64d54df
+with an empty HOME, which ended with exit 0 in 71 minutes on 8 cores.
+`signoff run signoff/refnet.toml` ended SIGNOFF PASS. `signoff run
+signoff/tsar.toml` ended SIGNOFF OPEN: every row it failed is listed in
+`signoff/pending`, and its three planted faults were caught. The circuit is
+that of commit aa56dda, whose own sign-off run gave the same figures but
+ended SIGNOFF FAIL, because two pending rows had become met and the
+comparator's fault patch no longer applied. Transistor figures use the extraction of the drawn
 `refnet` (extracted) with the other blocks as schematics. Model figures come
 from `tsar_model` with parameters measured at the same corner. Every open
 row is listed in `signoff/pending`, and the datasheet (doc/datasheet.rst)

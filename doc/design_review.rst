@@ -227,10 +227,12 @@ still open.
      - Power was met only because the calibration was stuck, and the bias
        gave the least current at ``ss_cold``.
      - serious
-     - The step is net class-A current only, and ``bias_gen`` is a VGS/R
-       reference whose current does not fall at ``ss_cold``.
+     - The step is net class-A current only. ``bias_gen`` sums a VGS/R
+       current, which does not fall at ``ss_cold``, and a PTAT current,
+       which holds the buffers' gm at 85 C (design notes 6.13).
      - Row ``power`` at ``tt`` at the code that the calibration picks;
-       ``startup`` at every corner.
+       ``startup`` at every corner; rows ``settle_slow_hot`` and
+       ``first_settle_slow_hot`` at ss, 1.71 V and 85 C.
    * - C6
      - The sweep's passing rule differed from the logic's.
      - moderate
@@ -295,8 +297,10 @@ own decks used sizes of its choosing, since the plan gave none.
    * - F5
      - W 1 / L 2 fingers in the bias core starved it at ``ss_cold``.
      - serious
-     - Wide low-density devices in the core. The unit current is 1.09
-       times that of ``tt`` at ``ss_cold``.
+     - Wide low-density devices in the VGS/R core, unit fingers in weak
+       inversion in the PTAT core. At ``ss_cold`` the unit current is 0.81
+       times that of ``tt``, and the gm of a unit finger, I/(n UT), 1.04
+       times.
      - ``startup`` at every corner, which also prints the unit current.
    * - F6
      - A diode at X moves the rail with the code or kills the margin.

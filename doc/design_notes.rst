@@ -786,7 +786,12 @@ ff, 1.89 V, 85 C,   not run
 passives high
 =================== ======================================================
 
-The converter bench (``adc``) was not completed at any crossing.
+The converter bench (``adc``) was not completed at any crossing at that
+commit. On the circuit of commit 60bcdb2 it was run at ff, 1.89 V and 85 C
+with passives high. The calibration chose code 2 over the sweep's lowest
+code 1, and the third decision, the second decision and the DC code error
+read 0.265, 0.261 and 0.29 LSB, within their limits (design notes 6.13).
+The other benches of the target were not run on that circuit.
 
 7.2 Mismatch
 ------------

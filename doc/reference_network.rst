@@ -111,5 +111,5 @@ instead of 58 to 66.
 
 The converter bench measures the analog power after calibration, the
 reference inputs' replica current included. At tt the calibration picks
-code 1, and the budget is about 33 uW, against 40 uW of the specification
-and 32 uW of the design target.
+code 1, and the power is 38.5 uW (CI run at commit 60bcdb2), against 40 uW
+of the specification and 32 uW of the design target.

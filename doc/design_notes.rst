@@ -705,8 +705,8 @@ from ss_cold, and the rail's overshoot after the MSB charge, which goes as
 
 A PTAT core was added to ``bias_gen``. Eight NMOS fingers run against one
 at n UT ln 8 across 1.12 MOhm, and their current is mirrored onto vbn beside
-part of the VGS/R current, so that gm per unit current changes little with
-temperature. The VGS/R core keeps its start-up and also starts the PTAT
+part of the VGS/R current, so that the gm of a unit finger, I/(n UT),
+changes little with temperature. The VGS/R core keeps its start-up and also starts the PTAT
 core through a PMOS of L 4 um, which gives it 2 to 3 nA. The attempts were
 run through the converter bench on scratch variants of the generator
 netlist. Each row gives the fingers of VGS/R current (0.034 uA each at tt)

@@ -230,4 +230,4 @@ C {sky130_fd_pr/res_high_po.sym} 780 1800 0 0 {name=RP4 W=0.35 L=280 model=res_h
 C {devices/lab_pin.sym} 780 1770 0 1 {name=l144 sig_type=std_logic lab=rp3}
 C {devices/lab_pin.sym} 780 1830 0 1 {name=l145 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 760 1800 0 0 {name=l146 sig_type=std_logic lab=vssa}
-T {4 x 0.26 MOhm: 0.068 uA at tt} -20 1845 0 0 0.2 0.2 {}
+T {4 x 0.28 MOhm: 0.068 uA at tt} -20 1845 0 0 0.2 0.2 {}

@@ -25,10 +25,9 @@ of the converter is simulated on its extraction.
 
 The macro is specified over the following conditions. The corners of every
 figure in this datasheet are tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C,
-passives high) and ff_hot (ff, 1.89 V, 85 C, passives low). The converter's
-settling rows are also run at ss_hot (ss, 1.71 V, 85 C, passives high),
-where the buffers' transconductance would be lowest with a bias that does
-not rise with temperature.
+passives high) and ff_hot (ff, 1.89 V, 85 C, passives low). The converter
+bench is also run at ss_hot (ss, 1.71 V, 85 C, passives high), where the
+bias current, and with it the buffers' transconductance, is lowest.
 
 ============================== ================= =============================
 Parameter                      Value             Note
@@ -147,9 +146,8 @@ design notes, section 6.11).
 ==================
 
 The figures below were made by ``.ci/run`` on a clean clone of commit
-60bcdb2 (``signoff run signoff/tsar.toml``, the whole CI run 72 minutes on
-8 cores), on the circuit whose ``bias_gen`` sums a PTAT current with its
-VGS/R current (design notes, section 6.13).
+CIHASH (``signoff run signoff/tsar.toml``, the whole CI run CIMIN minutes on
+8 cores).
 The source column says what each figure was simulated on. Transistor
 figures use the extraction of the drawn ``refnet`` (extracted) with the
 other blocks as schematics with estimated wire loads. Model figures come
@@ -160,23 +158,23 @@ least and the greatest of five mismatch samples.
 =============================================== =========== ========= ========== ========== ==========
 Characteristic                                  Limit       Source    tt         ss_cold    ff_hot
 =============================================== =========== ========= ========== ========== ==========
-DC code error against the ideal code (LSB)      at most 2   extracted 0.358      0.430      0.693
-Critical-transition settling error (LSB)        at most 0.5 extracted 0.175      0.280      0.195
-Second-decision settling error (LSB)            at most 0.5 extracted 0.174      0.359      0.206
+DC code error against the ideal code (LSB)      at most 2   extracted 0.290      0.416      0.394
+Critical-transition settling error (LSB)        at most 0.5 extracted 0.273      0.160      0.485
+Second-decision settling error (LSB)            at most 0.5 extracted 0.330      0.099      0.489
 Calibrated trim code, transistors                           extracted 1          1          1
 Lowest passing code of the transistor sweep     at most 12  extracted 0          0          0
-Analog power after calibration (uW)             at most 40  extracted 38.54      29.70      52.94
-Buffer loop phase margin, all 16 codes (deg)    at least 45 extracted 48.6       50.2       48.0
-Start-up span error at 50 us (LSB)              at most 0.5 extracted 5.6e-8     1.2e-6     1.1e-7
+Analog power after calibration (uW)             at most 40  extracted 34.71      34.12      38.15
+Buffer loop phase margin, all 16 codes (deg)    at least 45 extracted 50.6       47.4       54.3
+Start-up span error at 50 us (LSB)              at most 0.5 extracted 8.3e-8     9.7e-7     1.5e-8
 Comparator noise, estimate from .noise (mV rms) at most 0.5 schematic 0.229      0.165      0.301
 Comparator offset sigma, 10 samples (mV)        reported    schematic 1.71
-Gain error, untrimmed (%)                       reported    extracted 6.39       4.62       8.77
-Load-step overshoot (LSB)                       max 0.25    extracted 2.74       2.28       3.19
+Gain error, untrimmed (%)                       reported    extracted 6.48       4.52       8.79
+Load-step overshoot (LSB)                       max 0.25    extracted 2.54       2.53       2.44
 Calibration cycles after reset release          at most 256 model     255        255        255
 Calibration flag                                0           model     0          0          0
-DNL, five mismatch samples (LSB)                at most 0.9 model     0.19-1.16  0.67-1.45  0.21-1.02
-Missing codes, five mismatch samples            0           model     0-2        0-4        0
-SNDR, -1 dBFS near 100 kHz (dB)                 at least 55 model     59.2-59.6  59.4-60.4  58.2-59.0
+DNL, five mismatch samples (LSB)                at most 0.9 model     0.22-1.53  0.10-1.51  0.33-2.28
+Missing codes, five mismatch samples            0           model     0-2        0-4        0-6
+SNDR, -1 dBFS near 100 kHz (dB)                 at least 55 model     59.0-59.8  59.6-60.5  58.1-58.4
 Logic bench failures                            0           model     1
 Reset test, unknown outputs                     0           logic     0
 Setup slack, slow and fast, 5 % derate (ns)     at least 0  routed    4.41
@@ -189,26 +187,31 @@ The same run gives these figures of the converter bench at ss_hot.
 =============================================== =========== ========= ==========
 Characteristic                                  Limit       Source    ss_hot
 =============================================== =========== ========= ==========
-DC code error against the ideal code (LSB)      at most 2   extracted 0.394
-Critical-transition settling error (LSB)        at most 0.5 extracted 0.281
-Second-decision settling error (LSB)            at most 0.5 extracted 0.386
+DC code error against the ideal code (LSB)      at most 2   extracted 0.316
+Critical-transition settling error (LSB)        at most 0.5 extracted 0.758
+Second-decision settling error (LSB)            at most 0.5 extracted 0.833
 Calibrated trim code, transistors                           extracted 1
-Lowest passing code of the transistor sweep                 extracted 0
-Analog power after calibration (uW)                         extracted 37.22
+Lowest passing code of the transistor sweep                 extracted 1
+Analog power after calibration (uW)                         extracted 26.35
 =============================================== =========== ========= ==========
+
+The critical transition fails at slow transistors, 1.71 V and 85 C: there
+the calibration passes code 0, which the sweep fails, and chooses code 1,
+whose third decision keeps 0.758 LSB (path 00) and second decision
+0.833 LSB (path 10), against 0.5 LSB. The bias generator's current falls
+with temperature, and the buffers, in weak inversion, lose transconductance
+with it. The DC code error there stays within 0.316 LSB. The three rows
+are listed as open in ``signoff/pending`` (design notes, section 6.13).
 
 The calibration picks code 1 at every corner, one above the sweep's lowest
 passing code 0, and the second decision there stays within 0.5 LSB on all
-four paths at every corner (0.386 LSB at ss_hot, path 01). At ss_cold the
-fourth decision at code 0 reads 1.39 LSB, close to the 1.5 LSB at which the
-search fails a code, so noise or mismatch there may choose code 2, which
-settles better and draws more. The model chooses code 2 at ss_cold and
-code 1 at tt and ff_hot, its second decision differs from the transistors'
-by 0.294, 0.246 and 0.382 LSB at tt, ss_cold and ff_hot (``model_settle``,
-third decision 0.340, 0.752 and 0.119 LSB), and it still loses codes at the
-edges of codes 256 and 768 in most mismatch samples at tt and ss_cold. The
-logic bench fails only its case of a 2 us bias lag after a trim change.
-These rows are listed as open in ``signoff/pending``.
+four paths at every corner (0.489 LSB at ff_hot, path 00). The model
+calibrates to code 1 at every corner like the transistors, but its second
+decision differs from theirs by 0.312, 0.138 and 0.763 LSB at tt, ss_cold and
+ff_hot (``model_settle``, third decision 0.346, 0.582 and 0.406 LSB), so it
+still loses codes at the edges of codes 256 and 768 in most mismatch
+samples. The logic bench fails only its case of a 2 us bias lag after a
+trim change. These rows are listed as open in ``signoff/pending``.
 
 7. Model
 ========
@@ -222,22 +225,22 @@ sample's array. The table gives the model's own figures from the same run.
 =============================================== ========== ========== ==========
 Figure                                          tt         ss_cold    ff_hot
 =============================================== ========== ========== ==========
-Trim code chosen by the model's calibration      1          2          1
-Codes chosen over 50 comparator-noise seeds     1 (50)     1 (29), 2  1 (50)
-                                                           (21)
+Trim code chosen by the model's calibration      1          1          1
+Codes chosen over 50 comparator-noise seeds     1 (50)     1 (50)     1 (32), 2
+                                                                      (18)
 Seeds whose code keeps over 0.5 LSB             0          0          0
-Worst decision 2 or 3 error at a chosen code    0.161      0.259      0.157
-Model against transistors, second decision      0.294      0.246      0.382
-ENOB, nominal run                               9.58       9.62       9.45
+Worst decision 2 or 3 error at a chosen code    0.201      0.110      0.442
+Model against transistors, second decision      0.312      0.138      0.763
+ENOB, nominal run                               9.58       9.69       9.39
 =============================================== ========== ========== ==========
 
-At ss_cold, 29 of the 50 noise seeds chose code 1 and 21 chose code 2, and
+At ff_hot, 32 of the 50 noise seeds chose code 1 and 18 chose code 2, and
 on the model every seed keeps its second and third decisions within 0.5 LSB
-at the code it chose (0.259 LSB at worst). Power is judged at tt, where
-every seed chose code 1. The model's fourth decision at code 0 at ss_cold
-reads 1.78 LSB against the transistors' 1.39 LSB, because its rail response
-does not follow the transistors' recovery at the slewing code 0 (design
-notes, sections 6.13, 8.14 and 8.17).
+at the code it chose (0.442 LSB at worst). Code 2 draws about 20 uW more
+than code 1, and power is judged at tt, where every seed chose code 1. The
+model's second decision differs from the transistors' by up to 0.763 LSB at
+ff_hot, because its rail response does not follow the transistors'
+recovery on paths 11 and 00 (design notes, sections 8.14 and 8.17).
 
 8. Area and power
 =================
@@ -252,12 +255,12 @@ Block                           Area (um2)     Source
 refnet                          94253          drawn cell (``signoff run signoff/refnet.toml``)
 sar_ctrl                        6819           cell area after routing (``logic_flow``)
 cdac, both sides                about 5000     estimate: 1024 MIM units at 2 um pitch with straps
-comparator, sampling switches,  about 5700     estimate
+comparator, sampling switches,  about 4000     estimate
 bias_gen, vcm_div and switches
-Total                           about 111800   estimate
+Total                           about 110100   estimate
 =============================== ============== =================================================
 
-The analog power is 38.5 uW at tt after calibration (section 6). The
+The analog power is 34.7 uW at tt after calibration (section 6). The
 logic draws 64.0 uW at tt in OpenSTA on the routed netlist with the activity
 of ``logic_tb``. Only the 42 port pins of that activity match the routed
 netlist, so OpenSTA estimates the activity of the internal pins.
@@ -287,8 +290,8 @@ switches, which sit at the edge nearest the array. The follower and replica
 are interdigitated with dummies, and the Ia units of each buffer form a
 common-centroid array with their local diode. ``signoff run
 signoff/refnet.toml`` reports zero DRC errors and an LVS match, and the
-loop margin on the extraction is 48.0 degrees at the worst of all 16
-codes and three corners (CI run at commit 60bcdb2). The resistor of
+loop margin on the extraction is 47.4 degrees at the worst of all 16
+codes and three corners (sign-off run at commit aa56dda). The resistor of
 node X of each buffer has a 185 kOhm part toward its capacitor that
 low-threshold switches bypass from code 4 up, and at codes 2 and 3 through
 180 kOhm. The picture below, of commit aa56dda, is written by ``make
@@ -301,10 +304,10 @@ plots-layout``.
 
 Every row that is not met is listed in ``signoff/pending`` with its best
 figure and its cause, and the continuous integration prints the list. The
-open rows are DNL and missing codes of the model at tt and ss_cold, the
-model's agreement with transistors, the model's calibrated code at ss_cold,
-the load-step overshoot, the trim step from code 15, the rails' offsets
-from their inputs, and the logic bench's case of a 2 us bias lag. The
-mismatch runs outside CI were not run on this circuit. Of the crossing
-runs, only the converter bench at ff, 1.89 V and 85 C with passives high was
-run on it (design notes, sections 6.13 and 7).
+open rows are DNL and missing codes of the model at every corner, the
+model's agreement with transistors, the settling rows at ss_hot, the
+load-step overshoot, the trim step
+from code 15, the rails' offsets from their inputs at ss_cold and ff_hot,
+and the logic bench's case of a 2 us bias lag. The mismatch and crossing
+runs outside CI were only partly run, on an earlier circuit (design notes,
+section 7).

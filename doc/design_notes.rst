@@ -686,79 +686,74 @@ close to the calibration's threshold there, so ff_hot may choose code 2
 under noise or mismatch, where the second decision reads about -0.37 LSB
 with RXM (scratch decks of this section).
 
-6.13 Unit current at slow transistors and 85 C
-----------------------------------------------
+6.13 Settling at slow transistors, 1.71 V and 85 C
+---------------------------------------------------
 
-The corners of the sign-off run never put slow transistors at 85 C. There,
-with passives high and 1.71 V (``signoff sim signoff/tsar.toml adc --corner
-ss_cold --at temp=85`` at commit 73199a6), the calibration chose code 1
-after passing code 0, although the transistor sweep's lowest passing code
-was 1. At code 1 the third decision read 0.758 LSB (path 00) and the second
-0.833 LSB (path 10).
+What failed. The corners of the sign-off run never put slow transistors at
+85 C. There, with passives high and 1.71 V (``signoff sim signoff/tsar.toml
+adc --corner ss_cold --at temp=85`` at commit 73199a6), the calibration
+chose code 1 after passing code 0, although the transistor sweep's lowest
+passing code was 1. At code 1 the third decision read 0.758 LSB (path 00)
+and the second 0.833 LSB (path 10), against 0.5 LSB.
 
-The unit current of the VGS/R generator fell from 0.297 uA at ss_cold to
-0.211 uA at ss and 85 C, because the gate-source voltage of its NMOS falls
-by about 1.1 mV/K while the high-resistance poly rises. The buffers' devices
-run in weak inversion, where gm is I/(n UT), so gm fell by a factor of 2.2
-from ss_cold, and the rail's overshoot after the MSB charge, which goes as
-1/(gm_sh gm_fol), rose with it. The same cause left ff_hot at 0.485 LSB.
+Cause. The unit current of the VGS/R generator falls from 0.297 uA at
+ss_cold to 0.211 uA at ss and 85 C, because the gate-source voltage of its
+NMOS falls by about 1.1 mV/K while the high-resistance poly rises. The
+buffers' devices run in weak inversion, where gm is I/(n UT), so gm falls by
+a factor of 2.2 from ss_cold, and the rail's overshoot after the MSB charge,
+which goes as 1/(gm_sh gm_fol), rises with it.
 
-A PTAT core was added to ``bias_gen``. Eight NMOS fingers run against one
-at n UT ln 8 across 1.12 MOhm, and their current is mirrored onto vbn beside
-part of the VGS/R current, so that the gm of a unit finger, I/(n UT),
-changes little with temperature. The VGS/R core keeps its start-up and also starts the PTAT
-core through a PMOS of L 4 um, which gives it 2 to 3 nA. The attempts were
-run through the converter bench on scratch variants of the generator
-netlist. Each row gives the fingers of VGS/R current (0.034 uA each at tt)
-and of PTAT current on vbn, the unit current at tt and at ss with 85 C, and
-the bench's figures at ss with 85 C (third decision, second decision, and
-the codes by which the calibration passed below the sweep):
+Attempts. A PTAT core was added to ``bias_gen`` (commit 60bcdb2): eight
+NMOS fingers against one at n UT ln 8 across 1.12 MOhm, mirrored onto vbn
+beside part of the VGS/R current, and started from the VGS/R core through
+a PMOS of L 4 um. Each row gives the fingers of VGS/R current (0.034 uA
+each at tt) and of PTAT current on vbn, the unit current at tt and at ss
+with 85 C, and the converter bench's figures at ss with 85 C (third
+decision, second decision, and the codes by which the calibration passed
+below the sweep), from scratch variants of the generator netlist:
 
 =========== ============= ============ ====================== ==========
 Attempt     VGS/R, PTAT   Unit (uA)    ss, 85 C               tt power
 =========== ============= ============ ====================== ==========
-before      8, 0          0.272, 0.211 0.758, 0.833, 1        34.71 uW
+none        8, 0          0.272, 0.211 0.758, 0.833, 1        34.71 uW
 1           4, 2          0.275, 0.253 0.587, 0.785, 1        not run
 2           2, 3          0.299, 0.296 0.367, 0.523, 0        37.61 uW
-3 (kept)    1, 4          0.309, 0.316 0.281, 0.386, 0        38.54 uW
+3           1, 4          0.309, 0.316 0.281, 0.386, 0        38.54 uW
 =========== ============= ============ ====================== ==========
 
-With attempt 3 the third and second decisions read 0.175 and 0.174 LSB at
-tt, 0.280 and 0.359 LSB at ss_cold, and 0.195 and 0.206 LSB at ff_hot, and
-the calibration chose code 1 with the sweep's lowest code 0 at every
-corner. The unit current at ss_cold falls to 0.250 uA, 0.81 times that of
-tt, but the gm of a unit finger, I/(n UT), is 1.04 times that of tt, so the
-second decision at ss_cold stays within 0.36 LSB. ``refbuf_loop`` reads 48.1 degrees
-at worst (ff_hot), and ``startup`` settles the span within 13 us. The
-generator draws 1.03 uA at tt instead of 0.82 uA, and the power after
-calibration at tt rises by 3.8 uW, most of it in the buffers.
+Only attempt 3 met the rows at ss and 85 C, and it was the only one run
+through the whole sign-off run (the CI run at commit 60bcdb2). It made
+ss_cold the corner of least current (0.250 uA) and raised ff_hot to
+0.379 uA, and so worsened listed misses by over a tenth:
 
-Paths 01 and 00 keep about 0.16 LSB more at the second decision than paths
-10 and 11 at every code and corner, which no change of current moves
-(design notes 6.12).
+=================================== ========= ============ ============
+Listed row                          Corner    aa56dda      60bcdb2
+=================================== ========= ============ ============
+model_match, third decision (LSB)   ss_cold   0.582        0.752
+step_overshoot (LSB)                ff_hot    2.44         3.19
+trim_step from code 15 (LSB)        ss_cold   0.95         2.53
+model_code (codes)                  ss_cold   0            1
+=================================== ========= ============ ============
 
-The PTAT bias makes ss_cold the corner of least current, which shows at the
-slewing code 0. Its fourth decision on path 10 reads 1.39 LSB at ss_cold,
-against 0.72 LSB at tt, 1.06 LSB at ss and 85 C and 0.75 LSB at ff_hot, so
-the transistors still pass code 0 there but close to the 1.5 LSB at which
-the search fails a code. The model reads 1.78 LSB at the same point and
-calibrates to code 2 instead of 1 (``signoff sim`` of ``model_settle`` at
-each corner on attempt 3), so ``model_code`` misses at ss_cold and is
-listed in ``signoff/pending``. At tt and ff_hot the model chose code 1 like
-the transistors. A crossing run of ``adc`` at ff, 1.89 V and 85 C with
-passives high, where the unit current is lowest among the hot corners
-(0.282 uA), chose code 2 with the sweep's lowest code 1 and read 0.265 and
-0.261 LSB at the third and second decisions.
+At ss_cold the fourth decision at the slewing code 0 read 1.39 LSB on the
+transistors and 1.78 LSB on the model, which then chose code 2 against the
+threshold of 1.5 LSB. DNL, missing codes and model_first_match improved at
+their worst corners, but a change that worsens a listed miss by over a
+tenth is not kept.
 
-The extra-high-resistance poly would have cancelled the fall of VGS/R with
+The extra-high-resistance poly would cancel the fall of VGS/R with
 temperature, since the PDK gives it a temperature coefficient of about
 -2500 ppm/K, but in ngspice its value read the same at -40, 27 and 85 C,
 because the model writes the body as a voltage-dependent expression and the
 coefficient is not applied to it. It was not used.
 
-The case stays in the sign-off run as the rows ``settle_slow_hot``,
-``first_settle_slow_hot``, ``false_pass_slow_hot`` and
-``convert_slow_hot``, which run the converter bench at ss_cold moved to 85 C.
+Fix. None kept. ``bias_gen`` is again the VGS/R generator of commit
+73199a6, and the miss stands in ``signoff/pending`` with its figures on
+that circuit. Attempt 2 misses the second decision at ss and 85 C, so it
+could not be kept either. The case stays in the sign-off run as the rows
+``settle_slow_hot``, ``first_settle_slow_hot``, ``false_pass_slow_hot`` and
+``convert_slow_hot``, which run the converter bench at ss_cold moved to
+85 C.
 
 7. Runs outside CI
 ==================
@@ -786,12 +781,10 @@ ff, 1.89 V, 85 C,   not run
 passives high
 =================== ======================================================
 
-The converter bench (``adc``) was not completed at any crossing at that
-commit. On the circuit of commit 60bcdb2 it was run at ff, 1.89 V and 85 C
-with passives high. The calibration chose code 2 over the sweep's lowest
-code 1, and the third decision, the second decision and the DC code error
-read 0.265, 0.261 and 0.29 LSB, within their limits (design notes 6.13).
-The other benches of the target were not run on that circuit.
+The converter bench (``adc``) was not completed at any crossing. On the
+PTAT variant of ``bias_gen`` (commit 60bcdb2, since taken out, design notes
+6.13) it was run at ff, 1.89 V and 85 C with passives high; that run does
+not describe the present circuit.
 
 7.2 Mismatch
 ------------

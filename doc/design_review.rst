@@ -227,12 +227,10 @@ still open.
      - Power was met only because the calibration was stuck, and the bias
        gave the least current at ``ss_cold``.
      - serious
-     - The step is net class-A current only. ``bias_gen`` sums a VGS/R
-       current, which does not fall at ``ss_cold``, and a PTAT current,
-       which holds the buffers' gm at 85 C (design notes 6.13).
+     - The step is net class-A current only, and ``bias_gen`` is a VGS/R
+       reference whose current does not fall at ``ss_cold``.
      - Row ``power`` at ``tt`` at the code that the calibration picks;
-       ``startup`` at every corner; rows ``settle_slow_hot`` and
-       ``first_settle_slow_hot`` at ss, 1.71 V and 85 C.
+       ``startup`` at every corner.
    * - C6
      - The sweep's passing rule differed from the logic's.
      - moderate
@@ -297,10 +295,8 @@ own decks used sizes of its choosing, since the plan gave none.
    * - F5
      - W 1 / L 2 fingers in the bias core starved it at ``ss_cold``.
      - serious
-     - Wide low-density devices in the VGS/R core, unit fingers in weak
-       inversion in the PTAT core. At ``ss_cold`` the unit current is 0.81
-       times that of ``tt``, and the gm of a unit finger, I/(n UT), 1.04
-       times.
+     - Wide low-density devices in the core. The unit current is 1.09
+       times that of ``tt`` at ``ss_cold``.
      - ``startup`` at every corner, which also prints the unit current.
    * - F6
      - A diode at X moves the rail with the code or kills the margin.
@@ -343,11 +339,11 @@ own decks used sizes of its choosing, since the plan gave none.
 
 A review of the drawn converter read its netlists, benches, design notes and
 the logs of a whole sign-off run, and reran transients on that run's
-extracted transition netlists (D1 to D8). The plan revised for them was then
-given, with the specification alone, to a reviewer who had no part in it
-(E1 to E5). Figures marked "signoff sim" come from ``signoff sim
-signoff/tsar.toml BENCH --corner CORNER`` on the commit named; the others
-from the CI run named in the datasheet.
+extracted transition netlists (D1 to D8; D9 came from a later run). The
+plan revised for them was then given, with the specification alone, to a
+reviewer who had no part in it (E1 to E5). Figures marked "signoff sim"
+come from ``signoff sim signoff/tsar.toml BENCH --corner CORNER`` on the
+commit named; the others from the CI run named in the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -426,6 +422,13 @@ from the CI run named in the datasheet.
      - Rows of the project: ``trim_step``, ``step_overshoot``,
        ``vrefp_offset`` and ``vrefn_offset``.
      - All four are listed in ``signoff/pending`` with their figures.
+   * - D9
+     - At ss, 1.71 V and 85 C the bias current falls, and the chosen
+       code 1 settles to 0.758 LSB.
+     - moderate
+     - None kept: three PTAT attempts missed or worsened listed rows
+       (design notes 6.13).
+     - Rows ``settle_slow_hot`` and ``first_settle_slow_hot``, open.
    * - E1
      - An extra clock on the second decision alone moves the problem to
        the third.

@@ -68,20 +68,12 @@ of headroom above Vrefp at ss_cold.
 3. Bias
 =======
 
-``bias_gen`` sums two self-biased currents onto the unit diode of vbn. In
-the VGS/R core the gate-source voltage of an NMOS in weak inversion across
-3.3 MOhm of res_high_po sets the current, and one finger of its mirror
-gives 0.034 uA at tt. In the PTAT core eight NMOS fingers run against one
-at n UT ln 8 across 1.12 MOhm, and four fingers of its mirror give
-0.27 uA at tt. The buffers' devices run in weak inversion, where gm is
-I/(n UT), so the PTAT share holds the loop's gm, and with it the rails'
-overshoot after the MSB charge, nearly constant over temperature. The unit
-current, read in the vbn diode at the operating point of the generator
-alone, is 0.309 uA at tt, 0.250 uA at ss_cold, 0.316 uA at ss and 85 C and
-0.379 uA at ff_hot. A start-up branch pulls the VGS/R mirror on while its
-core carries no current and is off (under 1 nA) once it does, and a PMOS of
-L 4 um from that mirror gives the PTAT core 2 to 3 nA, so neither core can
-rest at zero. The generator draws 1.03 uA at tt (design notes 6.13).
+``bias_gen`` is a self-biased current reference in which the gate-source
+voltage of an NMOS in weak inversion across 3.3 MOhm of res_high_po sets
+the current. The unit current is 0.284 uA at tt, 0.308 uA at ss_cold and
+0.264 uA at ff_hot, so it does not fall at the slow cold corner. A start-up
+branch pulls the mirror on while the core carries no current and is off
+(under 1 nA) once it does. The generator draws 0.82 uA at tt.
 
 4. Loop and node X
 ==================
@@ -111,5 +103,5 @@ instead of 58 to 66.
 
 The converter bench measures the analog power after calibration, the
 reference inputs' replica current included. At tt the calibration picks
-code 1, and the power is 38.5 uW (CI run at commit 60bcdb2), against 40 uW
-of the specification and 32 uW of the design target.
+code 1, and the budget is about 33 uW, against 40 uW of the specification
+and 32 uW of the design target.

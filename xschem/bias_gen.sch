@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {bias_gen: VGS/R and PTAT current reference with start-up} -420 -280 0 0 0.2 0.2 {}
+T {bias_gen: self-biased VGS/R current reference with start-up} -420 -280 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 40 0 0 {name=p1 lab=vdda}
 C {devices/iopin.sym} -400 80 0 0 {name=p2 lab=vssa}
 C {devices/ipin.sym} -400 120 0 0 {name=p3 lab=en}
@@ -43,7 +43,7 @@ C {sky130_fd_pr/res_high_po.sym} 0 300 0 0 {name=R1 W=0.35 L=440 model=res_high_
 C {devices/lab_pin.sym} 0 270 0 1 {name=l19 sig_type=std_logic lab=rtop}
 C {devices/lab_pin.sym} 0 330 0 1 {name=l20 sig_type=std_logic lab=r1}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l21 sig_type=std_logic lab=vssa}
-T {8 x 0.41 MOhm: 0.14 uA in the core at tt} -20 345 0 0 0.2 0.2 {}
+T {8 x 0.41 MOhm: 0.28 uA unit current at tt} -20 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 260 300 0 0 {name=R2 W=0.35 L=440 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 260 270 0 1 {name=l22 sig_type=std_logic lab=r1}
 C {devices/lab_pin.sym} 260 330 0 1 {name=l23 sig_type=std_logic lab=r2}
@@ -73,12 +73,12 @@ C {devices/lab_pin.sym} 1820 270 0 1 {name=l40 sig_type=std_logic lab=r7}
 C {devices/lab_pin.sym} 1820 330 0 1 {name=l41 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 1800 300 0 0 {name=l42 sig_type=std_logic lab=vssa}
 T {Outputs: each diode is exactly the unit finger of the buffers} -20 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MP3 L=1 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MP3 L=1 W=80 nf=8 mult=1 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l43 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l44 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l45 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l46 sig_type=std_logic lab=vdda}
-T {one finger of MP2: 0.034 uA of VGS/R at tt} -20 645 0 0 0.2 0.2 {}
+T {two MP2: 0.28 uA at tt} -20 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 600 0 0 {name=MN0 L=2 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 800 570 0 1 {name=l47 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 800 630 0 1 {name=l48 sig_type=std_logic lab=vssa}
@@ -165,69 +165,3 @@ C {devices/lab_pin.sym} 3920 1230 0 1 {name=l100 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 3880 1200 0 0 {name=l101 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 3920 1200 0 1 {name=l102 sig_type=std_logic lab=vdda}
 T {L 0.5: low leakage into vbp} 3880 1245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3120 600 0 0 {name=MPC L=1 W=40 nf=4 mult=1 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3140 570 0 1 {name=l103 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 3140 630 0 1 {name=l104 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 3100 600 0 0 {name=l105 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 3140 600 0 1 {name=l106 sig_type=std_logic lab=vdda}
-T {four MPB: 0.27 uA of PTAT at tt} 3100 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4680 1200 0 0 {name=MPPP L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 4700 1170 0 1 {name=l107 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 4700 1230 0 1 {name=l108 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 4660 1200 0 0 {name=l109 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 4700 1200 0 1 {name=l110 sig_type=std_logic lab=vdda}
-T {L 0.5: holds the PTAT mirror off} 4660 1245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5460 1200 0 0 {name=MNGA L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 5480 1170 0 1 {name=l111 sig_type=std_logic lab=ga}
-C {devices/lab_pin.sym} 5480 1230 0 1 {name=l112 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 5440 1200 0 0 {name=l113 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 5480 1200 0 1 {name=l114 sig_type=std_logic lab=vssa}
-T {L 0.5: low leakage into ga} 5440 1245 0 0 0.2 0.2 {}
-T {PTAT core: MNB, eight fingers against one of MNA, holds n UT ln 8 across RP (0.068 uA at tt)} -20 1320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=MNA L=2 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1470 0 1 {name=l115 sig_type=std_logic lab=ga}
-C {devices/lab_pin.sym} 20 1530 0 1 {name=l116 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} -20 1500 0 0 {name=l117 sig_type=std_logic lab=ga}
-C {devices/lab_pin.sym} 20 1500 0 1 {name=l118 sig_type=std_logic lab=vssa}
-T {W 1, L 2: weak inversion at every corner} -20 1545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 1500 0 0 {name=MNB L=2 W=8 nf=8 mult=1 ad=1.16 as=1.45 pd=10.32 ps=12.9 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 800 1470 0 1 {name=l119 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 800 1530 0 1 {name=l120 sig_type=std_logic lab=rptat}
-C {devices/lab_pin.sym} 760 1500 0 0 {name=l121 sig_type=std_logic lab=ga}
-C {devices/lab_pin.sym} 800 1500 0 1 {name=l122 sig_type=std_logic lab=vssa}
-T {eight MNA fingers} 760 1545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 1500 0 0 {name=MPB L=1 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1580 1470 0 1 {name=l123 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 1580 1530 0 1 {name=l124 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 1540 1500 0 0 {name=l125 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 1580 1500 0 1 {name=l126 sig_type=std_logic lab=vdda}
-T {one finger of MP2} 1540 1545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2340 1500 0 0 {name=MPF L=1 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2360 1470 0 1 {name=l127 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 2360 1530 0 1 {name=l128 sig_type=std_logic lab=ga}
-C {devices/lab_pin.sym} 2320 1500 0 0 {name=l129 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 2360 1500 0 1 {name=l130 sig_type=std_logic lab=vdda}
-T {copy of MPB} 2320 1545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3120 1500 0 0 {name=MPA L=4 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3140 1470 0 1 {name=l131 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 3140 1530 0 1 {name=l132 sig_type=std_logic lab=ga}
-C {devices/lab_pin.sym} 3100 1500 0 0 {name=l133 sig_type=std_logic lab=pgate}
-C {devices/lab_pin.sym} 3140 1500 0 1 {name=l134 sig_type=std_logic lab=vdda}
-T {L 4: 2 to 3 nA from the VGS/R core, so the PTAT core cannot rest at zero} 3100 1545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1800 0 0 {name=RP1 W=0.35 L=280 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 1770 0 1 {name=l135 sig_type=std_logic lab=rptat}
-C {devices/lab_pin.sym} 0 1830 0 1 {name=l136 sig_type=std_logic lab=rp1}
-C {devices/lab_pin.sym} -20 1800 0 0 {name=l137 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/res_high_po.sym} 260 1800 0 0 {name=RP2 W=0.35 L=280 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 260 1770 0 1 {name=l138 sig_type=std_logic lab=rp1}
-C {devices/lab_pin.sym} 260 1830 0 1 {name=l139 sig_type=std_logic lab=rp2}
-C {devices/lab_pin.sym} 240 1800 0 0 {name=l140 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/res_high_po.sym} 520 1800 0 0 {name=RP3 W=0.35 L=280 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 520 1770 0 1 {name=l141 sig_type=std_logic lab=rp2}
-C {devices/lab_pin.sym} 520 1830 0 1 {name=l142 sig_type=std_logic lab=rp3}
-C {devices/lab_pin.sym} 500 1800 0 0 {name=l143 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/res_high_po.sym} 780 1800 0 0 {name=RP4 W=0.35 L=280 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 780 1770 0 1 {name=l144 sig_type=std_logic lab=rp3}
-C {devices/lab_pin.sym} 780 1830 0 1 {name=l145 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 760 1800 0 0 {name=l146 sig_type=std_logic lab=vssa}
-T {4 x 0.28 MOhm: 0.068 uA at tt} -20 1845 0 0 0.2 0.2 {}

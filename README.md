@@ -23,8 +23,8 @@ so reference power is spent only where the corner needs it.
 
 ## 2. Results
 
-The figures below come from `.ci/run` on a clean clone of commit 60bcdb2
-with an empty HOME, which ended with exit 0 in 72 minutes on 8 cores.
+The figures below come from `.ci/run` on a clean clone of commit CIHASH
+with an empty HOME, which ended with exit 0 in CIMIN minutes on 8 cores.
 `signoff run signoff/refnet.toml` ended SIGNOFF PASS. `signoff run
 signoff/tsar.toml` ended SIGNOFF OPEN: every row it failed is listed in
 `signoff/pending`, and its three planted faults were caught. Transistor
@@ -33,27 +33,29 @@ blocks as schematics. Model figures come from `tsar_model` with parameters
 measured at the same corner. The column ss_hot is ss_cold moved to 85 C
 (slow transistors, 1.71 V, passives high), which the rows `settle_slow_hot`,
 `first_settle_slow_hot`, `false_pass_slow_hot` and `convert_slow_hot` of
-`signoff/tsar.toml` run. Every open row is listed in `signoff/pending`, and
-the datasheet (doc/datasheet.rst) gives the rest.
+`signoff/tsar.toml` run. The critical transition fails there: the
+calibration chooses code 1, which settles to 0.758 LSB at the third
+decision and 0.833 LSB at the second, against 0.5 LSB. Every open row is
+listed in `signoff/pending`, and the datasheet (doc/datasheet.rst) gives
+the rest.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot | Status |
 |---|---|---|---|---|---|---|
-| DC code error (LSB), extracted | at most 2 | 0.358 | 0.430 | 0.693 | 0.394 | met |
-| Critical-transition settling (LSB), extracted | at most 0.5 | 0.175 | 0.280 | 0.195 | 0.281 | met |
-| Second decision at the chosen code (LSB), extracted | at most 0.5 | 0.174 | 0.359 | 0.206 | 0.386 | met |
-| Calibrated code, sweep's lowest passing code, extracted | | 1, 0 | 1, 0 | 1, 0 | 1, 0 | met |
+| DC code error (LSB), extracted | at most 2 | 0.290 | 0.416 | 0.394 | 0.316 | met |
+| Critical-transition settling (LSB), extracted | at most 0.5 | 0.273 | 0.160 | 0.485 | 0.758 | open at ss_hot |
+| Second decision at the chosen code (LSB), extracted | at most 0.5 | 0.330 | 0.099 | 0.489 | 0.833 | open at ss_hot |
+| Calibrated code, sweep's lowest passing code, extracted | | 1, 0 | 1, 0 | 1, 0 | 1, 1 | open at ss_hot |
 | Lowest passing code, transistor sweep, extracted | at most 12 at ss_cold | | 0 | | | met |
-| Analog power after calibration (uW), extracted | at most 40 at tt | 38.54 | | | | met |
-| Buffer loop phase margin, all 16 codes (deg), extracted | at least 45 | | | 48.05 worst | | met |
-| Start-up span error (LSB), extracted | at most 0.5 | | 1.2e-6 worst | | | met |
+| Analog power after calibration (uW), extracted | at most 40 at tt | 34.71 | | | | met |
+| Buffer loop phase margin, all 16 codes (deg), extracted | at least 45 | | 47.4 worst | | | met |
+| Start-up span error (LSB), extracted | at most 0.5 | | 9.7e-7 worst | | | met |
 | Comparator noise, estimate from .noise (mV rms), schematic | at most 0.5 | | | 0.301 worst | | met |
-| Load-step overshoot (LSB), extracted | at most 0.25 | 2.74 | 2.28 | 3.19 | | open |
+| Load-step overshoot (LSB), extracted | at most 0.25 | 2.54 | 2.53 | 2.44 | | open |
 | Calibration cycles and flag, model | at most 256, 0 | 255, 0 | | | | met |
-| Model's calibrated code against the transistors' | 0 | 0 | 1 | 0 | | open |
-| DNL, 5 samples (LSB), model | at most 0.9 | 0.19 to 1.16 | 0.67 to 1.45 | 0.21 to 1.02 | | open |
-| Missing codes, 5 samples, model | 0 | 0 to 2 | 0 to 4 | 0 | | open |
-| SNDR, 5 samples (dB), model | at least 55 | | | 58.2 worst | | met |
-| Model against transistors (LSB), model | at most 0.25 | 0.340 | 0.752 | 0.119 | | open |
+| DNL, 5 samples (LSB), model | at most 0.9 | 0.22 to 1.53 | 0.10 to 1.51 | 0.33 to 2.28 | | open |
+| Missing codes, 5 samples, model | 0 | 0 to 2 | 0 to 4 | 0 to 6 | | open |
+| SNDR, 5 samples (dB), model | at least 55 | | | 58.1 worst | | met |
+| Model against transistors (LSB), model | at most 0.25 | 0.346 | 0.582 | 0.406 | | open |
 | Logic bench failures | 0 | 1 (listed case) | | | | open |
 | Reset test, unknown outputs | 0 | 0 | | | | met |
 | Setup and hold slack (ns), routed | at least 0 | 4.41, 0.13 | | | | met |

@@ -146,7 +146,7 @@ design notes, section 6.11).
 ==================
 
 The figures below were made by ``.ci/run`` on a clean clone of commit
-CIHASH (``signoff run signoff/tsar.toml``, the whole CI run CIMIN minutes on
+e3c9dbb (``signoff run signoff/tsar.toml``, the whole CI run 84 minutes on
 8 cores).
 The source column says what each figure was simulated on. Transistor
 figures use the extraction of the drawn ``refnet`` (extracted) with the
@@ -291,7 +291,7 @@ are interdigitated with dummies, and the Ia units of each buffer form a
 common-centroid array with their local diode. ``signoff run
 signoff/refnet.toml`` reports zero DRC errors and an LVS match, and the
 loop margin on the extraction is 47.4 degrees at the worst of all 16
-codes and three corners (sign-off run at commit aa56dda). The resistor of
+codes and three corners (CI run at commit e3c9dbb). The resistor of
 node X of each buffer has a 185 kOhm part toward its capacitor that
 low-threshold switches bypass from code 4 up, and at codes 2 and 3 through
 180 kOhm. The picture below, of commit aa56dda, is written by ``make

@@ -696,12 +696,13 @@ chose code 1 after passing code 0, although the transistor sweep's lowest
 passing code was 1. At code 1 the third decision read 0.758 LSB (path 00)
 and the second 0.833 LSB (path 10), against 0.5 LSB.
 
-Cause. The unit current of the VGS/R generator falls from 0.297 uA at
-ss_cold to 0.211 uA at ss and 85 C, because the gate-source voltage of its
-NMOS falls by about 1.1 mV/K while the high-resistance poly rises. The
-buffers' devices run in weak inversion, where gm is I/(n UT), so gm falls by
-a factor of 2.2 from ss_cold, and the rail's overshoot after the MSB charge,
-which goes as 1/(gm_sh gm_fol), rises with it.
+Cause. The unit current of the VGS/R generator, read in the vbn diode at
+the operating point of the generator alone (scratch decks), falls from
+0.297 uA at ss_cold to 0.211 uA at ss and 85 C, because the gate-source
+voltage of its NMOS falls by about 1.1 mV/K while the high-resistance poly
+rises. The buffers' devices run in weak inversion, where gm is I/(n UT), so
+gm falls by a factor of 2.2 from ss_cold, and the rail's overshoot after
+the MSB charge, which goes as 1/(gm_sh gm_fol), rises with it.
 
 Attempts. A PTAT core was added to ``bias_gen`` (commit 60bcdb2): eight
 NMOS fingers against one at n UT ln 8 across 1.12 MOhm, mirrored onto vbn
@@ -749,7 +750,8 @@ coefficient is not applied to it. It was not used.
 
 Fix. None kept. ``bias_gen`` is again the VGS/R generator of commit
 73199a6, and the miss stands in ``signoff/pending`` with its figures on
-that circuit. Attempt 2 misses the second decision at ss and 85 C, so it
+that circuit (CI run at commit e3c9dbb: 0.758 and 0.833 LSB at the third
+and second decisions, false pass by one code, DC code error 0.316 LSB). Attempt 2 misses the second decision at ss and 85 C, so it
 could not be kept either. The case stays in the sign-off run as the rows
 ``settle_slow_hot``, ``first_settle_slow_hot``, ``false_pass_slow_hot`` and
 ``convert_slow_hot``, which run the converter bench at ss_cold moved to

@@ -23,8 +23,8 @@ so reference power is spent only where the corner needs it.
 
 ## 2. Results
 
-The figures below come from `.ci/run` on a clean clone of commit CIHASH
-with an empty HOME, which ended with exit 0 in CIMIN minutes on 8 cores.
+The figures below come from `.ci/run` on a clean clone of commit e3c9dbb
+with an empty HOME, which ended with exit 0 in 84 minutes on 8 cores.
 `signoff run signoff/refnet.toml` ended SIGNOFF PASS. `signoff run
 signoff/tsar.toml` ended SIGNOFF OPEN: every row it failed is listed in
 `signoff/pending`, and its three planted faults were caught. Transistor

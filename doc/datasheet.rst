@@ -27,7 +27,8 @@ The macro is specified over the following conditions. The corners of every
 figure in this datasheet are tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C,
 passives high) and ff_hot (ff, 1.89 V, 85 C, passives low). The converter
 bench is also run at ss_hot (ss, 1.71 V, 85 C, passives high), where the
-bias current, and with it the buffers' transconductance, is lowest.
+bias current, and with it the buffers' transconductance, falls with
+temperature on slow transistors.
 
 ============================== ================= =============================
 Parameter                      Value             Note

@@ -751,8 +751,9 @@ coefficient is not applied to it. It was not used.
 Fix. None kept. ``bias_gen`` is again the VGS/R generator of commit
 73199a6, and the miss stands in ``signoff/pending`` with its figures on
 that circuit (CI run at commit e3c9dbb: 0.758 and 0.833 LSB at the third
-and second decisions, false pass by one code, DC code error 0.316 LSB). Attempt 2 misses the second decision at ss and 85 C, so it
-could not be kept either. The case stays in the sign-off run as the rows
+and second decisions, false pass by one code, DC code error 0.316 LSB).
+Attempt 2 misses the second decision at ss and 85 C, so it could not be
+kept either. The case stays in the sign-off run as the rows
 ``settle_slow_hot``, ``first_settle_slow_hot``, ``false_pass_slow_hot`` and
 ``convert_slow_hot``, which run the converter bench at ss_cold moved to
 85 C.
